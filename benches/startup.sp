@@ -1,0 +1,81 @@
+Start-up testbench of the LNA
+.include $ROOT/ip/lna_core.spice
+.include $ROOT/ip/lna.spice
+
+* supply ramp from 0 V through the chip's supply network
+.param ramp=100n
+vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+rsupply supply vsupply_l 0.5
+lsupply vsupply_l vdd 1n
+
+* package return between the IP's vss and the ports' ground
+lreturn vss vreturn 0.1n
+rreturn vreturn 0 0.05
+
+* quiet 50 ohm ports
+rsource rf_in 0 50 noisy=0
+rload rf_out 0 50 noisy=0
+
+xlna rf_in rf_out vdd vss lna
+
+.control
+set num_threads=1
+
+* reference currents at the operating point
+op
+let i1_op = l.xlna.xinput.xls.lcoil#branch
+let i2_op = l.xlna.xmatching.xl2.lcoil#branch
+let idd_op = -i(vsupply)
+set i1_ref = "$&i1_op"
+set i2_ref = "$&i2_op"
+echo "op: i1 $i1_ref A, i2 $i2_ref A"
+
+* fast ramp, read 5 us after its end
+save i(vsupply) l.xlna.xinput.xls.lcoil#branch l.xlna.xmatching.xl2.lcoil#branch
+tran 1n 5.1u uic
+meas tran idd_fast avg i(vsupply) from=5.0u to=5.1u
+meas tran i1_fast avg l.xlna.xinput.xls.lcoil#branch from=5.0u to=5.1u
+meas tran i2_fast avg l.xlna.xmatching.xl2.lcoil#branch from=5.0u to=5.1u
+set idd_fast = "$&idd_fast"
+set i1_fast = "$&i1_fast"
+set i2_fast = "$&i2_fast"
+
+* slow ramp, read 5 us after its end
+alterparam ramp=100u
+reset
+save i(vsupply) l.xlna.xinput.xls.lcoil#branch l.xlna.xmatching.xl2.lcoil#branch
+tran 20n 105u uic
+meas tran idd_slow avg i(vsupply) from=104.9u to=105u
+meas tran i1_slow avg l.xlna.xinput.xls.lcoil#branch from=104.9u to=105u
+meas tran i2_slow avg l.xlna.xmatching.xl2.lcoil#branch from=104.9u to=105u
+
+* figures in mA and percent
+let fast_ma = -1000 * $idd_fast
+let slow_ma = -1000 * idd_slow
+let started = fast_ma
+if slow_ma < fast_ma
+  let started = slow_ma
+end
+let e1f = 100 * abs($i1_fast / $i1_ref - 1)
+let e2f = 100 * abs($i2_fast / $i2_ref - 1)
+let e1s = 100 * abs(i1_slow / $i1_ref - 1)
+let e2s = 100 * abs(i2_slow / $i2_ref - 1)
+let settle = e1f
+if e2f > settle
+  let settle = e2f
+end
+if e1s > settle
+  let settle = e1s
+end
+if e2s > settle
+  let settle = e2s
+end
+let i1_ma = 1000 * i1_slow
+let i2_ma = 1000 * i2_slow
+echo "idd_ma = $&slow_ma"
+echo "started_ma = $&started"
+echo "i1_ma = $&i1_ma"
+echo "i2_ma = $&i2_ma"
+echo "settle_pct = $&settle"
+.endc
+.end

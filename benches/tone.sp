@@ -1,0 +1,31 @@
+Tone testbench of the LNA
+.include $ROOT/ip/lna_core.spice
+.include $ROOT/ip/lna.spice
+
+* supply through the chip's supply network
+vsupply supply 0 {vdd}
+rsupply supply vsupply_l 0.5
+lsupply vsupply_l vdd 1n
+
+* package return between the IP's vss and the ports' ground
+lreturn vss vreturn 0.1n
+rreturn vreturn 0 0.05
+
+* -30 dBm available from a 50 ohm source (20 mV peak open circuit)
+vtone tone 0 dc 0 sin(0 20m 2.44g 0 0)
+rsource tone rf_in 50 noisy=0
+rload rf_out 0 50 noisy=0
+
+xlna rf_in rf_out vdd vss lna
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+
+* settle 20 ns from the operating point, then 24 whole cycles
+save v(rf_out)
+tran 5p 30n 0 5p
+wrdata tone.txt v(rf_out)
+.endc
+.end

@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed twice against the requirements alone, by reading and hand calculation, before any circuit was simulated. Each fault below was shown with a failing case, and the plan was fixed without easing a limit. The last column names the test or run that covers the fault and whether it has been run.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The noise reference was set with the source resistor's own ``temp``. In ngspice-45 that resistor is noisy at its temp plus 27 C, so the source made 317 K of noise at every corner and a true 4.75 dB would print 4.50 dB.
+     - high
+     - Both port resistors are noiseless and the RF code adds a 290 K source, F = 1 + Sin / (4 k T0 Rs).
+     - The RF code tests run a matched 6 dB pad in ngspice at -40, 27 and 85 C and expect F = 1 + 3T/290 within 0.02 dB. The rf testbench takes ``nf_db`` the same way. Both run in CI.
+   * - 2
+     - Compression. Stage 1 near -20 dBm with the gain stage at -5 dBm output gives a cascade of -22.5 dBm at tt and -23.5 dBm at a 17 dB corner, below the -22 dBm limit.
+     - high
+     - The cascade is budgeted at its worst corners. The gain stage is sized for at least 0 dBm output P1dB into at least 186 ohm, and S21 is centred at 14.5 dB. A transistor-level power sweep comes with the first circuit.
+     - The power sweep (``make sweep``, outside CI) with its results in the design notes. The ip1db and model_s21 rows wait for the model and stand on the pending list.
+   * - 3
+     - A constant-gm reference gives 0.65 to 0.8 of the typical currents at ss_cold and 1.3 to 1.5 at ff_hot, so a gain-stage window of 2.0 to 3.0 mA cannot hold.
+     - medium
+     - Every current budget is set at its worst corner (gain stage at least 3 mA at ss_cold), and the supply limit is checked at tt.
+     - The idd row at tt, and ``i1_ma`` and ``i2_ma`` printed by the startup testbench at every corner in CI.
+   * - 4
+     - An output network designed for exactly 160 ohm at tt gives 138 ohm when cap_mim_m3_1 runs 12% high at the ss corners.
+     - medium
+     - The output network is designed for at least 186 ohm at tt.
+     - The project's own row load (``output.load_ohm`` at least 160 ohm) at every corner in CI.
+   * - 5
+     - The gate feed's noise current sees the source branch, so a 10 kohm feed adds 0.06 to 0.08 to F, three to four times its share.
+     - medium
+     - The g1 feed is at least 40 kohm of res_high_po.
+     - The rf testbench's ``nf_db`` at every corner in CI, with the feed in the netlist.
+   * - 6
+     - The kit's nfet_01v8 has no gate resistance and the extraction is C only, so M1's 2 to 9 ohm of gate resistance would appear in no NF figure.
+     - medium
+     - A lumped gate resistance from the finger layout stands at g1 and g2 in the top netlist and stays after extraction. Fingers are at most 5 um and contacted at both ends.
+     - The rf testbench's ``nf_db`` at every corner in CI.
+   * - 7
+     - With 0.5 mA of bias the reference devices are small, and 20 mismatch samples spread S21 by 1 to 2 dB.
+     - medium
+     - The beta multiplier has K = 8 and at least 3 um2 of gate per NMOS, the bias may take 1 mA, and S21 is centred in its window.
+     - The s21_mismatch and nf_mismatch rows, 20 fixed seeds at tt, in CI.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - The testbenches grounded vss ideally. The package return is in series with Ls, so 1 nH there would add about 130 ohm to Re(Zin), and every row would still pass.
+     - high
+     - Every testbench returns the IP's vss to the ports' ground through 0.1 nH and 0.05 ohm, and Ls is sized with that return included. The port table gives the return that the design assumes.
+     - Every testbench of the whole LNA in CI.
+   * - 9
+     - The start-up row asks for 2.75 mA, so a reference hung at a third of its current would pass, and no testbench compared the currents after a ramp with the operating point.
+     - high
+     - The startup testbench compares both stage currents, 5 us after a fast and a slow ramp, with its own operating point.
+     - The project's own row settle (at most 10%) at every corner in CI.
+   * - 10
+     - A replica of M2 with 2.5 um2 of gate at M2's density draws about 2.4 mA, which breaks the 1 mA bias budget and the 11 mA supply limit.
+     - medium
+     - The replica of M2 is one finger of M2, 1 to 12, below the plan's area floor. Its mismatch is shown by the 20-seed rows.
+     - The idd row at tt and the s21_mismatch row in CI.
+   * - 11
+     - A symmetric pad is unchanged by a port swap, so the port-swap test could not catch swapped S11 and S22.
+     - medium
+     - A two-port with four different S-parameters (unequal resistors and a transconductor) is checked in both port orders against its nodal solution.
+     - The RF code tests in CI.

@@ -1,0 +1,31 @@
+"""Results table of the benches at one corner"""
+
+import re
+import sys
+from pathlib import Path
+
+UNITS = {"db": "dB", "ma": "mA", "ohm": "ohm", "pct": "%", "dbm": "dBm"}
+
+
+def read_figures(path, bench, corner):
+    pattern = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$")
+    for line in Path(path).read_text().splitlines():
+        match = pattern.match(line.strip())
+        if match:
+            pairs = [item.split("=", 1) for item in match.group(1).split(", ")]
+            return [(name.strip(), value.strip()) for name, value in pairs]
+    sys.exit(f"results: no figures of {bench} at {corner} in {path}")
+
+
+def main():
+    corner, benches = sys.argv[1], sys.argv[2:]
+    print(f"\n| bench | figure | value | unit |  ({corner}, schematic)")
+    print("|---|---|---|---|")
+    for bench in benches:
+        for name, value in read_figures(Path("build/results") / f"{bench}.{corner}.txt", bench, corner):
+            unit = UNITS.get(name.rsplit("_", 1)[-1], "")
+            print(f"| {bench} | {name} | {value} | {unit} |")
+
+
+if __name__ == "__main__":
+    main()

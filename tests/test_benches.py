@@ -1,0 +1,105 @@
+"""Reductions of the design testbenches"""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+import sweep_post  # noqa: E402
+from ocarina import rf  # noqa: E402
+
+
+def run_post(script, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        if line.startswith("#"):
+            continue
+        name, _, value = line.partition(" = ")
+        values[name.strip()] = float(value)
+    return values
+
+
+def test_noise_groups(tmp_path):
+    shutil.copy(ROOT / "tests" / "cases" / "contributions.txt", tmp_path)
+    result = run_post("noise_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+
+    factor = 1 + 1.1314e-9**2 / (4 * rf.BOLTZMANN * 290 * 50)
+    assert printed["noise_factor"] == pytest.approx(factor, rel=1e-4)
+    excess = factor - 1
+    assert printed["f_lg"] == pytest.approx(36 / 70 * excess, rel=1e-3)
+    assert printed["f_m2"] == pytest.approx(16 / 70 * excess, rel=1e-3)
+    assert printed["f_m1"] == pytest.approx(9 / 70 * excess, rel=1e-3)
+    assert printed["f_interstage_load"] == pytest.approx(8 / 70 * excess, rel=1e-3)
+    assert printed["f_supply"] == pytest.approx(1 / 70 * excess, rel=1e-3)
+    assert printed["f_other"] == 0
+    shares = sum(value for name, value in printed.items() if name.startswith("f_"))
+    assert shares == pytest.approx(excess, rel=1e-3)
+
+
+def test_noise_missing_or_cut(tmp_path):
+    assert run_post("noise_post.py", tmp_path).returncode != 0
+    lines = (ROOT / "tests" / "cases" / "contributions.txt").read_text().splitlines()
+    (tmp_path / "contributions.txt").write_text("\n".join(lines[:-1]) + "\n")
+    result = run_post("noise_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "no total" in result.stderr
+
+
+@pytest.mark.parametrize("knee", [3, 30])
+def test_compression_point(knee):
+    power = -40 + np.arange(36, dtype=float)
+    gain = np.full(36, 15.0)
+    gain[knee:] -= 0.4 * np.arange(1, 37 - knee)
+    expected = power[knee - 1] + 2.5
+    assert sweep_post.compression_point(power, gain) == pytest.approx(expected)
+    with pytest.raises(rf.OutputError):
+        sweep_post.compression_point(power, np.full(36, 15.0))
+
+
+def test_sweep_known_answer(tmp_path):
+    # tone stepped as benches/sweep.sp steps it, with a 20 dB gain that compresses above -20 dBm
+    frequency, cycles, levels, start = sweep_post.FREQUENCY, sweep_post.CYCLES, sweep_post.LEVELS, sweep_post.START_DBM
+    points = 64
+    time = np.arange(levels * cycles * points + 1) / (points * frequency)
+    level = np.minimum((time * frequency / cycles).astype(int), levels - 1)
+    power = start + level
+    gain = 20 - np.maximum(0, power - (-20)) * 0.25
+    source = 0.63246 * 10 ** (power / 20)
+    output = source / 2 * 10 ** (gain / 20) * np.sin(2 * np.pi * frequency * time)
+    gate = source * 10 ** (3 / 20) * np.sin(2 * np.pi * frequency * time + 0.3)
+    table = np.column_stack([time, output, gate])
+    np.savetxt(tmp_path / "sweep.txt", table, header="time v(rf_out) v(xlna.g2)", comments=" ")
+
+    result = run_post("sweep_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "no 1 dB compression" in result.stderr
+
+    # a gate that also compresses from -16 dBm
+    gate = gate * 10 ** (-np.maximum(0, power - (-16)) * 0.5 / 20)
+    table = np.column_stack([time, output, gate])
+    np.savetxt(tmp_path / "sweep.txt", table, header="time v(rf_out) v(xlna.g2)", comments=" ")
+    result = run_post("sweep_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["ip1db_dbm"] == pytest.approx(-16.0, abs=0.05)
+    assert printed["stage1_ip1db_dbm"] == pytest.approx(-14.0, abs=0.05)
+
+    # a sweep cut before its last level
+    np.savetxt(tmp_path / "sweep.txt", table[: len(table) // 2], header="time v(rf_out) v(xlna.g2)", comments=" ")
+    assert run_post("sweep_post.py", tmp_path).returncode != 0
