@@ -33,28 +33,28 @@ echo "op: i1 $i1_ref A, i2 $i2_ref A"
 * fast ramp, read 5 us after its end
 save i(vsupply) l.xlna.xinput.xls.lcoil#branch l.xlna.xmatching.xl2.lcoil#branch
 tran 1n 5.1u uic
-meas tran idd_fast avg i(vsupply) from=5.0u to=5.1u
-meas tran i1_fast avg l.xlna.xinput.xls.lcoil#branch from=5.0u to=5.1u
-meas tran i2_fast avg l.xlna.xmatching.xl2.lcoil#branch from=5.0u to=5.1u
-set idd_fast = "$&idd_fast"
-set i1_fast = "$&i1_fast"
-set i2_fast = "$&i2_fast"
+let last = length(time) - 1
+let idd_end = -1000 * i(vsupply)[last]
+let i1_end = l.xlna.xinput.xls.lcoil#branch[last]
+let i2_end = l.xlna.xmatching.xl2.lcoil#branch[last]
+set fast_ma = "$&idd_end"
+set i1_fast = "$&i1_end"
+set i2_fast = "$&i2_end"
 
 * slow ramp, read 5 us after its end
 alterparam ramp=100u
 reset
 save i(vsupply) l.xlna.xinput.xls.lcoil#branch l.xlna.xmatching.xl2.lcoil#branch
 tran 20n 105u uic
-meas tran idd_slow avg i(vsupply) from=104.9u to=105u
-meas tran i1_slow avg l.xlna.xinput.xls.lcoil#branch from=104.9u to=105u
-meas tran i2_slow avg l.xlna.xmatching.xl2.lcoil#branch from=104.9u to=105u
+let last = length(time) - 1
+let slow_ma = -1000 * i(vsupply)[last]
+let i1_slow = l.xlna.xinput.xls.lcoil#branch[last]
+let i2_slow = l.xlna.xmatching.xl2.lcoil#branch[last]
 
 * figures in mA and percent
-let fast_ma = -1000 * $idd_fast
-let slow_ma = -1000 * idd_slow
-let started = fast_ma
-if slow_ma < fast_ma
-  let started = slow_ma
+let started = slow_ma
+if $fast_ma < slow_ma
+  let started = $fast_ma
 end
 let e1f = 100 * abs($i1_fast / $i1_ref - 1)
 let e2f = 100 * abs($i2_fast / $i2_ref - 1)
