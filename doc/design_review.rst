@@ -76,7 +76,7 @@ Second review
    * - 10
      - A replica of M2 with 2.5 um2 of gate at M2's density draws about 2.4 mA, which breaks the 1 mA bias budget and the 11 mA supply limit.
      - medium
-     - The replica of M2 is one finger of M2, 1 to 12, below the plan's area floor. Its mismatch is shown by the 20-seed rows.
+     - The replica of M2 is one finger of 2.5 um, 1 to 20 of M2, below the plan's area floor, and sits over a replica of M2's degeneration. Its mismatch is shown by the 20-seed rows, where S21 spans 14.8 to 15.7 dB.
      - The idd row at tt and the s21_mismatch row in CI.
    * - 11
      - A symmetric pad is unchanged by a port swap, so the port-swap test could not catch swapped S11 and S22.

@@ -19,7 +19,7 @@ xmcas1 rep1 vc1 tail1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.
 xmrep1 tail1 rep1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * copy the reference into the M2 replica, 9 units of 25 uA for 225 uA
-* 4.5 mA by ratio; the degeneration replica and the cascode replica take the rest
+* 4.5 mA in M2 by ratio at tt, 2.9 mA at ss_cold
 xmp2a rep2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmp2b rep2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmp2c rep2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74

@@ -50,7 +50,7 @@ make        # the typical-corner testbenches and their table
 make test   # the unit tests, then signoff run on every configuration in signoff/
 ```
 
-Other targets: `make tables` writes the gm/ID, fT and noise-parameter tables of nfet_01v8 to build/tables, and `make sweep` runs the transistor-level power sweeps of the LNA and of the gain stage at tt, ss_cold and ff_cold. The block testbenches are in benches/blocks.toml, for `signoff sim benches/blocks.toml BENCH --corner CORNER`.
+Other targets: `make tables` writes the gm/ID, fT and noise-parameter tables of nfet_01v8 to build/tables, and `make sweep` runs the transistor-level power sweeps of the LNA and of the gain stage at tt, ss_cold and ff_cold. The block testbenches are in benches/blocks.toml, for `signoff sim benches/blocks.toml BENCH --corner CORNER`, and benches/crossings.toml adds three crossings of the ranges to the same testbenches.
 
 ## Files
 
