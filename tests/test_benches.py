@@ -1,9 +1,6 @@
 """Reductions of the design testbenches"""
 
-import math
-import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,24 +10,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
 import sweep_post  # noqa: E402
 from ocarina import rf  # noqa: E402
-
-
-def run_post(script, folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=environment,
-                          capture_output=True, text=True, timeout=120)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        if line.startswith("#"):
-            continue
-        name, _, value = line.partition(" = ")
-        values[name.strip()] = float(value)
-    return values
+from reduction import figures, run_post  # noqa: E402
 
 
 def test_noise_groups(tmp_path):

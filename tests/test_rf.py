@@ -1,7 +1,6 @@
 """RF code tests"""
 
 import math
-import os
 import shutil
 import subprocess
 import sys
@@ -12,7 +11,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
 from ocarina import rf  # noqa: E402
+from reduction import figures, run_post  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 START, STOP, POINTS = 0.1e9, 10e9, 991
@@ -31,20 +32,6 @@ def simulate(case, folder, **values):
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     return folder
-
-
-def run_post(script, folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=environment,
-                          capture_output=True, text=True, timeout=60)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name.strip()] = float(value)
-    return values
 
 
 # pad at both ends of the temperature range and at room temperature
