@@ -28,7 +28,7 @@ xreference vdd vss vbp bias_ref
 xdistribution vdd vss vbp g1 g2 vc1 vc2 bias_dist
 
 * gate resistance estimate of M2
-rgate g2_network g2 6
+rgate g2_network g2 3.3
 
 xmatch d1 g2_network d2 rf_out vdd vss matching
 xgain g2 d2 vc2 vss gain_cascode

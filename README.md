@@ -21,7 +21,7 @@ Every figure below is from the schematic (not yet extracted) at tt, 1.8 V and 27
 | NF at 2.44 GHz, 290 K source | 3.05 dB | at most 4.5 dB |
 | S11, 2.40 to 2.48 GHz | -15.0 dB | at most -7 dB |
 | S12, 2.40 to 2.48 GHz | -32.2 dB | at most -30 dB |
-| S22, 2.40 to 2.48 GHz | -4.4 dB | at most -10 dB (stretch, not met) |
+| S22, 2.40 to 2.48 GHz | -4.35 dB | at most -10 dB (stretch, not met) |
 | Rollett K, 0.1 to 10 GHz, lowest | 2.30 | above 1 |
 | \|Delta\|, 0.1 to 10 GHz, highest | 0.998 | below 1 |
 | transducer gain of a -30 dBm tone | 15.2 dB | 12 to 18 dB |
