@@ -2,12 +2,7 @@ Bias testbench
 
 * feed vdd through the chip's supply network
 vsupply supply 0 {vdd}
-rsupply supply supply_r 0.5
-lsupply supply_r vdd 1n
-
-* return the IP ground through the package
-lreturn vss return_mid 0.1n
-rreturn return_mid 0 0.05
+.include $ROOT/benches/board.spice
 
 * sense the bias blocks' own supply current
 vsense_bias vdd vdd_bias 0

@@ -4,16 +4,11 @@ Gain stage testbench
 
 * supply through the chip's supply network
 vsupply supply 0 {vdd}
-rsupply supply vsupply_l 0.5
-lsupply vsupply_l vdd 1n
+.include $ROOT/benches/board.spice
 
 * damped decoupling, standing in for the top level's own
 cdecouple vdd vdecouple 20p
 rdecouple vdecouple vss 1
-
-* package return between the IP's vss and the ports' ground
-lreturn vss vreturn 0.1n
-rreturn vreturn 0 0.05
 
 * 50 ohm ports into the interstage network and out of rf_out
 vport1 drive 0 dc 0 ac 1 portnum 1 z0 50

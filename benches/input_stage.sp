@@ -3,16 +3,11 @@ Input stage testbench
 
 * supply network
 vsupply supply 0 {vdd}
-rsupply supply supply_r 0.5
-lsupply supply_r vdd 1n
+.include $ROOT/benches/board.spice
 
 * decoupling stand-in, damped
 xdecouple vdd decouple_mid sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 rdecouple decouple_mid vss 2
-
-* package return of the IP ground
-lreturn vss return_mid 0.1n
-rreturn return_mid 0 0.05
 
 * port 1 source
 vsource source 0 dc 0 ac 1

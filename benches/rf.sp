@@ -4,12 +4,7 @@ RF testbench of the LNA
 
 * supply through the chip's supply network
 vsupply supply 0 {vdd}
-rsupply supply vsupply_l 0.5
-lsupply vsupply_l vdd 1n
-
-* package return between the IP's vss and the ports' ground
-lreturn vss vreturn 0.1n
-rreturn vreturn 0 0.05
+.include $ROOT/benches/board.spice
 
 * 50 ohm ports, noiseless
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50

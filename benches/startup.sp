@@ -5,12 +5,7 @@ Start-up testbench of the LNA
 * supply ramp from 0 V through the chip's supply network
 .param ramp=100n
 vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-rsupply supply vsupply_l 0.5
-lsupply vsupply_l vdd 1n
-
-* package return between the IP's vss and the ports' ground
-lreturn vss vreturn 0.1n
-rreturn vreturn 0 0.05
+.include $ROOT/benches/board.spice
 
 * quiet 50 ohm ports
 rsource rf_in 0 50 noisy=0

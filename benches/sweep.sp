@@ -6,12 +6,7 @@ Power sweep of the LNA
 
 * supply through the chip's supply network
 vsupply supply 0 {vdd}
-rsupply supply vsupply_l 0.5
-lsupply vsupply_l vdd 1n
-
-* package return between the IP's vss and the ports' ground
-lreturn vss vreturn 0.1n
-rreturn vreturn 0 0.05
+.include $ROOT/benches/board.spice
 
 * available power stepped by 1 dB every few cycles from a 50 ohm source
 btone tone 0 v = 0.63246*pow(10, (pstart + min(floor(time*2.44g/cycles), levels-1))/20)*sin(2*pi*2.44g*time)

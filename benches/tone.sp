@@ -4,12 +4,7 @@ Tone testbench of the LNA
 
 * supply through the chip's supply network
 vsupply supply 0 {vdd}
-rsupply supply vsupply_l 0.5
-lsupply vsupply_l vdd 1n
-
-* package return between the IP's vss and the ports' ground
-lreturn vss vreturn 0.1n
-rreturn vreturn 0 0.05
+.include $ROOT/benches/board.spice
 
 * -30 dBm available from a 50 ohm source (20 mV peak open circuit)
 vtone tone 0 dc 0 sin(0 20m 2.44g 0 0)

@@ -1,0 +1,10 @@
+* Board around the LNA
+* the deck drives node supply with its own source vsupply
+
+* chip supply network
+rsupply supply supply_filtered 0.5
+lsupply supply_filtered vdd 1n
+
+* package return between the IP's vss and the ports' ground, at the 0.1 nH that the IP allows
+lreturn vss vreturn 0.1n
+rreturn vreturn 0 0.05
