@@ -6,12 +6,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf tone startup output
 CORNER ?= tt
 
-.PHONY: all results test tables sweep clean
+.PHONY: all results test layout picture tables sweep clean
 
 all: results
 
 # typical-corner benches and their table
-results:
+results: layout
 	@mkdir -p build/results
 	@for bench in $(BENCHES); do \
 	  echo "signoff sim $(CONFIG) $$bench --corner $(CORNER)"; \
@@ -19,8 +19,16 @@ results:
 	done
 	@$(PYTHON) scripts/results.py $(CORNER) $(BENCHES)
 
+# drawn core, built into build/layout
+layout:
+	$(PYTHON) layout/lna_core.py
+
+# picture of the drawn core for the README, committed with its generator
+picture: layout
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/lna_core.gds doc/lna_core.png
+
 # unit tests, then the whole sign-off of every configuration
-test:
+test: layout
 	$(PYTHON) -m pytest -v tests
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

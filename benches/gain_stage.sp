@@ -22,8 +22,8 @@ btone tone drive v = 0.63246*pow(10, (pstart + min(floor(time*2.44g/cycles), lev
 xreference vdd vss vbp bias_ref
 xdistribution vdd vss vbp g1 g2 vc1 vc2 bias_dist
 
-* gate resistance estimate of M2
-rgate g2_network g2 3.3
+* gate resistance of the drawn M2, as at the top level
+rgate g2_network g2 7
 
 xmatch d1 g2_network d2 rf_out vdd vss matching
 xgain g2 d2 vc2 vss gain_cascode

@@ -17,8 +17,8 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
-* S-parameters on a 10 MHz grid
-sp lin 991 0.1g 10g
+* S-parameters on a 10 MHz grid, past 10 GHz for the stability margin
+sp lin 1991 0.1g 20g
 wrdata sparameters.txt S_1_1 S_2_1 S_1_2 S_2_2
 
 * input-referred noise at the band centre

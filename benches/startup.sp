@@ -2,9 +2,10 @@ Start-up testbench of the LNA
 .include $ROOT/ip/lna_core.spice
 .include $ROOT/ip/lna.spice
 
-* supply ramp from 0 V through the chip's supply network
-.param ramp=100n
-vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+* supply ramp from 0 V through the chip's supply network, then a dip to 0.6 V for 2 us
+* the dip starts after the end of the run until alterparam moves it in
+.param ramp=100n dip=1 low=0.6
+vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd} {dip} {vdd} {dip + 100n} {low} {dip + 2.1u} {low} {dip + 2.2u} {vdd})
 .include $ROOT/benches/board.spice
 
 * quiet 50 ohm ports
@@ -45,16 +46,31 @@ let last = length(time) - 1
 let slow_ma = -1000 * i(vsupply)[last]
 let i1_slow = l.xlna.xinput.xls.lcoil#branch[last]
 let i2_slow = l.xlna.xmatching.xl2.lcoil#branch[last]
+set slow_ma = "$&slow_ma"
+set i1_slow = "$&i1_slow"
+set i2_slow = "$&i2_slow"
+
+* supply dip after the fast ramp has settled, read 5 us after the supply is back
+alterparam ramp=100n
+alterparam dip=10u
+reset
+save i(vsupply) l.xlna.xinput.xls.lcoil#branch l.xlna.xmatching.xl2.lcoil#branch
+tran 1n 17.2u uic
+let last = length(time) - 1
+let i1_dip = l.xlna.xinput.xls.lcoil#branch[last]
+let i2_dip = l.xlna.xmatching.xl2.lcoil#branch[last]
+set i1_dip = "$&i1_dip"
+set i2_dip = "$&i2_dip"
 
 * figures in mA and percent
-let started = slow_ma
-if $fast_ma < slow_ma
+let started = $slow_ma
+if $fast_ma < $slow_ma
   let started = $fast_ma
 end
 let e1f = 100 * abs($i1_fast / $i1_ref - 1)
 let e2f = 100 * abs($i2_fast / $i2_ref - 1)
-let e1s = 100 * abs(i1_slow / $i1_ref - 1)
-let e2s = 100 * abs(i2_slow / $i2_ref - 1)
+let e1s = 100 * abs($i1_slow / $i1_ref - 1)
+let e2s = 100 * abs($i2_slow / $i2_ref - 1)
 let settle = e1f
 if e2f > settle
   let settle = e2f
@@ -65,12 +81,25 @@ end
 if e2s > settle
   let settle = e2s
 end
-let i1_ma = 1000 * i1_slow
-let i2_ma = 1000 * i2_slow
-echo "idd_ma = $&slow_ma"
+let e1d = 100 * abs($i1_dip / $i1_ref - 1)
+let e2d = 100 * abs($i2_dip / $i2_ref - 1)
+let dip = e1d
+if e2d > dip
+  let dip = e2d
+end
+if e1d > settle
+  let settle = e1d
+end
+if e2d > settle
+  let settle = e2d
+end
+let i1_ma = 1000 * $i1_slow
+let i2_ma = 1000 * $i2_slow
+echo "idd_ma = $slow_ma"
 echo "started_ma = $&started"
 echo "i1_ma = $&i1_ma"
 echo "i2_ma = $&i2_ma"
 echo "settle_pct = $&settle"
+echo "dip_pct = $&dip"
 .endc
 .end

@@ -70,17 +70,4 @@ xrcas2h div6 div7 vss sky130_fd_pr__res_high_po w=0.35 l=32.9
 xrcas2i div7 div8 vss sky130_fd_pr__res_high_po w=0.35 l=32.9
 xrcas2j div8 vss vss sky130_fd_pr__res_high_po w=0.35 l=32.9
 xccas2 vc2 vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54
-
-* add estimated wire loads; every MIM here has its bottom plate on vss
-cwire_vbp vbp vss 40f
-cwire_rep1 rep1 vss 10f
-cwire_tail1 tail1 vss 5f
-cwire_rep2 rep2 vss 10f
-cwire_tail2 tail2 vss 5f
-cwire_filt1 filt1 vss 5f
-cwire_filt2 filt2 vss 5f
-cwire_g1 g1 vss 10f
-cwire_g2 g2 vss 10f
-cwire_vc1 vc1 vss 10f
-cwire_vc2 vc2 vss 10f
 .ends bias_dist

@@ -47,12 +47,4 @@ xmsu_sense kick vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=
 * pull vbp down while kick is high, which starts the loop; the device then sits at Vgs = 0
 * 0.42 um at L = 0.5 um brings the stages within 10% by 1.2 us after a 100 ns ramp
 xmsu_start vbp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* add estimated wire loads
-cwire_vbp vbp vss 40f
-cwire_vbn vbn vss 15f
-cwire_src src vss 5f
-cwire_kick kick vss 2f
-* estimated wire load, bottom plate of the vbp bypass, 54 um square of met3 over substrate
-cbottom_byp vdd vss 100f
 .ends bias_ref

@@ -9,15 +9,9 @@ xm2 mid g2 s2 vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=20 ad=7.25 as=7.975 pd=
 * 60 fingers of 2.5 um, drains inside
 xm4 d2 vc2 mid vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=60 ad=21.75 as=22.475 pd=167.4 ps=172.98
 
-* source degeneration, three 101 ohm units for 34 ohm, which sets the stage gain by a resistor ratio
-xrs2a s2 vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs2b s2 vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs2c s2 vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-
-* estimated wire loads
-cwire_g2 g2 vss 5f
-cwire_mid mid vss 4f
-cwire_s2 s2 vss 5f
-cwire_d2 d2 vss 8f
-cwire_vc2 vc2 vss 5f
+* source degeneration, three 102 ohm units for 34 ohm, which sets the stage gain by a resistor ratio
+* l = 0.52 um, because Magic takes 0.08 um off each end of the body and refuses one under 0.35 um
+xrs2a s2 vss vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrs2b s2 vss vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrs2c s2 vss vss sky130_fd_pr__res_high_po w=5.73 l=0.52
 .ends gain_cascode

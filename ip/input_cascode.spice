@@ -10,13 +10,4 @@ xm1 x g1 s1 vss sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=70
 * its noise share is flat from 24 to 70 fingers, because M1's drain side dominates the node capacitance
 xm3 d1 vc1 x vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
 + ad=30.45 as=29 pd=222.18 ps=211.6
-
-* estimated wire load, gate bus and route to Lg
-cwire_g1 g1 vss 20f
-* estimated wire load, source bus and route to Ls
-cwire_s1 s1 vss 20f
-* estimated wire load, strap between M1 drains and M3 sources
-cwire_x x vss 8f
-* estimated wire load, drain bus and route to the interstage network
-cwire_d1 d1 vss 15f
 .ends input_cascode

@@ -2,17 +2,20 @@
 
 * input network of the input cascode, outside the core
 .subckt input_network rf_in g1 s1 vss
-* Cdc of 6.1 pF is 11 ohm at 2.44 GHz, bottom plate on rf_in
-xcdc gate_dc rf_in sky130_fd_pr__cap_mim_m3_1 w=55 l=55
-* estimated wire load, bottom plate of Cdc and the rf_in route
-cwire_rf_in rf_in vss 50f
 * Lg tunes out the gate capacitance together with Cdc
-xlg gate_dc gate_lg coil l=8.8n
+xlg rf_in gate_lg coil l=7.8n
+* place Cdc behind Lg, so that its bottom plate does not load rf_in
+* on rf_in it tied the port to vss, whose 0.1 nH return carries the output current, and K fell to 0.48 near 12 GHz
+xcdc gate_dc gate_lg sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+* estimated wire load, the rf_in route
+cwire_rf_in rf_in vss 20f
+* estimated wire load, bottom plate of Cdc, 55 um square of met3 over substrate
+cwire_bottom_cdc gate_lg vss 68f
 * Ls plus the 0.1 nH package return bring Re(Zin) to 50 ohm
-xls s1 vss coil l=0.4n
-* gate resistance estimate, 70 fingers of 5 um contacted at both ends at 48 ohm/sq
-* kept after extraction, because the kit's nfet has none
-rgate1 gate_lg g1 2
+xls s1 vss coil l=0.45n
+* gate resistance of the drawn M1, kept after extraction, because the kit's nfet has none and the extraction is C only
+* per finger 134 ohm of gate over 5 um and 141 ohm at each end (poly neck and two 152 ohm contacts), 70 in parallel, plus the buses
+rgate1 gate_dc g1 3.2
 .ends input_network
 
 .subckt lna rf_in rf_out vdd vss
@@ -22,13 +25,14 @@ xinput rf_in g1 s1 vss input_network
 xcore g1 s1 d1 g2 d2 vdd vss lna_core
 xmatching d1 gate_g2 d2 rf_out vdd vss matching
 
-* gate resistance estimate, 20 fingers of 2.5 um contacted at both ends at 48 ohm/sq
-rgate2 gate_g2 g2 3.3
+* gate resistance of the drawn M2, worked out the same way for 20 fingers of 2.5 um
+rgate2 gate_g2 g2 7
 
-* supply decoupling, 51 pF of MIM damped by 1 ohm of poly against the 1 nH supply path
+* supply decoupling, 51 pF of MIM damped by 4 ohm of poly against the 1 nH supply path
+* 4 ohm is near sqrt(L/C) of that path, and it returns less of the output current through vss, which keeps S12 under -32 dB
 xdecouple1 vdd decouple sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xdecouple2 vdd decouple sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xdecouple3 vdd decouple sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xdecouple4 vdd decouple sky130_fd_pr__cap_mim_m3_1 w=80 l=80
-xdamping decouple vss sky130_fd_pr__res_generic_po w=24 l=0.5
+xdamping decouple vss sky130_fd_pr__res_generic_po w=24 l=2.0
 .ends lna

@@ -108,6 +108,13 @@ def rollett(s):
     return k, np.abs(delta)
 
 
+def edwards_sinsky(s):
+    """Edwards-Sinsky mu at each frequency, seen from the input; above 1 is unconditionally stable."""
+    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
 def in_band(frequency, values, low, high, pick):
     """Worst value in a band, with pick = max or min; the band must hold a point."""
     frequency = np.asarray(frequency)

@@ -16,7 +16,7 @@ from ocarina import rf  # noqa: E402
 from reduction import figures, run_post  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-START, STOP, POINTS = 0.1e9, 10e9, 991
+START, STOP, POINTS = 0.1e9, 20e9, 1991
 
 
 def simulate(case, folder, **values):
@@ -57,6 +57,8 @@ def test_pad_known_answer(tmp_path, celsius):
     assert printed["nf_db"] == pytest.approx(expected, abs=0.02)
     assert printed["k_min"] > 1
     assert printed["delta_max"] == pytest.approx(0.25, abs=1e-3)
+    assert printed["k_wide_min"] == pytest.approx(2.125, abs=1e-3)
+    assert printed["mu_min"] == pytest.approx(4.0, abs=1e-2)
 
 
 def test_pad_swapped(tmp_path):
@@ -145,6 +147,25 @@ def test_rollett_known_answer():
     k, delta = rf.rollett(s)
     assert k[0] == pytest.approx((1 - 0.81 - 0.81 + abs(0.81 - 0.4) ** 2) / (2 * 0.4))
     assert delta[0] == pytest.approx(0.41)
+
+
+def test_mu_known_answer():
+    # matched pad: mu = 1 / |S12 S21|
+    s = np.array([[[0.0, 0.5], [0.5, 0.0]]], dtype=complex)
+    assert rf.edwards_sinsky(s)[0] == pytest.approx(4.0)
+
+    # unilateral amplifier: mu = 1 / |S22|, unequal on the two sides
+    s = np.array([[[0.6, 0.0], [3.0, 0.2j]]], dtype=complex)
+    assert rf.edwards_sinsky(s)[0] == pytest.approx(5.0)
+    assert rf.edwards_sinsky(rf.swap_ports(s))[0] == pytest.approx(1 / 0.6)
+
+    # a potentially unstable two-port reads below 1 together with K
+    s = np.array([[[0.9, 0.1], [4.0, 0.9]]], dtype=complex)
+    k, _ = rf.rollett(s)
+    mu = rf.edwards_sinsky(s)[0]
+    delta = 0.81 - 0.4
+    assert mu == pytest.approx(0.19 / (abs(0.9 - delta * 0.9) + 0.4))
+    assert mu < 1 and k[0] < 1
 
 
 def test_tone_known_answer():

@@ -14,7 +14,7 @@ rseries2 mid {port2} 16.667
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-sp lin 991 0.1g 10g
+sp lin 1991 0.1g 20g
 wrdata sparameters.txt S_1_1 S_2_1 S_1_2 S_2_2
 noise v(p2) vport1 lin 1 2.44g 2.44g
 setplot noise1

@@ -17,7 +17,7 @@ rfeedback a b 1k
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-sp lin 991 0.1g 10g
+sp lin 1991 0.1g 20g
 wrdata sparameters.txt S_1_1 S_2_1 S_1_2 S_2_2
 .endc
 .end

@@ -1,0 +1,45 @@
+Start-up testbench of the LNA core
+.include $ROOT/ip/lna_core.spice
+.include $ROOT/ip/coil.spice
+
+* supply ramp from 0 V through the chip's supply network
+.param ramp=100n
+vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+.include $ROOT/benches/board.spice
+
+* drains fed through the off-core coils, source through Ls
+xl1 vdd d1 coil l=12n
+xl2 vdd d2 coil l=6.9n
+xls s1 vss coil l=0.4n
+
+* gates held only by the core's own bias feeds, as behind the DC blocks
+xcore g1 s1 d1 g2 d2 vdd vss lna_core
+
+.control
+set num_threads=1
+
+* fast ramp, read 5 us after its end
+save i(vsupply)
+tran 1n 5.1u uic
+let last = length(time) - 1
+let fast = -1000 * i(vsupply)[last]
+set fast_ma = "$&fast"
+
+* slow ramp, read 5 us after its end
+alterparam ramp=100u
+reset
+save i(vsupply)
+tran 20n 105u uic
+let last = length(time) - 1
+let slow = -1000 * i(vsupply)[last]
+
+* lower of the two, in mA
+let started = slow
+if $fast_ma < slow
+  let started = $fast_ma
+end
+echo "fast_ma = $fast_ma"
+echo "slow_ma = $&slow"
+echo "started_ma = $&started"
+.endc
+.end

@@ -1,0 +1,362 @@
+"""Bias reference and distribution"""
+
+import math
+
+import gdstk
+
+from devices import (
+    MET1, MET2, MET3, MET4, NSDM, PSDM,
+    Mim, Mos, Resistor, label_pins, rect, tap_bar, tap_ring, via, write,
+)
+
+WIDTH = 286.0
+ROW_Y = 5.5            # diffusion bottom of the first mirror row and of the beta multiplier row
+ROW_PITCH = 7.0
+UNIT_PITCH = 6.2       # PMOS mirror units
+NMOS_PITCH = 3.2       # beta multiplier units
+RING_GAP = 1.0         # gate bus to the inner edge of a tap ring
+MIM_SIDE = 54.0
+MIM_GAP = 3.0
+MIM_Y = 32.5
+HEIGHT = MIM_Y + MIM_SIDE + 2.0
+
+# Common-centroid map of the mirror, point-symmetric about the middle unit.
+# a: reference vbn side, b: reference vbp side (diode), c: rep1 copy, d: rep2 copy, x: dummy.
+MIRROR = [
+    "xabcdabcdabcx",
+    "xcdadbdbdadcx",
+    "xcbadcbadcbax",
+]
+MIRROR_NETS = {"a": "vbn", "b": "vbp", "c": "rep1", "d": "rep2"}
+
+# Track heights over the fingers, as offsets from the diffusion bottom of a row
+PMOS_TRACKS = {"vdd": (0.2, 1.4), "vbn": (1.8, 2.2), "rep1": (2.6, 3.0), "rep2": (3.4, 3.8), "vbp": (4.2, 4.6)}
+NMOS_TRACKS = {"src": (0.2, 1.4), "vbn": (1.8, 2.2), "vss": (2.6, 3.0), "kick": (3.4, 3.8), "vbp": (4.2, 4.6)}
+
+
+def row_implant(cell, layer, units):
+    """Cover a row of devices with one implant, so no narrow gaps are left between them."""
+    left = min(unit.x for unit in units) - 0.125
+    right = max(unit.x + unit.width for unit in units) + 0.125
+    rect(cell, layer, left, units[0].y - 0.125, right, units[0].y + units[0].w + 0.125)
+
+
+def pad(cell, x0, y0, x1=None, y1=None):
+    """Join met1 and met2 over a box, 0.4 um square by default."""
+    x1 = x0 + 0.4 if x1 is None else x1
+    y1 = y0 + 0.4 if y1 is None else y1
+    via(cell, (x0, y0, x1, y1), MET1, MET2)
+
+
+def resistor_across(cell, x, y, w, l):
+    """Draw a res_high_po lying along x from x to x + its length; returns the left and right head boxes."""
+    scratch = gdstk.Cell("scratch")
+    part = Resistor(scratch, 0, 0, w, l)
+    length = 2 * Resistor.HEAD + l
+    for polygon in scratch.polygons:
+        polygon.rotate(math.pi / 2)
+        polygon.translate(x + length, y)
+        cell.add(polygon)
+
+    def turned(box):
+        hx0, hy0, hx1, hy1 = box
+        return (round(x + length - hy1, 3), round(y + hx0, 3), round(x + length - hy0, 3), round(y + hx1, 3))
+
+    return turned(part.heads[1]), turned(part.heads[0])
+
+
+def dummy(cell, unit):
+    """Tie the gate buses of a dummy to its first strip; the strips go to the supply track."""
+    strip = unit.strips[0]
+    bottom, top = unit.buses["bottom"], unit.buses["top"]
+    rect(cell, MET1, strip - 0.13, bottom[1], strip + 0.13, top[3])
+
+
+def draw(lib):
+    cell = lib.new_cell("bias")
+    pins = {}
+
+    # place the mirror array, three rows in one well
+    mirror_left = 100.59
+    first_unit = mirror_left + 3.1
+    columns = len(MIRROR[0])
+    mirror_right = first_unit + (columns - 1) * UNIT_PITCH + 5.61 + 1.6
+    row_ys = [ROW_Y + r * ROW_PITCH for r in range(len(MIRROR))]
+    ring_bottom = ROW_Y - 0.49 - RING_GAP
+    ring_top = row_ys[-1] + 5.49 + RING_GAP
+    mirror_ring = tap_ring(cell, mirror_left, ring_bottom, mirror_right, ring_top, nwell=True)
+
+    active_left = first_unit + UNIT_PITCH
+    active_right = first_unit + (columns - 2) * UNIT_PITCH + 5.61
+    rows = []
+    for r, pattern in enumerate(MIRROR):
+        y = row_ys[r]
+        units = []
+        for c, kind in enumerate(pattern):
+            unit = Mos(cell, first_unit + c * UNIT_PITCH, y, 5.0, 1.0, 4, pmos=True)
+            units.append(unit)
+            source = PMOS_TRACKS["vdd"]
+            if kind == "x":
+                dummy(cell, unit)
+                unit.strap(cell, range(5), y + source[0], y + source[1])
+                continue
+            unit.strap(cell, [0, 2, 4], y + source[0], y + source[1])
+            drain = PMOS_TRACKS[MIRROR_NETS[kind]]
+            unit.strap(cell, [1, 3], y + drain[0], y + drain[1])
+        rows.append(units)
+        row_implant(cell, PSDM, units)
+
+        # run the tracks along the row and tie the supply to both sides of the ring
+        for net, (t0, t1) in PMOS_TRACKS.items():
+            rect(cell, MET2, mirror_left - 0.29 if net == "vdd" else mirror_left + 0.5, y + t0,
+                 mirror_right + 0.29 if net == "vdd" else mirror_right - 0.6, y + t1)
+        for side in (mirror_left - 0.29, mirror_right):
+            pad(cell, side, y + PMOS_TRACKS["vdd"][0], side + 0.29, y + PMOS_TRACKS["vdd"][1])
+
+        # join the gate buses along the active units
+        for side in ("bottom", "top"):
+            box = units[1].buses[side]
+            rect(cell, MET1, active_left + 0.21, box[1], active_right - 0.21, box[3])
+
+    # fill the gate bands between rows and tie each to the vbp track below it
+    jog = first_unit + 6 * UNIT_PITCH + 2.6
+    for r in range(len(MIRROR) - 1):
+        low, high = row_ys[r], row_ys[r + 1]
+        rect(cell, MET1, active_left + 0.21, low + 5.21, active_right - 0.21, high - 0.21)
+        rect(cell, MET2, jog, low + PMOS_TRACKS["vbp"][0], jog + 0.4, low + 6.2)
+        pad(cell, jog, low + 5.8)
+
+    # join the rows at the ends of the array
+    joins = {"vbn": mirror_left + 0.5, "vbp": mirror_left + 1.3, "rep1": mirror_left + 2.1, "rep2": mirror_right - 1.0}
+    for net, x in joins.items():
+        t0, t1 = PMOS_TRACKS[net]
+        rect(cell, MET1, x, row_ys[0] + t0, x + 0.4, row_ys[-1] + t1)
+        for y in row_ys:
+            pad(cell, x, y + t0, x + 0.4, y + t1)
+
+    # place the beta multiplier row: sense device, dummy, four K units, unit device, four K units, dummy
+    nmos_left = 57.55
+    sense_x = nmos_left + 1.0
+    first_nmos = nmos_left + 2.85
+    nmos_count = 11
+    nmos_right = first_nmos + (nmos_count - 1) * NMOS_PITCH + 2.81 + 0.8
+    nmos_top = ROW_Y + 6.6
+    nmos_ring = tap_ring(cell, nmos_left, ring_bottom, nmos_right, nmos_top)
+    y = ROW_Y
+    track = {net: (y + t0, y + t1) for net, (t0, t1) in NMOS_TRACKS.items()}
+
+    sense = Mos(cell, sense_x, y, 5.0, 0.15, 2)
+    sense.strap(cell, [0, 2], *track["vss"])
+    sense.strap(cell, [1], *track["kick"])
+
+    nunits = []
+    for c in range(nmos_count):
+        unit = Mos(cell, first_nmos + c * NMOS_PITCH, y, 5.0, 0.3, 4)
+        nunits.append(unit)
+        if c in (0, nmos_count - 1):
+            dummy(cell, unit)
+            unit.strap(cell, range(5), *track["vss"])
+        elif c == nmos_count // 2:
+            unit.strap(cell, [0, 2, 4], *track["vss"])
+            unit.strap(cell, [1, 3], *track["vbn"])
+        else:
+            unit.strap(cell, [0, 2, 4], *track["src"])
+            unit.strap(cell, [1, 3], *track["vbp"])
+    row_implant(cell, NSDM, [sense] + nunits)
+    nmos_active_left = nunits[1].x + 0.21
+    nmos_active_right = nunits[-2].x + 2.81 - 0.21
+    for side in ("bottom", "top"):
+        box = nunits[1].buses[side]
+        rect(cell, MET1, nmos_active_left, box[1], nmos_active_right, box[3])
+
+    # feed the gate line above the row from tabs on the top buses
+    gate_line = (y + 5.6, y + 6.0)
+    gap_left = nmos_ring[2]
+    top_bus = nunits[1].buses["top"]
+    middle = nunits[nmos_count // 2].x + 1.2
+    for x, box in ((middle, top_bus), (sense.strips[1] - 0.2, sense.buses["top"])):
+        rect(cell, MET1, x, box[1], x + 0.4, gate_line[1])
+        pad(cell, x, gate_line[0])
+    rect(cell, MET2, sense.strips[1] - 0.2, gate_line[0], gap_left + 1.1, gate_line[1])
+
+    # run the tracks along the row
+    rect(cell, MET2, nmos_ring[0], track["vss"][0], nmos_ring[2], track["vss"][1])
+    for side in (nmos_ring[0], nmos_right):
+        pad(cell, side, track["vss"][0], side + 0.29, track["vss"][1])
+    rect(cell, MET2, 47.2, track["src"][0], nunits[-2].strips[4] + 0.13, track["src"][1])
+    rect(cell, MET2, nunits[1].x, track["vbn"][0], mirror_left + 0.9, track["vbn"][1])
+    rect(cell, MET2, 53.8, track["vbp"][0], mirror_left + 1.7, track["vbp"][1])
+    rect(cell, MET2, 53.0, track["kick"][0], sense.strips[1] + 0.13, track["kick"][1])
+
+    # join the gate line to vbn, and take rep1 down to its pin and up to its filter
+    pad(cell, gap_left + 0.7, gate_line[0])
+    pad(cell, gap_left + 0.7, track["vbn"][0])
+    rect(cell, MET1, gap_left + 0.7, track["vbn"][0], gap_left + 1.1, gate_line[1])
+    rep1_x = gap_left + 1.7
+    rep1_row = row_ys[0] + PMOS_TRACKS["rep1"][0]
+    rect(cell, MET2, rep1_x, rep1_row, mirror_left + 2.5, rep1_row + 0.4)
+    pad(cell, rep1_x, rep1_row)
+    pad(cell, rep1_x, 3.0)
+    rect(cell, MET1, rep1_x, 3.0, rep1_x + 0.4, 14.0)
+    rect(cell, MET2, rep1_x, 0.0, rep1_x + 0.4, 3.4)
+    pins["rep1"] = (MET2, (rep1_x, 0.0, rep1_x + 0.4, 1.0))
+
+    # stand the degeneration resistor on the ground rail
+    rset = Resistor(cell, 44.0, 2.2, 2.85, 3.4)
+    pad(cell, 47.2, track["src"][0], 48.2, track["src"][1])
+    rect(cell, MET1, 47.2, track["src"][0], 48.2, 9.0)
+    rect(cell, MET1, rset.heads[1][2] - 0.3, 8.0, 48.2, 9.0)
+
+    # place the start-up devices
+    pull = Mos(cell, 25.0, 22.0, 0.42, 20.0, 1, pmos=True)
+    pull_ring = tap_ring(cell, 24.0, 20.8, 46.62, 23.6, nwell=True)
+    rect(cell, MET1, pull_ring[0], 22.05, pull.strips[0] + 0.13, 22.37)
+    start = Mos(cell, 36.0, 17.5, 0.42, 0.5, 1)
+    tap_bar(cell, 34.4, 17.0, 34.9, 18.4)
+    rect(cell, MET1, 34.6, 17.55, start.strips[0] + 0.13, 17.9)
+
+    # ground the pull-up gate
+    pull_bus = pull.buses["bottom"]
+    rect(cell, MET1, 30.0, 21.1, 30.4, pull_bus[3])
+    pad(cell, 30.0, 21.1)
+    rect(cell, MET2, 30.0, 17.4, 30.4, 21.5)
+    rect(cell, MET2, 30.0, 17.4, 34.89, 17.8)
+    pad(cell, 34.4, 17.4, 34.9, 18.0)
+
+    # wire kick
+    rect(cell, MET2, 53.0, track["kick"][0], 53.4, 22.42)
+    drain = pull.strips[1]
+    pad(cell, drain - 0.13, 22.03, drain + 0.13, 22.42)
+    rect(cell, MET2, drain - 0.13, 22.03, 53.4, 22.42)
+    start_bus = start.buses["top"]
+    rect(cell, MET1, start_bus[0] + 0.15, start_bus[1], start_bus[0] + 0.55, 18.85)
+    pad(cell, start_bus[0] + 0.15, 18.45)
+    rect(cell, MET2, start_bus[0] + 0.15, 18.45, 53.4, 18.85)
+
+    # bring vbp to the start drain
+    pad(cell, 53.8, track["vbp"][0])
+    rect(cell, MET1, 50.0, track["vbp"][0], 54.2, track["vbp"][1])
+    rect(cell, MET1, 50.0, track["vbp"][0], 50.4, 17.9)
+    rect(cell, MET1, start.strips[1] - 0.13, 17.55, 50.4, 17.9)
+
+    # draw the ground rail and the vdd channel
+    rail = rect(cell, MET1, 32.6, 1.6, 280.4, 2.6)
+    rect(cell, MET1, 60.0, 0.0, 90.0, 2.6)
+    pins["vss"] = (MET1, (60.0, 0.0, 90.0, 1.0))
+    for x in (nmos_ring[0] + 1.0, 75.0, nmos_ring[2] - 2.0):
+        rect(cell, MET1, x, 2.0, x + 1.0, nmos_ring[1] + 0.29)
+    rect(cell, MET1, 30.0, 26.6, mirror_ring[0] + 0.29, 27.0)
+    rect(cell, MET1, mirror_ring[0], 26.0, mirror_ring[0] + 0.29, 27.0)
+    rect(cell, MET1, 30.0, pull_ring[3] - 0.29, 30.6, 27.0)
+
+    # place the input-side filter row
+    row = 13.6
+    filt1_left, filt1_right = resistor_across(cell, 72.5, row, 0.35, 19.6)
+    feed1_left, feed1_right = resistor_across(cell, 18.54, row, 0.35, 48.3)
+    rect(cell, MET1, filt1_right[0], row - 0.025, rep1_x + 0.4, row + 0.375)
+    rect(cell, MET1, feed1_right[0] + 1.0, row - 0.025, filt1_left[2] - 1.0, row + 0.375)
+    filt1_x = 71.4
+    pad(cell, filt1_x, row - 0.025)
+    rect(cell, MET1, 17.0, row - 0.025, feed1_left[2] - 1.0, row + 0.375)
+    pad(cell, 17.0, row - 0.025)
+    rect(cell, MET2, 17.0, 0.0, 17.4, row + 0.375)
+    pins["g1"] = (MET2, (17.0, 0.0, 17.4, 1.0))
+
+    # place the output-side filter, feed and cascode resistors
+    rep2_row = row_ys[0] + PMOS_TRACKS["rep2"][0]
+    rect(cell, MET2, mirror_right - 1.0, rep2_row, 188.0, rep2_row + 0.4)
+    pad(cell, 187.6, rep2_row)
+    rect(cell, MET2, 187.6, 0.0, 188.0, rep2_row + 0.4)
+    pins["rep2"] = (MET2, (187.6, 0.0, 188.0, 1.0))
+    filt2_left, filt2_right = resistor_across(cell, 189.0, rep2_row + 0.025, 0.35, 19.6)
+    feed2_left, feed2_right = resistor_across(cell, 214.5, rep2_row + 0.025, 0.35, 12.0)
+    cas1_left, cas1_right = resistor_across(cell, 189.0, rep2_row - 1.175, 0.35, 19.6)
+    rect(cell, MET1, 187.6, rep2_row, 189.5, rep2_row + 0.4)
+    rect(cell, MET1, 187.6, rep2_row - 1.2, 188.0, rep2_row + 0.4)
+    rect(cell, MET1, 187.6, rep2_row - 1.2, 189.5, rep2_row - 0.8)
+    rect(cell, MET1, filt2_right[2] - 0.76, rep2_row, feed2_left[0] + 0.8, rep2_row + 0.4)
+    filt2_x = 213.2
+    pad(cell, filt2_x, rep2_row)
+    cas1_x = 211.5
+    pad(cell, cas1_x, rep2_row - 1.2)
+    rect(cell, MET2, cas1_x, rep2_row - 1.2, cas1_x + 0.4, 27.9)
+    rect(cell, MET1, feed2_right[2] - 0.6, rep2_row, 231.6, rep2_row + 0.4)
+    pad(cell, 231.2, rep2_row)
+    rect(cell, MET2, 231.2, 0.0, 231.6, rep2_row + 0.4)
+    pins["g2"] = (MET2, (231.2, 0.0, 231.6, 1.0))
+
+    # stack the divider, joined at alternate ends
+    divider_x = 234.0
+    heads = []
+    for k in range(10):
+        heads.append(resistor_across(cell, divider_x, 3.9 + k * 1.2, 0.35, 32.9))
+    for k in range(9):
+        end = 1 if k % 2 == 0 else 0
+        low, high = heads[k][end], heads[k + 1][end]
+        x0 = low[2] - 0.66 if end else low[0] - 0.03
+        rect(cell, MET1, x0, low[1] - 0.05, x0 + 0.66, high[3] + 0.05)
+    rect(cell, MET1, divider_x - 0.6, 2.0, divider_x, 4.3)
+    rect(cell, MET1, divider_x - 0.6, 3.9, divider_x + 1.0, 4.3)
+    top_y = 3.9 + 9 * 1.2
+    rect(cell, MET1, divider_x - 0.6, top_y, divider_x + 1.0, top_y + 0.35)
+    rect(cell, MET1, divider_x - 0.6, top_y, divider_x, 16.9)
+    rect(cell, MET1, mirror_ring[2] - 0.29, 16.3, divider_x, 16.9)
+    vc2_y = 3.9 + 8 * 1.2 + 0.5
+    rect(cell, MET1, heads[8][1][2] - 0.66, vc2_y, 272.3, vc2_y + 0.4)
+    vc2_x = 271.9
+    pad(cell, vc2_x, vc2_y)
+    rect(cell, MET2, vc2_x, 0.0, vc2_x + 0.4, MIM_Y - 2.4)
+    pins["vc2"] = (MET2, (vc2_x, 0.0, vc2_x + 0.4, 1.0))
+
+    # run vc1 along the channel to the left edge and down to its pin
+    channel = (27.5, 27.9)
+    rect(cell, MET1, 2.0, channel[0], cas1_x + 0.4, channel[1])
+    pad(cell, cas1_x, channel[0])
+    pad(cell, 2.0, channel[0])
+    rect(cell, MET2, 2.0, 0.0, 2.4, MIM_Y - 2.4)
+    pins["vc1"] = (MET2, (2.0, 0.0, 2.4, 1.0))
+
+    # place the capacitors along the top
+    names = ["cas1", "filt1", "bypass", "filt2", "cas2"]
+    island_x = {"cas1": 2.0, "filt1": filt1_x, "bypass": 141.0, "filt2": filt2_x, "cas2": vc2_x}
+    mims = {}
+    for k, name in enumerate(names):
+        x = 2.0 + k * (MIM_SIDE + MIM_GAP)
+        mims[name] = Mim(cell, x, MIM_Y, MIM_SIDE, MIM_SIDE)
+        # Keep each island 2.4 um below the capacitor, because Magic wants 1.34 um from the
+        # capacitor to any met3 that is not its bottom plate.
+        x0 = island_x[name]
+        via(cell, (x0, MIM_Y - 4.0, x0 + 5.0, MIM_Y - 2.4), MET2, MET4)
+        rect(cell, MET4, x0 + 1.0, MIM_Y - 4.0, x0 + 5.0, MIM_Y + 1.0)
+    rect(cell, MET2, filt1_x, row - 0.025, filt1_x + 0.4, MIM_Y - 2.4)
+    rect(cell, MET2, filt2_x, rep2_row, filt2_x + 0.4, MIM_Y - 2.4)
+
+    # drop vbp from the bypass top plate to the mirror
+    top_bus = rows[-1][1].buses["top"]
+    rect(cell, MET1, 143.0, top_bus[1], 143.4, top_bus[3] + 0.6)
+    pad(cell, 143.0, top_bus[3] + 0.2)
+    rect(cell, MET2, 143.0, top_bus[3] + 0.2, 143.4, MIM_Y - 2.4)
+
+    # tie the bottom plates
+    edge = (MIM_Y - 0.95, MIM_Y - 0.15)
+    for x in (120.0, 155.0):
+        via(cell, (x, edge[0], x + 10.0, edge[1]), MET2, MET3)
+        rect(cell, MET2, x, mirror_ring[3] - 0.29, x + 10.0, edge[1])
+        pad(cell, x, mirror_ring[3] - 0.29, x + 10.0, mirror_ring[3])
+    for x0, x1, drop in ((30.0, 66.0, 32.6), (200.0, 280.4, 279.0)):
+        for x in (x0, x1 - 6.0):
+            via(cell, (x, edge[0], x + 6.0, edge[1]), MET2, MET3)
+        rect(cell, MET2, x0, edge[0], x1, edge[1])
+        rect(cell, MET2, drop, 1.6, drop + 1.4, edge[1])
+        pad(cell, drop, 1.6, drop + 1.4, 2.6)
+    rect(cell, MET3, 124.0, HEIGHT - 2.0, 162.0, HEIGHT)
+    pins["vdd"] = (MET3, (124.0, HEIGHT - 1.0, 162.0, HEIGHT))
+
+    # label the pins
+    pins = {name: (layer, tuple(round(value, 3) for value in box)) for name, (layer, box) in pins.items()}
+    label_pins(cell, pins)
+    return cell, pins
+
+
+if __name__ == "__main__":
+    write(draw, "bias")

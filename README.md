@@ -1,9 +1,9 @@
 # ocarina-lna
 
-ocarina-lna is a 2.4 GHz low-noise amplifier for the receive path of a SKY130 ISM-band radio. It is hard IP: a two-stage single-ended cascode with lumped matching and its own constant-gm bias, designed at transistor level in ngspice on the sky130A PDK. Its input device is sized by noise-matched sizing from the project's own gm/ID and noise tables, and source degeneration then brings the input resistance to 50 ohm. The coils are lumped models with a Q of 10 at 2.44 GHz and sit outside the core, as do the matching and decoupling MIM capacitors.
+ocarina-lna is a 2.4 GHz low-noise amplifier for the receive path of a SKY130 ISM-band radio. It is hard IP: a two-stage single-ended cascode with lumped matching and its own constant-gm bias, designed at transistor level in ngspice on the sky130A PDK, with its core drawn by a gdstk script. Its input device is sized by noise-matched sizing from the project's own gm/ID and noise tables, and source degeneration then brings the input resistance to 50 ohm. The coils are lumped models with a Q of 10 at 2.44 GHz and sit outside the core, as do the matching and decoupling MIM capacitors.
 
 ```
- rf_in ─ Cdc ─ Lg ─ Rg1 ─┬─ g1 ┌──────────── lna_core ─────────────┐
+ rf_in ─ Lg ─ Cdc ─ Rg1 ─┬─ g1 ┌──────────── lna_core ─────────────┐
                          │     │ input_cascode   M1 + M3 ── d1 ─────┼─ interstage network ─ Rg2 ─┐
                         s1 ─ Ls│ gain_cascode    M2 + M4 ── d2 ─────┼─ output network ─ rf_out   │
                          │     │ bias_ref   beta multiplier         │   g2 ◄────────────────────┘
@@ -11,24 +11,40 @@ ocarina-lna is a 2.4 GHz low-noise amplifier for the receive path of a SKY130 IS
                                └────────────────────────────────────┘
 ```
 
-## Results at the typical corner
+## Results
 
-Every figure below is from the schematic (not yet extracted) at tt, 1.8 V and 27 C, printed by `make` (the testbenches rf, tone, startup and output through `signoff sim signoff/lna.toml BENCH --corner tt`).
+Every figure below is from the extracted core (capacitance only) with the off-core networks as schematic, printed by `signoff sim signoff/lna.toml BENCH --corner CORNER` for the named testbench. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
-| figure | value | specification |
+| figure | tt | worst corner | specification |
+|---|---|---|---|
+| S21 at 2.44 GHz (rf) | 15.72 dB | 13.69 dB at ss_hot, 16.36 dB at ff_cold | 12 to 18 dB |
+| NF at 2.44 GHz, 290 K source (rf) | 3.24 dB | 4.03 dB at ss_hot | at most 4.5 dB |
+| S11, 2.40 to 2.48 GHz (rf) | -12.55 dB | -10.9 dB at ss_cold | at most -7 dB |
+| S12, 2.40 to 2.48 GHz (rf) | -32.96 dB | -32.96 dB at tt | at most -30 dB |
+| S22, 2.40 to 2.48 GHz (rf) | -8.7 dB | -4.4 dB at ff_cold | at most -10 dB (stretch, not met) |
+| Rollett K, 0.1 to 10 GHz, lowest (rf) | 3.17 | 2.39 at ff_cold | above 1 |
+| Rollett K, 0.1 to 20 GHz, lowest (rf) | 1.61 | 1.49 at ff_cold | at least 1 (project row) |
+| \|Delta\|, 0.1 to 10 GHz, highest (rf) | 0.998 | 0.998 | below 1 |
+| transducer gain of a -30 dBm tone (tone) | 15.70 dB | 13.64 dB at ss_hot | 12 to 18 dB |
+| supply current (startup) | 8.4 mA | | at most 11 mA, at tt |
+| start-up current, lower of two ramps (startup) | 8.40 mA | 5.67 mA at ss_cold | at least 2.75 mA |
+| drain load at d2 (output) | 380 ohm | 324 ohm at ss_cold | at least 160 ohm (project row) |
+
+The figures at every corner, over 20 mismatch samples, at the crossings of the ranges and the corner spread are in doc/design_notes.rst, and the open items in signoff/pending. The input 1 dB compression point is a row of the model, which is not built yet. The power sweep (`make sweep`, extracted core) gives -14.1 dBm at tt and -16.5 dBm at ss_cold.
+
+## Layout
+
+![The drawn core](doc/lna_core.png)
+
+The core (both cascodes and the bias) is 288.6 by 125.1 um. `make layout` builds it into build/layout/lna_core.gds, and `make picture` redraws the picture above from it. signoff/lna_core.toml signs the core off alone: zero DRC errors in Magic and KLayout, an LVS match, and the start-up of the core on its extracted netlist (5.69 mA at ss_cold). In signoff/lna.toml the core is simulated from its extracted layout.
+
+| core port | layer | edge |
 |---|---|---|
-| S21 at 2.44 GHz | 15.2 dB | 12 to 18 dB |
-| NF at 2.44 GHz, 290 K source | 3.05 dB | at most 4.5 dB |
-| S11, 2.40 to 2.48 GHz | -15.0 dB | at most -7 dB |
-| S12, 2.40 to 2.48 GHz | -32.2 dB | at most -30 dB |
-| S22, 2.40 to 2.48 GHz | -4.35 dB | at most -10 dB (stretch, not met) |
-| Rollett K, 0.1 to 10 GHz, lowest | 2.30 | above 1 |
-| \|Delta\|, 0.1 to 10 GHz, highest | 0.998 | below 1 |
-| transducer gain of a -30 dBm tone | 15.2 dB | 12 to 18 dB |
-| supply current | 8.4 mA | at most 11 mA |
-| drain load at d2 | 215 ohm | at least 160 ohm (project row) |
-
-The figures at every corner, the corner spread and the open items are in doc/design_notes.rst and signoff/pending. The input 1 dB compression point is a row of the model, which is not built yet. The power sweep (`make sweep`, schematic) gives -14.5 dBm at tt.
+| g1, s1 | met3, met2 | left |
+| d1, g2 | met3 | bottom |
+| d2 | met2 | right |
+| vdd | met3 | top |
+| vss | met1 | bottom, and the guard ring around the core |
 
 ## Ports
 
@@ -43,11 +59,12 @@ Note that vss is the return of both RF ports. Its inductance to the board's RF g
 
 ## Using it
 
-You need the machine's ngspice, Magic, netgen, KLayout and the sky130A PDK under `PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. The design is signed off only where the last line of `signoff run` reads SIGNOFF PASS. Until then it ends in SIGNOFF OPEN, with every open item on signoff/pending.
+You need the machine's ngspice, Magic, netgen, KLayout and the sky130A PDK under `PDK_ROOT`, Python 3 with NumPy, gdstk and pytest, and `signoff`, the project's sign-off tool. `make picture` also needs the klayout Python module ($PYTHON_EXE has it). The design is signed off only where the last line of `signoff run` reads SIGNOFF PASS. Until then it ends in SIGNOFF OPEN, with every open item on signoff/pending.
 
 ```
 make        # the typical-corner testbenches and their table
-make test   # the unit tests, then signoff run on every configuration in signoff/
+make layout # the drawn core, into build/layout
+make test   # the layout, the unit tests, then signoff run on every configuration in signoff/
 ```
 
 Other targets: `make tables` writes the gm/ID, fT and noise-parameter tables of nfet_01v8 to build/tables, and `make sweep` runs the transistor-level power sweeps of the LNA and of the gain stage at tt, ss_cold and ff_cold. The block testbenches are in benches/blocks.toml, for `signoff sim benches/blocks.toml BENCH --corner CORNER`, and benches/crossings.toml adds three crossings of the ranges to the same testbenches.
@@ -57,9 +74,10 @@ Other targets: `make tables` writes the gm/ID, fT and noise-parameter tables of 
 | folder | contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top level lna.spice |
+| layout/ | the gdstk scripts of the core and its three cells, and the PDK's devices they use |
 | benches/ | ngspice testbenches and the scripts that reduce their output |
 | ocarina/ | the RF measurement code (S-parameters, K, Delta, NF, tone amplitude) |
-| scripts/ | sizing tables, power sweep and the results table |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| scripts/ | sizing tables, power sweep, the results table and the layout picture |
+| signoff/ | the sign-off configurations of the LNA and of its core, the locked limits and the pending list |
 | tests/ | unit tests, their cases, and the planted faults |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review and the picture of the core |
