@@ -557,6 +557,11 @@ The testbenches of the whole LNA and the gain_stage and bias testbenches were ru
 
 Every row of the specification and of the project holds at the crossings. The output network's tuning above the band relies on slow process coming with high capacitance, and ss_cold_lowrc, where it does not, still gives 14.83 dB. The supply current of 11.25 mA at ff_hot_lowvdd is above 11 mA, but the specification sets that limit at 1.8 V and 27 C only. The gain stage's output P1dB is below the plan's 0 dBm at two crossings, as at ss_cold. The bias testbench gives stage currents of 3.40 / 4.15 mA, 3.72 / 4.19 mA and 4.89 / 5.46 mA there.
 
+Planted faults
+--------------
+
+Two slips are planted in copies of the project by signoff's fault check. The start-up device's gate tied to vss instead of kick (tests/faults/startup_gate.patch) is applied to the schematic and to the layout script alike, so the drawn core still matches and the startup row must catch it. With the core drawn, a slip in the schematic alone no longer reaches any testbench of the whole LNA, which simulates the extracted layout. The via1 array under the third degeneration unit of M2 left out of the layout script (tests/faults/degeneration_contact.patch) must fail LVS in signoff/lna_core.toml. In a copy, the first gave 0.005 mA at tt and ss_cold against the startup row's 2.75 mA, and the second gave 11 res_high_po in the layout against 10 in the schematic.
+
 What was not run
 ----------------
 
