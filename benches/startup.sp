@@ -2,9 +2,8 @@ Start-up testbench of the LNA
 .include $ROOT/ip/lna_core.spice
 .include $ROOT/ip/lna.spice
 
-* supply ramp from 0 V through the chip's supply network, then a dip to 0.6 V for 2 us
-* the dip starts after the end of the run until alterparam moves it in
-.param ramp=100n dip=1 low=0.6
+* supply ramp from 0 V through the chip's supply network, then a dip to 0.6 V for 2 us at 10 us
+.param ramp=100n dip=10u low=0.6
 vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd} {dip} {vdd} {dip + 100n} {low} {dip + 2.1u} {low} {dip + 2.2u} {vdd})
 .include $ROOT/benches/board.spice
 
@@ -26,19 +25,26 @@ set i1_ref = "$&i1_op"
 set i2_ref = "$&i2_op"
 echo "op: i1 $i1_ref A, i2 $i2_ref A"
 
-* fast ramp, read 5 us after its end
+* fast ramp and dip, read 5 us after the end of the ramp and 5 us after the supply is back
+* linearize puts the 1 ns steps on a fixed grid, so that 5.1 us is point 5100
 save i(vsupply) l.xlna.xinput.xls.lcoil#branch l.xlna.xmatching.xl2.lcoil#branch
-tran 1n 5.1u uic
+tran 1n 17.2u uic
 let last = length(time) - 1
-let idd_end = -1000 * i(vsupply)[last]
 let i1_end = l.xlna.xinput.xls.lcoil#branch[last]
 let i2_end = l.xlna.xmatching.xl2.lcoil#branch[last]
+set i1_dip = "$&i1_end"
+set i2_dip = "$&i2_end"
+linearize i(vsupply) l.xlna.xinput.xls.lcoil#branch l.xlna.xmatching.xl2.lcoil#branch
+let idd_end = -1000 * i(vsupply)[5100]
+let i1_end = l.xlna.xinput.xls.lcoil#branch[5100]
+let i2_end = l.xlna.xmatching.xl2.lcoil#branch[5100]
 set fast_ma = "$&idd_end"
 set i1_fast = "$&i1_end"
 set i2_fast = "$&i2_end"
 
-* slow ramp, read 5 us after its end
+* slow ramp with the dip moved past the end of the run, read 5 us after the ramp
 alterparam ramp=100u
+alterparam dip=1
 reset
 save i(vsupply) l.xlna.xinput.xls.lcoil#branch l.xlna.xmatching.xl2.lcoil#branch
 tran 20n 105u uic
@@ -49,18 +55,6 @@ let i2_slow = l.xlna.xmatching.xl2.lcoil#branch[last]
 set slow_ma = "$&slow_ma"
 set i1_slow = "$&i1_slow"
 set i2_slow = "$&i2_slow"
-
-* supply dip after the fast ramp has settled, read 5 us after the supply is back
-alterparam ramp=100n
-alterparam dip=10u
-reset
-save i(vsupply) l.xlna.xinput.xls.lcoil#branch l.xlna.xmatching.xl2.lcoil#branch
-tran 1n 17.2u uic
-let last = length(time) - 1
-let i1_dip = l.xlna.xinput.xls.lcoil#branch[last]
-let i2_dip = l.xlna.xmatching.xl2.lcoil#branch[last]
-set i1_dip = "$&i1_dip"
-set i2_dip = "$&i2_dip"
 
 * figures in mA and percent
 let started = $slow_ma

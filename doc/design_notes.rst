@@ -336,7 +336,7 @@ Every figure in this table is from the extracted core, printed by the testbenche
      - 5.16 / 6.05
      - 445
 
-S21 spans 13.69 to 16.36 dB, inside the specification's 12 to 18 dB with 1.7 dB to spare at both ends. NF is highest at ss_hot, 4.03 dB against 4.5 dB. The magnitude of Delta is at most 0.998 at every corner, highest at 0.1 GHz, where both DC-blocked ports reflect almost fully, and mu (Edwards-Sinsky, from 0.1 to 20 GHz) is at least 1.0001 at every corner. After a 2 us dip of the supply to 0.6 V, and 5 us after a 100 ns and a 100 us ramp, both stage currents are within 0.5% of their operating point at every corner (startup testbench, settle_pct and dip_pct). The core alone starts with 5.69 mA at ss_cold (startup testbench of signoff/lna_core.toml, extracted).
+S21 spans 13.69 to 16.36 dB, inside the specification's 12 to 18 dB with 1.7 dB to spare at both ends. NF is highest at ss_hot, 4.03 dB against 4.5 dB. The magnitude of Delta is at most 0.998 at every corner, highest at 0.1 GHz, where both DC-blocked ports reflect almost fully, and mu (Edwards-Sinsky, from 0.1 to 20 GHz) is at least 1.0001 at every corner. After a 2 us dip of the supply to 0.6 V, and 5 us after a 100 ns and a 100 us ramp, both stage currents are within 0.5% of their operating point at every corner (startup testbench, settle_pct and dip_pct). The core alone starts with 5.68 mA at ss_cold (startup testbench of signoff/lna_core.toml, extracted).
 
 Mismatch
    Over 20 fixed mismatch samples of the extracted core (``signoff sim signoff/lna.toml rf --corner CORNER --samples 20``), the spread is:

@@ -6,7 +6,7 @@ import gdstk
 
 from devices import (
     MET1, MET2, MET3, MET4, NSDM, PSDM,
-    Mim, Mos, Resistor, label_pins, rect, tap_bar, tap_ring, via, write,
+    Mim, Mos, Resistor, cover, label_pins, rect, tap_bar, tap_ring, via, write,
 )
 
 WIDTH = 286.0
@@ -32,13 +32,6 @@ MIRROR_NETS = {"a": "vbn", "b": "vbp", "c": "rep1", "d": "rep2"}
 # Track heights over the fingers, as offsets from the diffusion bottom of a row
 PMOS_TRACKS = {"vdd": (0.2, 1.4), "vbn": (1.8, 2.2), "rep1": (2.6, 3.0), "rep2": (3.4, 3.8), "vbp": (4.2, 4.6)}
 NMOS_TRACKS = {"src": (0.2, 1.4), "vbn": (1.8, 2.2), "vss": (2.6, 3.0), "kick": (3.4, 3.8), "vbp": (4.2, 4.6)}
-
-
-def row_implant(cell, layer, units):
-    """Cover a row of devices with one implant, so no narrow gaps are left between them."""
-    left = min(unit.x for unit in units) - 0.125
-    right = max(unit.x + unit.width for unit in units) + 0.125
-    rect(cell, layer, left, units[0].y - 0.125, right, units[0].y + units[0].w + 0.125)
 
 
 def pad(cell, x0, y0, x1=None, y1=None):
@@ -104,7 +97,7 @@ def draw(lib):
             drain = PMOS_TRACKS[MIRROR_NETS[kind]]
             unit.strap(cell, [1, 3], y + drain[0], y + drain[1])
         rows.append(units)
-        row_implant(cell, PSDM, units)
+        cover(cell, PSDM, [unit.implant for unit in units])
 
         # run the tracks along the row and tie the supply to both sides of the ring
         for net, (t0, t1) in PMOS_TRACKS.items():
@@ -162,7 +155,7 @@ def draw(lib):
         else:
             unit.strap(cell, [0, 2, 4], *track["src"])
             unit.strap(cell, [1, 3], *track["vbp"])
-    row_implant(cell, NSDM, [sense] + nunits)
+    cover(cell, NSDM, [unit.implant for unit in [sense] + nunits])
     nmos_active_left = nunits[1].x + 0.21
     nmos_active_right = nunits[-2].x + 2.81 - 0.21
     for side in ("bottom", "top"):

@@ -88,6 +88,12 @@ def write(draw, name):
     return cell, pins
 
 
+def cover(cell, layer, boxes):
+    """Draw one implant over a group of devices, so that no gap under its spacing is left between them."""
+    rect(cell, layer, min(b[0] for b in boxes), min(b[1] for b in boxes),
+         max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
 def cut_array(cell, cut, x0, y0, x1, y1, size, space):
     """Fill a box with as many cuts as fit, centred."""
     columns = max(1, int(math.floor((x1 - x0 - size) / (size + space) + 1e-9)) + 1)
@@ -144,7 +150,7 @@ class Mos:
         # diffusion and implant
         rect(cell, DIFF, x, y, x + self.width, y + w)
         implant = PSDM if pmos else NSDM
-        rect(cell, implant, x - IMPLANT, y - IMPLANT, x + self.width + IMPLANT, y + w + IMPLANT)
+        self.implant = rect(cell, implant, x - IMPLANT, y - IMPLANT, x + self.width + IMPLANT, y + w + IMPLANT)
 
         # gate fingers, run into the buses
         gap = BUS_GAP_P if pmos else BUS_GAP

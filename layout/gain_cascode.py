@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import MET1, MET2, NSDM, RPM, STRIP, Mos, Resistor, label_pins, rect, tap_ring, via, write  # noqa: E402
+from devices import MET1, MET2, NSDM, RPM, STRIP, Mos, Resistor, cover, label_pins, rect, tap_ring, via, write  # noqa: E402
 
 W = 2.5          # finger width of M2, M4 and their replicas
 ROW_M2 = 7.4     # diffusion of the M2 row
@@ -31,7 +31,7 @@ def draw(lib):
     degeneration = [Resistor(cell, 10.6 + i * 6.73, 1.0, 5.73, 0.52) for i in range(3)]
 
     # one rpm over the row, since the units sit closer than its spacing
-    rect(cell, RPM, degeneration[0].box[0], degeneration[0].box[1], degeneration[-1].box[2], degeneration[-1].box[3])
+    cover(cell, RPM, [unit.box for unit in degeneration])
 
     # M2 and its replica in one row, M4 and its replica above
     m2 = Mos(cell, 10.6, ROW_M2, W, 0.15, 20, rows=2, split=W / 2)
@@ -40,7 +40,7 @@ def draw(lib):
     cas2 = Mos(cell, 10.6 - 0.37 - 1.73, ROW_M4, W, 0.15, 3)
 
     # one nsdm over M4 and its replica, which sit closer than its spacing
-    rect(cell, NSDM, cas2.x, ROW_M4 - 0.125, m4.x, ROW_M4 + W + 0.125)
+    cover(cell, NSDM, [cas2.implant, m4.implant])
 
     # straps: sources low in each row, drains high
     low = (ROW_M2 + 0.1, ROW_M2 + 1.05)

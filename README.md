@@ -28,7 +28,7 @@ Every figure below is from the extracted core (capacitance only) with the off-co
 | transducer gain of a -30 dBm tone (tone) | 15.70 dB | 13.64 dB at ss_hot | 12 to 18 dB |
 | supply current (startup) | 8.4 mA | | at most 11 mA, at tt |
 | start-up current, lower of two ramps (startup) | 8.40 mA | 5.67 mA at ss_cold | at least 2.75 mA |
-| drain load at d2 (output) | 380 ohm | 324 ohm at ss_cold | at least 160 ohm (project row) |
+| drain load at d2 (output) | 380 ohm | 324 ohm at ss_hot | at least 160 ohm (project row) |
 
 The figures at every corner, over 20 mismatch samples, at the crossings of the ranges and the corner spread are in doc/design_notes.rst, and the open items in signoff/pending. The input 1 dB compression point is a row of the model, which is not built yet. The power sweep (`make sweep`, extracted core) gives -14.1 dBm at tt and -16.5 dBm at ss_cold.
 
@@ -36,7 +36,7 @@ The figures at every corner, over 20 mismatch samples, at the crossings of the r
 
 ![The drawn core](doc/lna_core.png)
 
-The core (both cascodes and the bias) is 288.6 by 125.1 um. `make layout` builds it into build/layout/lna_core.gds, and `make picture` redraws the picture above from it. signoff/lna_core.toml signs the core off alone: zero DRC errors in Magic and KLayout, an LVS match, and the start-up of the core on its extracted netlist (5.69 mA at ss_cold). In signoff/lna.toml the core is simulated from its extracted layout.
+The core (both cascodes and the bias) is 288.6 by 125.1 um. `make layout` builds it into build/layout/lna_core.gds, and `make picture` redraws the picture above from it. signoff/lna_core.toml signs the core off alone: zero DRC errors in Magic and KLayout, an LVS match, and the start-up of the core on its extracted netlist (5.68 mA at ss_cold). In signoff/lna.toml the core is simulated from its extracted layout.
 
 | core port | layer | edge |
 |---|---|---|
