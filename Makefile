@@ -1,12 +1,15 @@
 # ocarina-lna
 
 PYTHON ?= python3
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/lna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := rf tone startup output
+BENCHES := rf tone startup output model
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CORNER ?= tt
 
-.PHONY: all results test layout picture tables sweep clean
+.PHONY: all results test layout picture tables sweep views datasheet clean
 
 all: results
 
@@ -40,6 +43,20 @@ tables:
 
 sweep:
 	$(PYTHON) scripts/sweep.py
+
+# Touchstone files of the model at every corner, with noise parameters, for integrators
+views: layout
+	@mkdir -p build/views
+	signoff sim $(CONFIG) model --corner $(CORNERS) -j 5 --out build/views/run
+	cp build/views/run/spec/model/*/ocarina_lna.*.s2p build/views/
+
+# every testbench at every corner and the integration cases, then the datasheet's tables and plots
+# the compression plot also reads the power sweep, so run make sweep first
+datasheet: layout
+	@mkdir -p build/datasheet
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) -j 5 --out build/datasheet/run | tee build/datasheet/run.txt
+	$(PYTHON) scripts/integration.py
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build

@@ -21,8 +21,8 @@ set wr_singlescale
 sp lin 1991 0.1g 20g
 wrdata sparameters.txt S_1_1 S_2_1 S_1_2 S_2_2
 
-* input-referred noise at the band centre
-noise v(rf_out) vport1 lin 1 2.44g 2.44g
+* input-referred noise across the band and either side, 2.44 GHz on the grid
+noise v(rf_out) vport1 lin 81 2.0g 2.8g
 setplot noise1
 wrdata noise.txt inoise_spectrum
 .endc

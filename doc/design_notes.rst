@@ -441,7 +441,82 @@ Compression
      - -10.0
      - +2.3
 
-Stage 1 alone compresses near -10 dBm, well above the -19 dBm at which the plan would raise M1's current, so M1's current was not raised. The gain stage misses the plan's output P1dB of 0 dBm at ss_cold. The cascade still has 5.5 dB of margin on the specification's -22 dBm, because stage 1 is more linear than the plan assumed. The ip1db row itself is a row of the model and stays pending until the model exists.
+Stage 1 alone compresses near -10 dBm, well above the -19 dBm at which the plan would raise M1's current, so M1's current was not raised. The gain stage misses the plan's output P1dB of 0 dBm at ss_cold. The cascade still has 5.5 dB of margin on the specification's -22 dBm, because stage 1 is more linear than the plan assumed. The ip1db row itself is judged on the model, below.
+
+Model
+-----
+
+The model testbench (benches/model.py, a command testbench of signoff/lna.toml) simulates four blocks alone at the corner, each from its own deck in benches/model: the input network with the input cascode (rf_in to d1), the interstage network (d1 to the gate resistance of M2), the gain cascode with that resistance (to d2) and the output network (d2 to rf_out). The core is its extracted layout in every deck, and the fixtures feed the drains through bias tees that are transparent at 2.44 GHz. ocarina/model.py cascades the four two-ports with scikit-rf and carries their noise as correlation matrices from ngspice's sp analysis, which gives Cy at the circuit's own temperature. The package return enters last, as a lead common to both ports. Compression comes from DC sweeps of each stage's drain current against its gate voltage, with the drain on a resistor equal to the magnitude of its load at 2.44 GHz and fed so that the quiescent point is the amplifier's. The gate is moved by a current into its own bias feed, so zero current is the quiescent point. A describing function reduces each curve to the gain of the fundamental against drive, and stage 2 is driven by stage 1's compressed output. The testbench also simulates the whole amplifier and prints the difference of the two S21 at 2.44 GHz. It takes about 65 s a corner, most of it in the DC sweeps.
+
+The model against the transistors, from ``make datasheet`` (model and rf testbenches, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model S21 (dB)
+     - Transistor S21 (dB)
+     - Model NF (dB)
+     - Transistor NF (dB)
+   * - tt
+     - 15.46
+     - 15.72
+     - 3.16
+     - 3.24
+   * - ss_cold
+     - 14.61
+     - 14.95
+     - 2.83
+     - 2.90
+   * - ss_hot
+     - 13.32
+     - 13.69
+     - 4.00
+     - 4.03
+   * - ff_cold
+     - 16.22
+     - 16.36
+     - 2.26
+     - 2.41
+   * - ff_hot
+     - 14.95
+     - 15.09
+     - 3.45
+     - 3.57
+
+The rest of the S21 error is put down to the supply. The blocks share vdd through the decoupling and the 1 nH supply path, which the cascade does not couple. With the supply and return inductances both set to 1 pH in every deck, the model and the amplifier agree within 0.02 dB at tt (scratch copies of the decks, not committed).
+
+The input P1dB of the model against the transistor-level power sweep (``make sweep``, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (dBm)
+     - Sweep (dBm)
+     - Model stage 1 input P1dB (dBm)
+     - Model gain stage output P1dB (dBm)
+     - Gain stage testbench output P1dB (dBm)
+   * - tt
+     - -12.2
+     - -14.1
+     - -8.8
+     - +2.4
+     - +1.0
+   * - ss_cold
+     - -14.2
+     - -16.5
+     - -10.2
+     - -0.7
+     - -1.3
+   * - ff_cold
+     - -12.6
+     - -14.0
+     - -9.0
+     - +3.3
+     - +2.3
+
+The model is 1.5 to 2.3 dB optimistic and keeps the order of the corners. Its worst corner is ss_hot at -14.4 dBm, 7.6 dB above the specification's -22 dBm. The quasi-static describing function leaves out the harmonics' own loads, the reactive part of each load and the stages' memory, and the gap was not traced to one of them. The sweep stays the figure for a link budget, and the datasheet says so.
 
 Budgets missed
 --------------
@@ -498,6 +573,9 @@ Implants between close devices
 
 Negative output conductance after extraction
    The first extraction of the core gave K = -1.04 at tt on 0.1 to 10 GHz and the magnitude of S22 above 0 dB from 8 GHz up (rf testbench), while the schematic had K of 1.68 to 20 GHz. M4's drain and source strips ran side by side for their whole 2.5 um, with 31.5 fF between d2 and M4's source. That capacitance from the output of the common-gate device to its input gives the cascode a negative output conductance that grows with frequency. Removing only that capacitor from a copy of the extracted netlist brought K back to 2.82 (a scratch configuration, not committed). The strips of M2, M4, M1 and M3 now keep their met1 on the half of the finger where their strap lies, so drain and source metal no longer face each other, and the capacitance fell to 14.7 fF (31.5 to 14.7 fF from d2 to M4's source, 71 to 33 fF from s1 to x, 40 to 18 fF from d1 to x). K on 0.1 to 20 GHz was still 0.93 at tt, so d2 is damped above the band by 54 fF and 102 ohm to vdd in the output network. At 2.44 GHz that branch is mostly its capacitance, which moved the output tuning down and raised S21 by 0.6 dB at tt. K to 20 GHz is now at least 1.49 at every corner.
+
+The first model missed S21 by 0.97 dB
+   The first fixtures kept the package return inside every block, so each block saw only its own current in it. The model gave 14.75 dB at tt against 15.72 dB from the amplifier, and S11 of -17.6 dB against -13.6 dB, because the output current through the shared return feeds back to M1's source. Every block is now referred to the IP's vss, and the return is added to the cascade as a lead common to both ports. The error fell to 0.26 dB at tt and S12 now agrees within 0.1 dB (model testbench).
 
 NF and S21 at ss_hot after extraction
    With the drawn core, NF at ss_hot rose from 3.81 to 4.19 dB and S21 fell to 13.14 dB, 0.14 dB above the 13.0 dB that the design keeps as its own floor, 1 dB inside the specification (rf testbench). Part of the rise is the gate resistance, which the drawn gates put at 3.2 ohm for M1 (two rows of contacts at both ends of every finger), against the 2 ohm estimate, and at 7 ohm for M2 against 3.3 ohm. The interstage load was raised from 65 to 69 ohm, which brought S21 at ss_hot to 13.69 dB and NF to 4.03 dB, and S21 at ff_cold to 16.36 dB.
@@ -560,9 +638,11 @@ Every row of the specification and of the project holds at the crossings. The ou
 Planted faults
 --------------
 
-Two slips are planted in copies of the project by signoff's fault check. The start-up device's gate tied to vss instead of kick (tests/faults/startup_gate.patch) is applied to the schematic and to the layout script alike, so the drawn core still matches and the startup row must catch it. With the core drawn, a slip in the schematic alone no longer reaches any testbench of the whole LNA, which simulates the extracted layout. The via1 array under the third degeneration unit of M2 left out of the layout script (tests/faults/degeneration_contact.patch) must fail LVS in signoff/lna_core.toml. In a copy, the first gave 0.005 mA at tt and ss_cold against the startup row's 2.75 mA, and the second gave 11 res_high_po in the layout against 10 in the schematic.
+Three slips are planted in copies of the project by signoff's fault check. The start-up device's gate tied to vss instead of kick (tests/faults/startup_gate.patch) is applied to the schematic and to the layout script alike, so the drawn core still matches and the startup row must catch it. With the core drawn, a slip in the schematic alone no longer reaches any testbench of the whole LNA, which simulates the extracted layout. The via1 array under the third degeneration unit of M2 left out of the layout script (tests/faults/degeneration_contact.patch) must fail LVS in signoff/lna_core.toml. In a copy, the first gave 0.005 mA at tt and ss_cold against the startup row's 2.75 mA, and the second gave 11 res_high_po in the layout against 10 in the schematic.
+
+The third slip moves a figure of the model. Every supply decoupling MIM drawn 8 um wide instead of 80 um (tests/faults/decoupling_width.patch) leaves 5 pF of the 51 pF, so the supply couples the interstage and output networks, which meet only at their ports in the model. In a copy the model_s21 row read 2.05 dB at tt and 2.22 dB at ss_hot against its 1 dB. The slip that the plan named first, the gain stage's replica at 1 to 10 instead of 1 to 20, was tried on the schematic core and not kept: it moved the model's input P1dB at ss_cold from -15.2 to -17.5 dBm, because the replica also sets M3's gate and so M1's headroom, which still meets the ip1db row (model testbench with --schematic, scratch copy of bias_dist).
 
 What was not run
 ----------------
 
-The model and the datasheet do not exist yet, so the ip1db and model_s21 rows and the model's planted fault stand on signoff/pending. Resistance was not extracted, so the wiring of the drawn core adds no resistance in any figure here, and the gate resistances are the hand values above. The layout's antenna and density rules were not run, since signoff leaves them out for this cell. The noise breakdown per device is from the schematic core only.
+The model's input P1dB was compared with the power sweep at tt, ss_cold and ff_cold only, the corners that ``make sweep`` runs. Resistance was not extracted, so the wiring of the drawn core adds no resistance in any figure here, and the gate resistances are the hand values above. The layout's antenna and density rules were not run, since signoff leaves them out for this cell. The noise breakdown per device is from the schematic core only.

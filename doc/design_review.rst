@@ -24,7 +24,7 @@ First review
      - Compression. Stage 1 near -20 dBm with the gain stage at -5 dBm output gives a cascade of -22.5 dBm at tt and -23.5 dBm at a 17 dB corner, below the -22 dBm limit.
      - high
      - The cascade is budgeted at its worst corners. The gain stage is sized for at least 0 dBm output P1dB into at least 186 ohm, and S21 is centred at 14.5 dB. A transistor-level power sweep comes with the first circuit.
-     - The power sweep (``make sweep``, outside CI) with its results in the design notes. The ip1db and model_s21 rows wait for the model and stand on the pending list.
+     - The power sweep (``make sweep``, outside CI) with its results in the design notes, and the ip1db and model_s21 rows of the model testbench at every corner in CI. The model drives stage 2 with stage 1's compressed output.
    * - 3
      - A constant-gm reference gives 0.65 to 0.8 of the typical currents at ss_cold and 1.3 to 1.5 at ff_hot, so a gain-stage window of 2.0 to 3.0 mA cannot hold.
      - medium

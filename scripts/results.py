@@ -19,7 +19,7 @@ def read_figures(path, bench, corner):
 
 def main():
     corner, benches = sys.argv[1], sys.argv[2:]
-    print(f"\n| bench | figure | value | unit |  ({corner}, schematic)")
+    print(f"\n| bench | figure | value | unit |  ({corner}, core extracted with C only)")
     print("|---|---|---|---|")
     for bench in benches:
         for name, value in read_figures(Path("build/results") / f"{bench}.{corner}.txt", bench, corner):

@@ -1,0 +1,30 @@
+Model block: output network
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/ip/lna.spice
+
+* supply of the top level
+vsupply supply 0 {vdd}
+.include $ROOT/benches/board.spice
+xdecoupling vdd vss decoupling
+
+* every block is referred to the IP's vss; the package return enters the model as a lead common to both ports
+vreference vss 0 dc 0
+
+* port 1 at d2 behind a DC block, port 2 at rf_out
+vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+cblock1 port1 d2 1u
+
+* interstage network on a quiet 50 ohm at its g2 side
+xmatching d1 gate_g2 d2 rf_out vdd vss matching
+rterm gate_g2 0 50 noisy=0
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+sp lin 451 0.5g 5g 1
+wrdata output_block.txt S_1_1 S_2_1 S_1_2 S_2_2 Cy_1_1 Cy_2_1 Cy_1_2 Cy_2_2
+.endc
+.end

@@ -1,0 +1,208 @@
+"""Gain, noise and compression of the LNA from its blocks"""
+
+import math
+
+import numpy as np
+import skrf
+from skrf.constants import K_BOLTZMANN
+
+from ocarina import rf
+
+Z0 = 50.0
+CENTRE = 2.44e9
+PHASES = 512
+
+
+def block(name, frequency, s, cy):
+    """A two-port with its noise, from its S-parameters and its short-circuit noise current correlation.
+
+    ngspice's sp gives Cy at the circuit's own temperature, so the noise is the
+    block's physical noise, and a noise figure taken from it is referred to 290 K
+    as every noise figure here is.
+    """
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=Z0, name=name)
+
+    # move the noise currents at both ports to a voltage and a current at the input
+    abcd = network.a
+    transform = np.zeros_like(abcd)
+    transform[:, 0, 1] = abcd[:, 0, 1]
+    transform[:, 1, 0] = 1
+    transform[:, 1, 1] = abcd[:, 1, 1]
+    network.noise = transform @ cy @ np.conj(np.swapaxes(transform, 1, 2))
+    network.noise_freq = network.frequency
+    return network
+
+
+def common_lead(network, impedance, temperature):
+    """A two-port whose ground returns through a lead shared by both ports.
+
+    In Z form the lead adds Z_lead to every entry, and its thermal noise
+    4 k T Re(Z_lead) to every entry of the noise correlation.
+    """
+    z = network.z
+    to_impedance = np.zeros_like(z)
+    to_impedance[:, 0, 0] = 1
+    to_impedance[:, 0, 1] = -z[:, 0, 0]
+    to_impedance[:, 1, 1] = -z[:, 1, 0]
+    noise = to_impedance @ network.noise @ np.conj(np.swapaxes(to_impedance, 1, 2))
+
+    lead = impedance[:, None, None] * np.ones((2, 2))
+    noise = noise + 4 * K_BOLTZMANN * temperature * np.real(lead)
+    led = skrf.Network(frequency=network.frequency, z=z + lead, z0=Z0, name=network.name)
+
+    abcd = led.a
+    to_chain = np.zeros_like(abcd)
+    to_chain[:, 0, 0] = 1
+    to_chain[:, 0, 1] = -abcd[:, 0, 0]
+    to_chain[:, 1, 1] = -abcd[:, 1, 0]
+    led.noise = to_chain @ noise @ np.conj(np.swapaxes(to_chain, 1, 2))
+    led.noise_freq = led.frequency
+    return led
+
+
+def read_block(path, name):
+    """One block's sp output: S-parameters and Cy over the model's grid."""
+    names = ["S_1_1", "S_2_1", "S_1_2", "S_2_2", "Cy_1_1", "Cy_2_1", "Cy_1_2", "Cy_2_2"]
+    frequency, vectors = rf.read_wrdata(path, names)
+    s = np.empty((len(frequency), 2, 2), dtype=complex)
+    cy = np.empty((len(frequency), 2, 2), dtype=complex)
+    for row in range(2):
+        for column in range(2):
+            s[:, row, column] = vectors[f"S_{row + 1}_{column + 1}"]
+            cy[:, row, column] = vectors[f"Cy_{row + 1}_{column + 1}"]
+    if np.any(np.real(cy[:, 0, 0]) < 0) or np.any(np.real(cy[:, 1, 1]) < 0):
+        raise rf.OutputError(f"{path}: a noise power is negative")
+    return block(name, frequency, s, cy)
+
+
+def cascade(blocks):
+    """The blocks in a chain, port 2 of each on port 1 of the next."""
+    chain = blocks[0]
+    for following in blocks[1:]:
+        chain = chain ** following
+    return chain
+
+
+def index_at(network, frequency):
+    """Index of one frequency on a network's grid."""
+    match = np.flatnonzero(np.isclose(network.f, frequency, rtol=1e-6))
+    if len(match) != 1:
+        raise rf.OutputError(f"{network.name}: no point at {frequency:g} Hz")
+    return match[0]
+
+
+def noise_figure_db(network, source=Z0):
+    """NF of a noisy two-port from a source impedance, referred to 290 K."""
+    return 10 * np.log10(np.real(network.nf(source)))
+
+
+def junction_voltage(left, right, index):
+    """Voltage where two chains meet, per volt of a matched source's EMF, with the far end on Z0.
+
+    b2 of the left chain is S21 a1 / (1 - S22 Gamma), where Gamma is the right
+    chain's input reflection, and the voltage is sqrt(Z0) b2 (1 + Gamma) with
+    a1 = EMF / (2 sqrt(Z0)).
+    """
+    s_left = left.s[index]
+    gamma = right.s[index, 0, 0]
+    return s_left[1, 0] * (1 + gamma) / (2 * (1 - s_left[1, 1] * gamma))
+
+
+def load_impedance(right, index):
+    """Impedance looking into a chain whose far end is on Z0."""
+    gamma = right.s[index, 0, 0]
+    return Z0 * (1 + gamma) / (1 - gamma)
+
+
+def fundamental_transconductance(gate, drain, bias, amplitude):
+    """Describing function: the drain current's fundamental per volt of a sine on the gate.
+
+    gate and drain are a DC transfer curve; the gate swings as bias + A cos(theta).
+    """
+    gate = np.asarray(gate, dtype=float)
+    drain = np.asarray(drain, dtype=float)
+    if np.any(np.diff(gate) <= 0):
+        raise rf.OutputError("the transfer curve's gate voltage does not rise")
+    if bias - amplitude < gate[0] or bias + amplitude > gate[-1]:
+        raise rf.OutputError(f"a swing of {amplitude:.3f} V about {bias:.3f} V leaves the transfer curve "
+                             f"({gate[0]:.3f} to {gate[-1]:.3f} V)")
+    theta = 2 * math.pi * (np.arange(PHASES) + 0.5) / PHASES
+    current = np.interp(bias + amplitude * np.cos(theta), gate, drain)
+    return 2 * np.mean(current * np.cos(theta)) / amplitude
+
+
+def compression(gate, drain, bias, amplitude):
+    """Fundamental gain at a drive amplitude over its small-signal value."""
+    small = fundamental_transconductance(gate, drain, bias, 1e-3)
+    if small <= 0:
+        raise rf.OutputError("the transfer curve has no positive transconductance at its bias")
+    return fundamental_transconductance(gate, drain, bias, amplitude) / small
+
+
+def source_amplitude(power_dbm):
+    """Peak EMF of a Z0 source with this available power."""
+    return math.sqrt(8 * Z0 * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def first_drop(gain, start=-60.0, stop=30.0, step=0.01, drop=1.0):
+    """Input power (dBm) where gain(power), a voltage ratio, first falls a given amount below its start."""
+    previous_power, previous_db = start, 20 * math.log10(gain(start))
+    target = previous_db - drop
+    for power in np.arange(start + step, stop + step / 2, step):
+        level_db = 20 * math.log10(gain(power))
+        if level_db <= target:
+            share = (previous_db - target) / (previous_db - level_db)
+            return previous_power + share * step
+        previous_power, previous_db = power, level_db
+    raise rf.OutputError(f"the gain does not fall {drop} dB up to {stop} dBm")
+
+
+def stage_compression(stage, drive):
+    """Input 1 dB point (dBm) of one stage alone.
+
+    stage is a (gate, drain, bias) transfer curve and drive the gate amplitude
+    per volt of source EMF, small-signal.
+    """
+    return first_drop(lambda power: compression(*stage, drive * source_amplitude(power)))
+
+
+def cascade_compression(stage1, stage2, drive1, drive2):
+    """Input 1 dB point (dBm) of two stages in a chain.
+
+    Stage 2 is driven by stage 1's compressed fundamental, so expansion in one
+    stage and compression in the other are both kept.
+    """
+    def both(power):
+        gain1 = compression(*stage1, drive1 * source_amplitude(power))
+        return gain1 * compression(*stage2, drive2 * source_amplitude(power) * gain1)
+
+    return first_drop(both)
+
+
+def gain_curve(stage1, stage2, drive1, drive2, powers):
+    """Change of the cascade's gain (dB) at each input power, for plots."""
+    changes = []
+    for power in powers:
+        gain1 = compression(*stage1, drive1 * source_amplitude(power))
+        gain2 = compression(*stage2, drive2 * source_amplitude(power) * gain1)
+        changes.append(20 * math.log10(gain1 * gain2))
+    return np.array(changes)
+
+
+def write_touchstone(network, path, comment):
+    """Touchstone 1.1 file of a two-port, MA format, with its noise parameters at each frequency."""
+    lines = [f"! {line}" for line in comment.splitlines()]
+    lines.append(f"# Hz S MA R {Z0:g}")
+    for index, frequency in enumerate(network.f):
+        s = network.s[index]
+        values = [s[0, 0], s[1, 0], s[0, 1], s[1, 1]]
+        fields = " ".join(f"{abs(value):.6e} {math.degrees(np.angle(value)):.3f}" for value in values)
+        lines.append(f"{frequency:.6e} {fields}")
+    lines.append("! noise parameters: frequency, NFmin (dB), |Gamma_opt|, angle (deg), Rn / Z0")
+    nfmin = 10 * np.log10(np.real(network.nfmin))
+    gamma = network.g_opt
+    resistance = network.rn / Z0
+    for index, frequency in enumerate(network.f):
+        lines.append(f"{frequency:.6e} {nfmin[index]:.4f} {abs(gamma[index]):.5f} "
+                     f"{math.degrees(np.angle(gamma[index])):.3f} {resistance[index]:.5f}")
+    path.write_text("\n".join(lines) + "\n")

@@ -1,0 +1,222 @@
+"""Model of the LNA"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+from ocarina import model, rf
+
+ROOT = Path(__file__).resolve().parent.parent
+BOLTZMANN = 1.380649e-23
+FREQUENCY = np.array([2.0e9, 2.44e9, 3.0e9])
+
+
+def passive(z, temperature):
+    """Block of a passive network from its Z matrix, with Cy = 2 k T (Y + Y^H)."""
+    y = np.linalg.inv(z)
+    cy = 2 * BOLTZMANN * temperature * (y + np.conj(np.swapaxes(y, 1, 2)))
+    s = skrf.network.z2s(z, model.Z0)
+    return model.block("passive", FREQUENCY, s, cy)
+
+
+def pad(loss_db, temperature=290.0):
+    """Matched resistive tee pad of a given loss in a 50 ohm system."""
+    k = 10 ** (loss_db / 20)
+    series = model.Z0 * (k - 1) / (k + 1)
+    shunt = 2 * model.Z0 * k / (k * k - 1)
+    z = np.empty((len(FREQUENCY), 2, 2), dtype=complex)
+    z[:, 0, 0] = z[:, 1, 1] = series + shunt
+    z[:, 0, 1] = z[:, 1, 0] = shunt
+    return passive(z, temperature)
+
+
+def amplifier(gain_db, nf_db):
+    """Matched unilateral amplifier whose noise is least from 50 ohm."""
+    s = np.zeros((len(FREQUENCY), 2, 2), dtype=complex)
+    s[:, 1, 0] = 10 ** (gain_db / 20)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(FREQUENCY, unit="Hz"), s=s, z0=model.Z0)
+    network.set_noise_a(network.frequency, nfmin_db=nf_db, gamma_opt=0, rn=20.0)
+    return network
+
+
+def test_pad_alone_gives_its_loss():
+    print("checking a 6 dB pad at 290 K")
+    network = pad(6.0)
+    assert np.allclose(model.noise_figure_db(network), 6.0, atol=1e-6)
+    assert np.allclose(rf.db(network.s[:, 1, 0]), -6.0, atol=1e-9)
+
+
+def test_pad_at_its_temperature():
+    print("checking a 6 dB pad at 358 K, F = 1 + (L - 1) T / 290")
+    network = pad(6.0, temperature=358.15)
+    loss = 10 ** 0.6
+    assert np.allclose(model.noise_figure_db(network), 10 * math.log10(1 + (loss - 1) * 358.15 / 290), atol=1e-6)
+
+
+@pytest.mark.parametrize("order", ["pad first", "amplifier first"])
+def test_cascade_follows_friis(order):
+    print(f"checking Friis with the {order}")
+    attenuator, gain = pad(3.0), amplifier(20.0, 2.0)
+    loss, gain_linear, factor = 10 ** 0.3, 100.0, 10 ** 0.2
+    if order == "pad first":
+        chain = model.cascade([attenuator, gain])
+        expected = loss + (factor - 1) * loss
+    else:
+        chain = model.cascade([gain, attenuator])
+        expected = factor + (loss - 1) / gain_linear
+    assert np.allclose(rf.db(chain.s[:, 1, 0]), 17.0, atol=1e-9)
+    assert np.allclose(model.noise_figure_db(chain), 10 * math.log10(expected), atol=1e-6)
+
+
+def test_orders_differ():
+    print("checking that the two orders give different NF")
+    forward = model.cascade([pad(3.0), amplifier(20.0, 2.0)])
+    backward = model.cascade([amplifier(20.0, 2.0), pad(3.0)])
+    assert model.noise_figure_db(forward)[0] - model.noise_figure_db(backward)[0] > 2.9
+
+
+def test_common_lead_of_a_passive_network():
+    print("checking a resistive common lead on a pad at 290 K against F = 1 / Ga")
+    network = pad(6.0)
+    lead = np.full(len(FREQUENCY), 10.0 + 0j)
+    led = model.common_lead(network, lead, 290.0)
+    assert np.allclose(led.z, network.z + 10.0, atol=1e-9)
+
+    # available gain from a 50 ohm source, whose output reflection is S22
+    s = led.s
+    available = np.abs(s[:, 1, 0]) ** 2 / (1 - np.abs(s[:, 1, 1]) ** 2)
+    assert np.allclose(model.noise_figure_db(led), -10 * np.log10(available), atol=1e-6)
+
+
+def test_junction_voltage():
+    print("checking the voltage where a thru meets a shunt 100 ohm on 50 ohm")
+    thru = np.zeros((len(FREQUENCY), 2, 2), dtype=complex)
+    thru[:, 0, 1] = thru[:, 1, 0] = 1
+    left = skrf.Network(frequency=skrf.Frequency.from_f(FREQUENCY, unit="Hz"), s=thru, z0=model.Z0)
+    z = np.full((len(FREQUENCY), 2, 2), 100.0 + 0j)
+    right = skrf.Network(frequency=left.frequency, s=skrf.network.z2s(z, model.Z0), z0=model.Z0)
+    load = 1 / (1 / 100 + 1 / 50)
+    assert model.junction_voltage(left, right, 1) == pytest.approx(load / (50 + load), rel=1e-9)
+    assert model.load_impedance(right, 1) == pytest.approx(load, rel=1e-9)
+
+
+def cubic(gm=0.05, g3=0.2, bias=0.8, span=1.0, points=2001):
+    """Transfer curve with a cubic transconductance about its bias."""
+    gate = np.linspace(bias - span, bias + span, points)
+    swing = gate - bias
+    return gate, 3e-3 + gm * swing - g3 * swing**3, bias
+
+
+def test_cubic_compression_point():
+    print("checking the 1 dB point of a cubic transconductance")
+    gm, g3 = 0.05, 0.2
+    amplitude = math.sqrt(4 * gm / (3 * g3) * (1 - 10 ** (-1 / 20)))
+    curve = cubic(gm, g3)
+    assert 20 * math.log10(model.compression(*curve, amplitude)) == pytest.approx(-1.0, abs=1e-3)
+    assert model.compression(*curve, amplitude / 2) > model.compression(*curve, amplitude)
+
+
+def test_cubic_input_point_through_a_drive():
+    print("checking the input 1 dB point of one cubic stage behind a known drive")
+    gm, g3, drive = 0.05, 0.2, 2.0
+    amplitude = math.sqrt(4 * gm / (3 * g3) * (1 - 10 ** (-1 / 20)))
+    power = 10 * math.log10((amplitude / drive) ** 2 / (8 * model.Z0) / 1e-3)
+    linear = (np.linspace(-100.0, 100.0, 9), np.linspace(-100.0, 100.0, 9) * 0.01, 0.8)
+    assert model.stage_compression(cubic(gm, g3), drive) == pytest.approx(power, abs=0.02)
+    assert model.cascade_compression(cubic(gm, g3), linear, drive, 1.0) == pytest.approx(power, abs=0.02)
+
+
+def test_second_stage_sees_the_first_stage_gain():
+    print("checking that stage 2 is driven by stage 1's output")
+    gm, g3 = 0.05, 0.2
+    linear = (np.linspace(-100.0, 100.0, 9), np.linspace(-100.0, 100.0, 9) * 0.01, 0.8)
+    weak = model.cascade_compression(linear, cubic(gm, g3), 1.0, 1.0)
+    strong = model.cascade_compression(linear, cubic(gm, g3), 1.0, 2.0)
+    assert weak - strong == pytest.approx(20 * math.log10(2), abs=0.02)
+
+
+def test_linear_stage_never_compresses():
+    print("checking that a stage with no compression up to 30 dBm is refused")
+    linear = (np.linspace(-100.0, 100.0, 9), np.linspace(-100.0, 100.0, 9) * 0.01, 0.8)
+    with pytest.raises(rf.OutputError):
+        model.stage_compression(linear, 1e-3)
+
+
+def test_swing_off_the_curve_fails():
+    print("checking that a drive past the transfer curve is refused")
+    with pytest.raises(rf.OutputError):
+        model.compression(*cubic(span=0.1), 0.5)
+
+
+def block_text(rows):
+    header = "frequency " + " ".join(f"{name} {name}" for name in
+                                     ["S_1_1", "S_2_1", "S_1_2", "S_2_2", "Cy_1_1", "Cy_2_1", "Cy_1_2", "Cy_2_2"])
+    lines = [header]
+    for frequency in rows:
+        values = [0.1, 0, 3.0, 0, 0.01, 0, 0.2, 0, 1e-22, 0, 1e-23, 0, 1e-23, 0, 2e-22, 0]
+        lines.append(f"{frequency:.6e} " + " ".join(f"{value:.6e}" for value in values))
+    return "\n".join(lines) + "\n"
+
+
+def test_block_output_is_read(tmp_path):
+    print("reading a block output")
+    path = tmp_path / "block.txt"
+    path.write_text(block_text([2.0e9, 2.44e9]))
+    network = model.read_block(path, "test")
+    assert network.s[1, 1, 0] == pytest.approx(3.0)
+    assert model.index_at(network, 2.44e9) == 1
+
+
+def test_missing_block_output_fails(tmp_path):
+    print("checking that a missing block output fails")
+    with pytest.raises(rf.OutputError):
+        model.read_block(tmp_path / "absent.txt", "test")
+
+
+def cut_short(text):
+    return text[: len(text) - 40]
+
+
+def garbled(text):
+    return text.replace("3.000000e+00", "3.0O0000e+00")
+
+
+def negative_noise(text):
+    return text.replace("2.000000e-22", "-2.000000e-22")
+
+
+@pytest.mark.parametrize("damage", [cut_short, garbled, negative_noise])
+def test_damaged_block_output_fails(tmp_path, damage):
+    print(f"checking that a block output {damage.__name__.replace('_', ' ')} fails")
+    path = tmp_path / "block.txt"
+    path.write_text(damage(block_text([2.0e9, 2.44e9])))
+    with pytest.raises(rf.OutputError):
+        model.read_block(path, "test")
+
+
+def test_touchstone_round_trip(tmp_path):
+    print("writing a Touchstone file with noise and reading it back")
+    chain = model.cascade([pad(3.0), amplifier(20.0, 2.0)])
+    path = tmp_path / "chain.s2p"
+    model.write_touchstone(chain, path, "test chain")
+    back = skrf.Network(str(path))
+    assert np.allclose(back.s, chain.s, rtol=1e-5, atol=1e-6)
+    assert back.noisy
+    assert np.allclose(back.nfmin_db, 10 * np.log10(np.real(chain.nfmin)), atol=1e-3)
+
+
+def test_bench_stops_on_a_failed_simulation(tmp_path):
+    print("checking that the model testbench exits non-zero when its first deck cannot run")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="tt", SIGNOFF_TEMP="27",
+                       SIGNOFF_HEADER=str(tmp_path / "absent_header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "absent_cells.spice"))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "model: input" in result.stderr

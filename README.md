@@ -13,7 +13,7 @@ ocarina-lna is a 2.4 GHz low-noise amplifier for the receive path of a SKY130 IS
 
 ## Results
 
-Every figure below is from the extracted core (capacitance only) with the off-core networks as schematic, printed by `signoff sim signoff/lna.toml BENCH --corner CORNER` for the named testbench. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Every figure below is from the extracted core (capacitance only) with the off-core networks as schematic, or, where marked model, from the model of blocks simulated on it, printed by `signoff sim signoff/lna.toml BENCH --corner CORNER` for the named testbench. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 | figure | tt | worst corner | specification |
 |---|---|---|---|
@@ -29,8 +29,10 @@ Every figure below is from the extracted core (capacitance only) with the off-co
 | supply current (startup) | 8.4 mA | | at most 11 mA, at tt |
 | start-up current, lower of two ramps (startup) | 8.40 mA | 5.67 mA at ss_cold | at least 2.75 mA |
 | drain load at d2 (output) | 380 ohm | 324 ohm at ss_hot | at least 160 ohm (project row) |
+| input P1dB at 2.44 GHz (model) | -12.2 dBm | -14.4 dBm at ss_hot | at least -22 dBm |
+| model S21 against the transistors (model) | 0.26 dB | 0.37 dB at ss_hot | at most 1 dB |
 
-The figures at every corner, over 20 mismatch samples, at the crossings of the ranges and the corner spread are in doc/design_notes.rst, and the open items in signoff/pending. The input 1 dB compression point is a row of the model, which is not built yet. The power sweep (`make sweep`, extracted core) gives -14.1 dBm at tt and -16.5 dBm at ss_cold.
+The [datasheet](doc/datasheet.rst) gives every row at the typical and the worst corner, the curves, the model and an integration table for your pad and package. The crossings of the ranges, the corner spread and the comparison of the model with the transistors are in doc/design_notes.rst, and the open items in signoff/pending. The model's input P1dB is 1.5 to 2.3 dB above the transistor-level power sweep (`make sweep`, extracted core), which gives -14.1 dBm at tt and -16.5 dBm at ss_cold.
 
 ## Layout
 
@@ -59,7 +61,7 @@ Note that vss is the return of both RF ports. Its inductance to the board's RF g
 
 ## Using it
 
-You need the machine's ngspice, Magic, netgen, KLayout and the sky130A PDK under `PDK_ROOT`, Python 3 with NumPy, gdstk and pytest, and `signoff`, the project's sign-off tool. `make picture` also needs the klayout Python module ($PYTHON_EXE has it). The design is signed off only where the last line of `signoff run` reads SIGNOFF PASS. Until then it ends in SIGNOFF OPEN, with every open item on signoff/pending.
+You need the machine's ngspice, Magic, netgen, KLayout and the sky130A PDK under `PDK_ROOT`, Python 3 with NumPy, scikit-rf, gdstk and pytest, and `signoff`, the project's sign-off tool. `make picture` also needs the klayout Python module ($PYTHON_EXE has it), and `make datasheet` needs matplotlib. The design is signed off only where the last line of `signoff run` reads SIGNOFF PASS. Until then it ends in SIGNOFF OPEN, with every open item on signoff/pending.
 
 ```
 make        # the typical-corner testbenches and their table
@@ -67,7 +69,7 @@ make layout # the drawn core, into build/layout
 make test   # the layout, the unit tests, then signoff run on every configuration in signoff/
 ```
 
-Other targets: `make tables` writes the gm/ID, fT and noise-parameter tables of nfet_01v8 to build/tables, and `make sweep` runs the transistor-level power sweeps of the LNA and of the gain stage at tt, ss_cold and ff_cold. The block testbenches are in benches/blocks.toml, for `signoff sim benches/blocks.toml BENCH --corner CORNER`, and benches/crossings.toml adds three crossings of the ranges to the same testbenches.
+Other targets: `make views` writes a Touchstone file of the model with its noise parameters at each corner to build/views, and `make datasheet` runs every testbench at the five corners and the integration cases, then redraws the datasheet's tables and plots in doc/ (run `make sweep` first, because the compression plot reads it). `make tables` writes the gm/ID, fT and noise-parameter tables of nfet_01v8 to build/tables, and `make sweep` runs the transistor-level power sweeps of the LNA and of the gain stage at tt, ss_cold and ff_cold. The block testbenches are in benches/blocks.toml, for `signoff sim benches/blocks.toml BENCH --corner CORNER`, and benches/crossings.toml adds three crossings of the ranges to the same testbenches.
 
 ## Files
 
@@ -75,9 +77,9 @@ Other targets: `make tables` writes the gm/ID, fT and noise-parameter tables of 
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top level lna.spice |
 | layout/ | the gdstk scripts of the core and its three cells, and the PDK's devices they use |
-| benches/ | ngspice testbenches and the scripts that reduce their output |
-| ocarina/ | the RF measurement code (S-parameters, K, Delta, NF, tone amplitude) |
-| scripts/ | sizing tables, power sweep, the results table and the layout picture |
+| benches/ | ngspice testbenches and the scripts that reduce their output; benches/model holds the model's block decks |
+| ocarina/ | the RF measurement code (S-parameters, K, Delta, NF, tone amplitude) and the scikit-rf model |
+| scripts/ | sizing tables, power sweep, the results table, the layout picture, the integration cases and the datasheet's tables and plots |
 | signoff/ | the sign-off configurations of the LNA and of its core, the locked limits and the pending list |
 | tests/ | unit tests, their cases, and the planted faults |
-| doc/ | design notes, the design review and the picture of the core |
+| doc/ | the datasheet with its generated tables and plots, design notes, the design review and the picture of the core |
