@@ -166,27 +166,19 @@ def stage_compression(stage, drive):
     return first_drop(lambda power: compression(*stage, drive * source_amplitude(power)))
 
 
-def cascade_compression(stage1, stage2, drive1, drive2):
-    """Input 1 dB point (dBm) of two stages in a chain.
+def cascade_gain(stage1, stage2, drive1, drive2, power):
+    """Fundamental gain of two stages in a chain over its small-signal value, at an input power (dBm).
 
     Stage 2 is driven by stage 1's compressed fundamental, so expansion in one
     stage and compression in the other are both kept.
     """
-    def both(power):
-        gain1 = compression(*stage1, drive1 * source_amplitude(power))
-        return gain1 * compression(*stage2, drive2 * source_amplitude(power) * gain1)
-
-    return first_drop(both)
+    gain1 = compression(*stage1, drive1 * source_amplitude(power))
+    return gain1 * compression(*stage2, drive2 * source_amplitude(power) * gain1)
 
 
-def gain_curve(stage1, stage2, drive1, drive2, powers):
-    """Change of the cascade's gain (dB) at each input power, for plots."""
-    changes = []
-    for power in powers:
-        gain1 = compression(*stage1, drive1 * source_amplitude(power))
-        gain2 = compression(*stage2, drive2 * source_amplitude(power) * gain1)
-        changes.append(20 * math.log10(gain1 * gain2))
-    return np.array(changes)
+def cascade_compression(stage1, stage2, drive1, drive2):
+    """Input 1 dB point (dBm) of two stages in a chain."""
+    return first_drop(lambda power: cascade_gain(stage1, stage2, drive1, drive2, power))
 
 
 def write_touchstone(network, path, comment):

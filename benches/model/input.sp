@@ -3,13 +3,7 @@ Model block: input network and input cascode
 .include $SIGNOFF_NETLIST
 .include $ROOT/ip/lna.spice
 
-* supply of the top level
-vsupply supply 0 {vdd}
-.include $ROOT/benches/board.spice
-xdecoupling vdd vss decoupling
-
-* every block is referred to the IP's vss; the package return enters the model as a lead common to both ports
-vreference vss 0 dc 0
+.include $ROOT/benches/model/fixture.spice
 
 * port 1 at rf_in, port 2 at d1 through the fixture's bias tee
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50

@@ -3,13 +3,7 @@ Model block: output network
 .include $SIGNOFF_NETLIST
 .include $ROOT/ip/lna.spice
 
-* supply of the top level
-vsupply supply 0 {vdd}
-.include $ROOT/benches/board.spice
-xdecoupling vdd vss decoupling
-
-* every block is referred to the IP's vss; the package return enters the model as a lead common to both ports
-vreference vss 0 dc 0
+.include $ROOT/benches/model/fixture.spice
 
 * port 1 at d2 behind a DC block, port 2 at rf_out
 vport1 port1 0 dc 0 ac 1 portnum 1 z0 50

@@ -27,7 +27,6 @@ let source1 = v(s1)
 let drain1 = v(d1)
 let gate2 = v(g2)
 let drain2 = v(d2)
-let supply = v(vdd)
-wrdata quiescent.txt gate1 source1 drain1 stage1 gate2 drain2 stage2 supply
+wrdata quiescent.txt gate1 source1 drain1 stage1 gate2 drain2 stage2
 .endc
 .end
