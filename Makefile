@@ -5,13 +5,19 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/lna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := rf tone startup output model
+BENCHES := rf tone startup output package model
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CORNER ?= tt
 
 .PHONY: all results test layout picture tables sweep views datasheet clean
 
 all: results
+
+# Python packages, installed again whenever the pinned list changes
+REQUIREMENTS := build/requirements.stamp
+$(REQUIREMENTS): requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
 
 # typical-corner benches and their table
 results: layout
@@ -23,7 +29,7 @@ results: layout
 	@$(PYTHON) scripts/results.py $(CORNER) $(BENCHES)
 
 # drawn core, built into build/layout
-layout:
+layout: $(REQUIREMENTS)
 	$(PYTHON) layout/lna_core.py
 
 # picture of the drawn core for the README, committed with its generator
@@ -38,10 +44,10 @@ test: layout
 	  signoff run $$config || exit 1; \
 	done
 
-tables:
+tables: $(REQUIREMENTS)
 	$(PYTHON) scripts/tables.py
 
-sweep:
+sweep: $(REQUIREMENTS)
 	$(PYTHON) scripts/sweep.py
 
 # Touchstone files of the model at every corner, with noise parameters, for integrators

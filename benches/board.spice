@@ -5,6 +5,8 @@
 rsupply supply supply_filtered 0.5
 lsupply supply_filtered vdd 1n
 
-* package return between the IP's vss and the ports' ground, at the 0.1 nH that the IP allows
+* package returns between the IP's grounds and the ports' ground, at the 0.1 nH that the IP allows in each
 lreturn vss vreturn 0.1n
 rreturn vreturn 0 0.05
+lreturn_in vss_in vreturn_in 0.1n
+rreturn_in vreturn_in 0 0.05

@@ -10,7 +10,7 @@ vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 * drains fed through the off-core coils, source through Ls, at the top level's values
 xl1 vdd d1 coil l=12n
 xl2 vdd d2 coil l=7.5n
-xls s1 vss coil l=0.45n
+xls s1 vss_in coil l=0.35n
 
 * gates held only by the core's own bias feeds, as behind the DC blocks
 xcore g1 s1 d1 g2 d2 vdd vss lna_core

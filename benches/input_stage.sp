@@ -14,7 +14,7 @@ vsource source 0 dc 0 ac 1
 rsource source rf_in 50 noisy=0
 
 * input network of the LNA
-xnetwork rf_in g1 s1 vss input_network
+xnetwork rf_in g1 s1 vss vss_in input_network
 
 * bias of both stages
 xreference vdd vss vbp bias_ref

@@ -31,6 +31,14 @@ def simulate(deck, folder):
         sys.exit(f"model: {deck} failed (exit {result.returncode}), see {log}\n" + "\n".join(trouble[:5]))
 
 
+def return_impedance(path, frequency):
+    """A package return's impedance on the blocks' frequency grid."""
+    scale, vectors = rf.read_wrdata(path, ["impedance"])
+    if not np.allclose(scale, frequency, rtol=1e-9):
+        raise rf.OutputError(f"{path}: not on the blocks' frequency grid")
+    return vectors["impedance"]
+
+
 def single(path, name):
     """One complex value of a one-point ac run."""
     _, vectors = rf.read_wrdata(path, [name])
@@ -63,12 +71,13 @@ def main():
     for deck, _ in BLOCKS:
         simulate(deck, folder)
     simulate("return", folder)
-    blocks = [model.read_block(folder / output, deck) for deck, output in BLOCKS]
-    lead_frequency, lead = rf.read_wrdata(folder / "return.txt", ["impedance"])
-    if not np.allclose(lead_frequency, blocks[0].f, rtol=1e-9):
-        raise rf.OutputError("return.txt: not on the blocks' frequency grid")
     temperature = 273.15 + float(os.environ["SIGNOFF_TEMP"])
-    chain = model.common_lead(model.cascade(blocks), lead["impedance"], temperature)
+    input_ports = model.read_ports(folder / "input_block.txt", 3)
+    lead = return_impedance(folder / "return.txt", input_ports[0])
+    lead_in = return_impedance(folder / "return_in.txt", input_ports[0])
+    rest = [model.read_block(folder / output, deck) for deck, output in BLOCKS[1:]]
+    blocks = [model.input_block(input_ports, lead_in, temperature)] + rest
+    chain = model.packaged(input_ports, model.cascade(rest), lead, lead_in, temperature)
     centre = model.index_at(chain, model.CENTRE)
 
     # loads of each stage at the band centre

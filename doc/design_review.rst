@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice against the requirements alone, by reading and hand calculation, before any circuit was simulated, and the landed circuit was reviewed once more before the core was drawn. Each fault below was shown with a failing case, and the plan was fixed without easing a limit. The last column names the test or run that covers the fault and whether it has been run.
+The plan was reviewed twice against the requirements alone, by reading and hand calculation, before any circuit was simulated, and the landed circuit was reviewed once more before the core was drawn. The plan of the second release (a return pin for Ls, power-down and the differential variant) was reviewed a fourth time against the requirements and the landed figures. Each fault below was shown with a failing case, and the plan was fixed without easing a limit. The last column names the test or run that covers the fault and whether it has been run.
 
 First review
 ------------
@@ -123,3 +123,43 @@ The third review read the landed circuit's netlists and the S-parameters of ever
      - low
      - The 20-sample rf testbench was run once at ss_hot and at ff_cold on the extracted core. Every sample holds every row there.
      - A run outside CI, recorded in the design notes. The locked mismatch rows stay at tt in CI.
+
+Fourth review
+-------------
+
+The fourth review read the second-release plan against the specification and the figures of the landed design, for faults in ordinary operation, at the limits, at changes of mode and against the budgets. Its first draft gave the single-ended IP a low-power pin and the differential variant a nominal mode of 22 mA. Cases 18, 19 and 21 belong to the differential variant, which is not built yet, so they are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The package return. With 0.2 nH in the one vss return the rf testbench gave K of 0.47 at ff_cold, and with Ls split off onto a return of its own, 0.15 nH in each return still left K at 1.41. The amplifier oscillates with an ordinary package error.
+     - high
+     - Ls returns through a pin of its own (vss_in), and a row holds K above 1 to 20 GHz with 0.15 nH in each return. The differential variant takes the signal current out of the return.
+     - The project's row k_package (package testbench, K from 0.1 to 20 GHz with 0.15 nH in each return) at every corner in CI, and the integration table of the datasheet (vss return of 0, 0.1, 0.15 and 0.2 nH at tt and ff_cold, run by ``make datasheet``).
+   * - 18
+     - Common-mode stability of the differential variant. With both halves on one vss the common-mode half sees twice the pin's inductance, 1 nH for a 0.5 nH pin, with the full single-ended gain in the loop, so the common-mode two-port oscillates at ff_cold.
+     - high
+     - The two Ls meet at a node that returns to vss through Rcm or a tail device, which the differential current does not cross. Rcm is sized for common-mode K above 1 with 0.5 nH at ff_cold, and its DC drop is checked for headroom at ss_cold and 1.62 V.
+     - Not covered yet, because the differential variant is not built. It will be the common-mode K row of the variant at every corner, run first at ff_cold on the schematic core.
+   * - 19
+     - Supply current of the differential variant. Two halves at the single-ended currents draw 2 x (3.4 + 4.2) + 0.8 = 16 mA at tt, and a 22 mA row would double the specification's 11 mA.
+     - high
+     - The variant is held to 11 mA at tt. Its halves run at a low-power bias point (gain stage near 1.5 to 2 mA, interstage load near 100 ohm), which the 3 dB of input P1dB gained by splitting the input power allows.
+     - Not covered yet, because the differential variant is not built. It will be the variant's supply current row at tt and its power sweep.
+   * - 20
+     - A low-power point of the single-ended IP. NF at ss_hot reaches 4.5 dB at a gain-stage current of 1.84 to 2.0 mA, where the supply is 6.25 to 6.35 mA and the input P1dB at ss_cold falls to about -21.5 to -22 dBm. No low-power point near 6 mA meets every limit.
+     - high
+     - The single-ended IP has no low-power pin. Its new mode is power-down, which eases no row, and the low-power point moves to the halves of the differential variant.
+     - The project's power-down rows of the powerdown testbench (supply current with enable low, wake-up, enable held at vdd/2) at every corner in CI.
+   * - 21
+     - NF of the differential variant in ngspice. With the two inputs driven by plus and minus one volt, F - 1 reads four times too small, so a pair of 6.02 dB pads would print 2.43 dB.
+     - medium
+     - The input source is the differential EMF, split by noiseless sources of plus and minus one half behind noiseless 50 ohm resistors, and NF is referred to a 100 ohm source at 290 K.
+     - Not covered yet, because the differential variant is not built. It will be a known-answer test of the differential NF on a pair of matched pads with a loss of exactly 4 (6.02 dB).

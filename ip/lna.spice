@@ -6,7 +6,7 @@
 .param rgate1=3.2 rgate2=7
 
 * input network of the input cascode, outside the core
-.subckt input_network rf_in g1 s1 vss
+.subckt input_network rf_in g1 s1 vss vss_in
 * Lg tunes out the gate capacitance together with Cdc
 xlg rf_in gate_lg coil l=7.8n
 * place Cdc behind Lg, so that its bottom plate does not load rf_in
@@ -16,8 +16,9 @@ xcdc gate_dc gate_lg sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 cwire_rf_in rf_in vss 20f
 * estimated wire load, bottom plate of Cdc, 55 um square of met3 over substrate
 cwire_bottom_cdc gate_lg vss 68f
-* Ls plus the 0.1 nH package return bring Re(Zin) to 50 ohm
-xls s1 vss coil l=0.45n
+* Ls with the 0.1 nH return of vss_in sets Re(Zin) near 33 ohm at tt, as 0.45 nH did on the shared return
+* return Ls through a pin of its own, because the output current in the vss return fed back into the input
+xls s1 vss_in coil l=0.35n
 rgate1 gate_dc g1 {rgate1}
 .ends input_network
 
@@ -31,10 +32,10 @@ xdecouple4 vdd decouple sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xdamping decouple vss sky130_fd_pr__res_generic_po w=24 l=2.0
 .ends decoupling
 
-.subckt lna rf_in rf_out vdd vss
+.subckt lna rf_in rf_out vdd vss vss_in
 
 * input network, core and matching
-xinput rf_in g1 s1 vss input_network
+xinput rf_in g1 s1 vss vss_in input_network
 xcore g1 s1 d1 g2 d2 vdd vss lna_core
 xmatching d1 gate_g2 d2 rf_out vdd vss matching
 

@@ -33,46 +33,144 @@ def block(name, frequency, s, cy):
     return network
 
 
-def common_lead(network, impedance, temperature):
-    """A two-port whose ground returns through a lead shared by both ports.
+def hermitian(matrix):
+    return np.conj(np.swapaxes(matrix, -1, -2))
 
-    In Z form the lead adds Z_lead to every entry, and its thermal noise
-    4 k T Re(Z_lead) to every entry of the noise correlation.
-    """
-    z = network.z
-    to_impedance = np.zeros_like(z)
-    to_impedance[:, 0, 0] = 1
-    to_impedance[:, 0, 1] = -z[:, 0, 0]
-    to_impedance[:, 1, 1] = -z[:, 1, 0]
-    noise = to_impedance @ network.noise @ np.conj(np.swapaxes(to_impedance, 1, 2))
 
-    lead = impedance[:, None, None] * np.ones((2, 2))
-    noise = noise + 4 * K_BOLTZMANN * temperature * np.real(lead)
-    led = skrf.Network(frequency=network.frequency, z=z + lead, z0=Z0, name=network.name)
+def admittance_form(network):
+    """Y matrix and short-circuit noise current correlation of a noisy two-port."""
+    y = network.y
+    to_admittance = np.zeros_like(y)
+    to_admittance[:, 0, 0] = -y[:, 0, 0]
+    to_admittance[:, 0, 1] = 1
+    to_admittance[:, 1, 0] = -y[:, 1, 0]
+    return y, to_admittance @ network.noise @ hermitian(to_admittance)
 
-    abcd = led.a
+
+def impedance_form(y, cy):
+    """Z matrix and open-circuit noise voltage correlation from the admittance form."""
+    z = np.linalg.inv(y)
+    return z, z @ cy @ hermitian(z)
+
+
+def two_port(frequency, z, cz, name):
+    """A noisy two-port from its Z matrix and open-circuit noise voltage correlation."""
+    network = skrf.Network(frequency=frequency, z=z, z0=Z0, name=name)
+    abcd = network.a
     to_chain = np.zeros_like(abcd)
     to_chain[:, 0, 0] = 1
     to_chain[:, 0, 1] = -abcd[:, 0, 0]
     to_chain[:, 1, 1] = -abcd[:, 1, 0]
-    led.noise = to_chain @ noise @ np.conj(np.swapaxes(to_chain, 1, 2))
-    led.noise_freq = led.frequency
-    return led
+    network.noise = to_chain @ cz @ hermitian(to_chain)
+    network.noise_freq = network.frequency
+    return network
+
+
+def join(first, second, port_first, port_second):
+    """Two networks in admittance form, each a (Y, Cy) pair, joined at one port of each.
+
+    The joined node is removed by Kron reduction, which also shares its noise
+    current out to the other ports. The result's ports are the first network's
+    in order without the joined one, then the second's.
+    """
+    y_first, cy_first = first
+    y_second, cy_second = second
+    count_first, count_second = y_first.shape[-1], y_second.shape[-1]
+    size = count_first + count_second - 1
+    others = list(range(count_first, size))
+    nodes_second = others[:port_second] + [port_first] + others[port_second:]
+
+    # stamp both networks on the shared nodes
+    y = np.zeros((len(y_first), size, size), dtype=complex)
+    cy = np.zeros_like(y)
+    y[:, :count_first, :count_first] += y_first
+    cy[:, :count_first, :count_first] += cy_first
+    rows, columns = np.ix_(nodes_second, nodes_second)
+    y[:, rows, columns] += y_second
+    cy[:, rows, columns] += cy_second
+
+    # remove the joined node
+    keep = [node for node in range(size) if node != port_first]
+    reduction = np.zeros((len(y), size - 1, size), dtype=complex)
+    reduction[:, :, keep] = np.eye(size - 1)
+    reduction[:, :, port_first] = -y[:, keep, port_first] / y[:, port_first, port_first][:, None]
+    reduced = y[:, keep][:, :, keep] + reduction[:, :, port_first][:, :, None] * y[:, port_first, keep][:, None, :]
+    return reduced, reduction @ cy @ hermitian(reduction)
+
+
+def common_lead_impedance(z, cz, impedance, temperature):
+    """Z and Cz of a network whose reference returns to the ports' ground through a lead.
+
+    In Z form the lead adds Z_lead to every entry, and its thermal noise
+    4 k T Re(Z_lead) to every entry of the noise correlation.
+    """
+    lead = impedance[:, None, None] * np.ones(z.shape[-2:])
+    return z + lead, cz + 4 * K_BOLTZMANN * temperature * np.real(lead)
+
+
+def terminate(z, cz, port, impedance, temperature):
+    """Z and Cz of a network with one port closed by a noisy impedance, that port removed."""
+    keep = [other for other in range(z.shape[-1]) if other != port]
+    loop = z[:, port, port] + impedance
+    reduction = np.zeros((len(z), len(keep), z.shape[-1]), dtype=complex)
+    reduction[:, :, keep] = np.eye(len(keep))
+    reduction[:, :, port] = -z[:, keep, port] / loop[:, None]
+    reduced = z[:, keep][:, :, keep] + reduction[:, :, port][:, :, None] * z[:, port, keep][:, None, :]
+    noise = cz.copy()
+    noise[:, port, port] += 4 * K_BOLTZMANN * temperature * np.real(impedance)
+    return reduced, reduction @ noise @ hermitian(reduction)
+
+
+def common_lead(network, impedance, temperature):
+    """A two-port whose ground returns through a lead shared by both ports."""
+    z, cz = impedance_form(*admittance_form(network))
+    z, cz = common_lead_impedance(z, cz, impedance, temperature)
+    return two_port(network.frequency, z, cz, network.name)
+
+
+def packaged(input_ports, rest, lead, lead_in, temperature):
+    """The amplifier between its ports and the board's ground, through both package returns.
+
+    input_ports is the input block as a three-port (rf_in, d1 and its vss_in
+    pin), referred to vss like every block, and rest is the chain from d1 to
+    rf_out. vss returns to the board through lead and the vss_in pin through
+    lead_in, so the current of M1 that leaves by vss_in comes back through vss.
+    """
+    _, s, cy = input_ports
+    ports = join((skrf.network.s2y(s, Z0), cy), admittance_form(rest), 1, 0)
+    z, cz = impedance_form(*ports)
+    z, cz = common_lead_impedance(z, cz, lead, temperature)
+    z, cz = terminate(z, cz, 1, lead_in, temperature)
+    return two_port(rest.frequency, z, cz, "amplifier")
+
+
+def input_block(input_ports, lead_in, temperature):
+    """The input block as a two-port, its vss_in pin closed by its own return."""
+    frequency, s, cy = input_ports
+    z, cz = impedance_form(skrf.network.s2y(s, Z0), cy)
+    z, cz = terminate(z, cz, 2, lead_in, temperature)
+    return two_port(skrf.Frequency.from_f(frequency, unit="Hz"), z, cz, "input")
+
+
+def read_ports(path, count):
+    """S-parameters and Cy of an sp run with count ports."""
+    pairs = [(row, column) for column in range(count) for row in range(count)]
+    names = [f"S_{row + 1}_{column + 1}" for row, column in pairs]
+    names += [f"Cy_{row + 1}_{column + 1}" for row, column in pairs]
+    frequency, vectors = rf.read_wrdata(path, names)
+    s = np.empty((len(frequency), count, count), dtype=complex)
+    cy = np.empty_like(s)
+    for row, column in pairs:
+        s[:, row, column] = vectors[f"S_{row + 1}_{column + 1}"]
+        cy[:, row, column] = vectors[f"Cy_{row + 1}_{column + 1}"]
+    if np.any(np.real(np.diagonal(cy, axis1=1, axis2=2)) < 0):
+        raise rf.OutputError(f"{path}: a noise power is negative")
+    return frequency, s, cy
 
 
 def read_block(path, name):
     """One block's sp output: S-parameters and Cy over the model's grid."""
-    names = ["S_1_1", "S_2_1", "S_1_2", "S_2_2", "Cy_1_1", "Cy_2_1", "Cy_1_2", "Cy_2_2"]
-    frequency, vectors = rf.read_wrdata(path, names)
-    s = np.empty((len(frequency), 2, 2), dtype=complex)
-    cy = np.empty((len(frequency), 2, 2), dtype=complex)
-    for row in range(2):
-        for column in range(2):
-            s[:, row, column] = vectors[f"S_{row + 1}_{column + 1}"]
-            cy[:, row, column] = vectors[f"Cy_{row + 1}_{column + 1}"]
-    if np.any(np.real(cy[:, 0, 0]) < 0) or np.any(np.real(cy[:, 1, 1]) < 0):
-        raise rf.OutputError(f"{path}: a noise power is negative")
-    return block(name, frequency, s, cy)
+    return block(name, *read_ports(path, 2))
 
 
 def cascade(blocks):

@@ -32,6 +32,7 @@ SOURCES = {
     "tone": "extracted core (C only), networks schematic",
     "startup": "extracted core (C only), networks schematic",
     "output": "schematic (passive network alone)",
+    "package": "extracted core (C only), networks schematic",
     "model": "model, from blocks on the extracted core",
 }
 
@@ -105,13 +106,14 @@ def integration_table():
     if not INTEGRATION.is_file():
         sys.exit(f"datasheet: {INTEGRATION} is missing; run make datasheet")
     lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - Pad at rf_in (fF)", "     - Return (nH)", "     - Worst S11 in band (dB)", "     - S21 (dB)",
-             "     - NF (dB)"]
+             "   * - Corner", "     - Pad at rf_in (fF)", "     - vss return (nH)", "     - Worst S11 in band (dB)",
+             "     - S21 (dB)", "     - NF (dB)", "     - Worst S12 in band (dB)", "     - K to 10 GHz",
+             "     - K to 20 GHz"]
     with open(INTEGRATION, newline="") as handle:
         for record in csv.DictReader(handle):
-            lines += [f"   * - {record['pad_ff']}", f"     - {record['return_nh']}",
-                      f"     - {float(record['s11_db']):.2f}", f"     - {float(record['s21_db']):.2f}",
-                      f"     - {float(record['nf_db']):.2f}"]
+            lines += [f"   * - {record['corner']}", f"     - {record['pad_ff']}", f"     - {record['return_nh']}"]
+            lines += [f"     - {float(record[name]):.2f}" for name in
+                      ["s11_db", "s21_db", "nf_db", "s12_db", "k_min", "k_wide_min"]]
     return lines
 
 

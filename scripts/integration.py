@@ -1,4 +1,4 @@
-"""S11, S21 and NF of the LNA with the pad and return of a user's chip"""
+"""S11, S21, NF and stability of the LNA with the pad and package of a user's chip"""
 
 import csv
 import re
@@ -7,16 +7,24 @@ import sys
 from pathlib import Path
 
 FOLDER = Path("build/integration")
-CORNER = "tt"
 
-# pad capacitance at rf_in and package return, as (name, fF, nH)
-CASES = [("pad0", 0, 0.1), ("pad100", 100, 0.1), ("pad200", 200, 0.1), ("return50", 0, 0.05)]
+# pad capacitance at rf_in and vss return, as (name, fF, nH, corners); vss_in keeps its 0.1 nH
+CASES = [
+    ("pad0", 0, 0.1, ["tt"]),
+    ("pad100", 100, 0.1, ["tt"]),
+    ("pad200", 200, 0.1, ["tt"]),
+    ("return0", 0, 0.0, ["tt", "ff_cold"]),
+    ("return100", 0, 0.1, ["tt", "ff_cold"]),
+    ("return150", 0, 0.15, ["tt", "ff_cold"]),
+    ("return200", 0, 0.2, ["tt", "ff_cold"]),
+]
+FIGURES = ["s11_db", "s21_db", "nf_db", "s12_db", "k_min", "k_wide_min"]
 
 
 def variant(name, pad_ff, return_nh):
-    """Write the rf testbench with another pad and return; returns its deck path."""
+    """Write the rf testbench with another pad and vss return; returns its deck path."""
     board = Path("benches/board.spice").read_text()
-    board, count = re.subn(r"^(lreturn vss vreturn) \S+$", rf"\1 {return_nh}n", board, flags=re.M)
+    board, count = re.subn(r"^(lreturn vss vreturn) \S+$", rf"\g<1> {return_nh}n", board, flags=re.M)
     if count != 1:
         sys.exit("integration: no single lreturn line in benches/board.spice")
     board_path = FOLDER / f"board_{name}.spice"
@@ -34,29 +42,45 @@ def variant(name, pad_ff, return_nh):
     return deck_path
 
 
+def simulate(config_path, names, corners):
+    """Run some cases at some corners; returns their figures by (case, corner)."""
+    command = ["signoff", "sim", str(config_path), *names, "--corner", ",".join(corners), "--samples", "0",
+               "-j", "4", "--out", str(FOLDER / f"run.{'_'.join(corners)}")]
+    print("integration: " + " ".join(command), flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    figures = {}
+    for name in names:
+        for corner in corners:
+            match = re.search(rf"^{name} {corner}: (.*)$", result.stdout, re.M)
+            if result.returncode != 0 or not match:
+                sys.exit(f"integration: {name} at {corner} gave no figures\n{result.stdout}{result.stderr}")
+            figures[(name, corner)] = dict(item.split("=", 1) for item in match.group(1).split(", "))
+    return figures
+
+
 def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
     config = ['include = "signoff/lna.toml"']
-    for name, pad_ff, return_nh in CASES:
-        print(f"integration: {name}, {pad_ff} fF at rf_in, {return_nh} nH of return", flush=True)
+    for name, pad_ff, return_nh, corners in CASES:
+        print(f"integration: {name}, {pad_ff} fF at rf_in, {return_nh} nH of vss return, at {', '.join(corners)}",
+              flush=True)
         deck = variant(name, pad_ff, return_nh)
         config += ["[[bench]]", f'name = "{name}"', f'deck = "{deck}"', 'post = "python3 benches/rf_post.py"']
     config_path = FOLDER / "integration.toml"
     config_path.write_text("\n".join(config) + "\n")
 
-    names = [name for name, _, _ in CASES]
-    command = ["signoff", "sim", str(config_path), *names, "--corner", CORNER, "--samples", "0",
-               "-j", str(len(CASES)), "--out", str(FOLDER / "run")]
-    print("integration: " + " ".join(command), flush=True)
-    result = subprocess.run(command, capture_output=True, text=True)
+    # run the cases grouped by their corners
+    figures = {}
+    for corners in sorted({tuple(corners) for _, _, _, corners in CASES}):
+        names = [name for name, _, _, own in CASES if tuple(own) == corners]
+        figures.update(simulate(config_path, names, list(corners)))
+
     rows = []
-    for name, pad_ff, return_nh in CASES:
-        match = re.search(rf"^{name} {CORNER}: (.*)$", result.stdout, re.M)
-        if result.returncode != 0 or not match:
-            sys.exit(f"integration: {name} gave no figures\n{result.stdout}{result.stderr}")
-        figures = dict(item.split("=", 1) for item in match.group(1).split(", "))
-        rows.append({"case": name, "pad_ff": pad_ff, "return_nh": return_nh,
-                     "s11_db": figures["s11_db"], "s21_db": figures["s21_db"], "nf_db": figures["nf_db"]})
+    for name, pad_ff, return_nh, corners in CASES:
+        for corner in corners:
+            values = figures[(name, corner)]
+            rows.append({"case": name, "corner": corner, "pad_ff": pad_ff, "return_nh": return_nh,
+                         **{figure: values[figure] for figure in FIGURES}})
 
     with open(FOLDER / "integration.csv", "w", newline="") as table:
         writer = csv.DictWriter(table, fieldnames=list(rows[0]))

@@ -86,3 +86,40 @@ def test_sweep_known_answer(tmp_path):
     # a sweep cut before its last level
     np.savetxt(tmp_path / "sweep.txt", table[: len(table) // 2], header="time v(rf_out) v(xlna.g2)", comments=" ")
     assert run_post("sweep_post.py", tmp_path).returncode != 0
+
+
+def write_sparameters(folder, s):
+    """sparameters.txt on the grid of benches/package.sp, as wrdata writes it."""
+    frequency = np.linspace(0.1e9, 20e9, 1991)
+    columns = [frequency]
+    for row, column in [(0, 0), (1, 0), (0, 1), (1, 1)]:
+        columns += [np.real(s[:, row, column]), np.imag(s[:, row, column])]
+    header = "frequency " + " ".join(f"{name} {name}" for name in ["S_1_1", "S_2_1", "S_1_2", "S_2_2"])
+    np.savetxt(folder / "sparameters.txt", np.column_stack(columns), header=header, comments=" ")
+
+
+@pytest.mark.parametrize("where", [10, 1900])
+def test_package_stability(tmp_path, where):
+    print(f"checking the package reduction on a 6 dB pad with a lower K at point {where}")
+    s = np.zeros((1991, 2, 2), dtype=complex)
+    s[:, 1, 0] = s[:, 0, 1] = 0.5
+    # a reflection at one point: K = (1 - 2 |S11|^2 + |S11^2 - 0.25|^2) / 0.5
+    s[where, 0, 0] = s[where, 1, 1] = 0.3
+    write_sparameters(tmp_path, s)
+    result = run_post("package_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["k_min"] == pytest.approx((1 - 2 * 0.09 + (0.09 - 0.25) ** 2) / 0.5, rel=1e-3)
+    assert printed["s21_db"] == pytest.approx(-6.0206, abs=1e-3)
+    assert printed["s12_db"] == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_package_missing_or_cut(tmp_path):
+    print("checking that a missing or cut package output fails")
+    assert run_post("package_post.py", tmp_path).returncode != 0
+    s = np.zeros((1991, 2, 2), dtype=complex)
+    s[:, 1, 0] = s[:, 0, 1] = 0.5
+    write_sparameters(tmp_path, s)
+    lines = (tmp_path / "sparameters.txt").read_text().splitlines()
+    (tmp_path / "sparameters.txt").write_text("\n".join(lines[:1000]) + "\n")
+    assert run_post("package_post.py", tmp_path).returncode != 0

@@ -94,6 +94,56 @@ def test_common_lead_of_a_passive_network():
     assert np.allclose(model.noise_figure_db(led), -10 * np.log10(available), atol=1e-6)
 
 
+def star(resistors, common=15.0, temperature=290.0):
+    """Three resistors from each port to one node, which returns to ground through another, in admittance form."""
+    z = common + np.diag(resistors).astype(complex)
+    z = np.broadcast_to(z, (len(FREQUENCY), 3, 3)).copy()
+    y = np.linalg.inv(z)
+    return y, 2 * BOLTZMANN * temperature * (y + np.conj(np.swapaxes(y, 1, 2)))
+
+
+@pytest.mark.parametrize("order", ["pad first", "amplifier first"])
+def test_join_is_a_cascade(order):
+    print(f"checking that joining two two-ports node to node gives their cascade, {order}")
+    first, second = (pad(3.0), amplifier(20.0, 2.0)) if order == "pad first" else (amplifier(20.0, 2.0), pad(3.0))
+    joined = model.join(model.admittance_form(first), model.admittance_form(second), 1, 0)
+    network = model.two_port(first.frequency, *model.impedance_form(*joined), "joined")
+    chain = model.cascade([first, second])
+    assert np.allclose(network.s, chain.s, atol=1e-9)
+    assert np.allclose(model.noise_figure_db(network), model.noise_figure_db(chain), atol=1e-6)
+
+
+def test_terminated_star_is_a_tee():
+    print("checking a resistive star with its third port on 40 ohm against the network it makes")
+    z, cz = model.impedance_form(*star((10.0, 20.0, 30.0)))
+    tee, noise = model.terminate(z, cz, 2, np.full(len(FREQUENCY), 40.0 + 0j), 290.0)
+    through = 15.0 ** 2 / (15.0 + 30.0 + 40.0)
+    assert np.allclose(tee, [[25.0 - through, 15.0 - through], [15.0 - through, 35.0 - through]], atol=1e-9)
+    assert np.allclose(noise, 2 * BOLTZMANN * 290.0 * (tee + np.conj(np.swapaxes(tee, 1, 2))), rtol=1e-9)
+
+
+def test_packaged_returns():
+    print("checking both package returns on a star input block and a 3 dB pad")
+    y, cy = star((10.0, 20.0, 30.0))
+    s = skrf.network.y2s(y, model.Z0)
+    ports = (FREQUENCY, s, cy)
+    zero = np.zeros(len(FREQUENCY), dtype=complex)
+    bare = model.packaged(ports, pad(3.0), zero, zero, 290.0)
+    chain = model.cascade([model.input_block(ports, zero, 290.0), pad(3.0)])
+    assert np.allclose(bare.s, chain.s, atol=1e-9)
+
+    # a lead on the vss_in pin alone is in series with the star's third arm
+    led = model.packaged(ports, pad(3.0), zero, np.full(len(FREQUENCY), 5.0 + 0j), 290.0)
+    longer = model.packaged(*[(FREQUENCY, skrf.network.y2s(star((10.0, 20.0, 35.0))[0], model.Z0),
+                               star((10.0, 20.0, 35.0))[1])], pad(3.0), zero, zero, 290.0)
+    assert np.allclose(led.s, longer.s, atol=1e-9)
+
+    # a lead on vss is in series with every port's return, so it shows in S12 too
+    common = model.packaged(ports, pad(3.0), np.full(len(FREQUENCY), 5.0 + 0j), zero, 290.0)
+    assert not np.allclose(common.s[:, 0, 1], bare.s[:, 0, 1], atol=1e-3)
+    assert np.allclose(model.noise_figure_db(led), model.noise_figure_db(longer), atol=1e-6)
+
+
 def test_junction_voltage():
     print("checking the voltage where a thru meets a shunt 100 ohm on 50 ohm")
     thru = np.zeros((len(FREQUENCY), 2, 2), dtype=complex)

@@ -16,7 +16,7 @@ cblock2 d2 port2 1u
 xcore g1 s1 d1 g2 d2 vdd vss lna_core
 
 * keep the input stage biased, its input on a quiet source and its drain on a quiet 50 ohm
-xinput rf_in g1 s1 vss input_network
+xinput rf_in g1 s1 vss vss_in input_network
 rsource rf_in 0 50 noisy=0
 lfeed1 vdd d1 1m
 cblock1b d1 term1 1u

@@ -8,7 +8,7 @@ vsupply supply 0 {vdd}
 .include $ROOT/benches/board.spice
 
 * the drains fed through the matching network's coils, as in the amplifier
-xinput rf_in g1 s1 vss input_network
+xinput rf_in g1 s1 vss vss_in input_network
 rsource rf_in 0 50 noisy=0
 xcore g1 s1 d1 g2 d2 vdd vss lna_core
 xmatching d1 gate_g2 d2 rf_out vdd vss matching

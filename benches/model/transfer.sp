@@ -8,7 +8,7 @@ Model block: DC transfer of both stages on their load lines
 vsupply supply 0 {vdd}
 .include $ROOT/benches/board.spice
 
-xinput rf_in g1 s1 vss input_network
+xinput rf_in g1 s1 vss vss_in input_network
 rsource rf_in 0 50 noisy=0
 xcore g1 s1 d1 g2 d2 vdd vss lna_core
 
