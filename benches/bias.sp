@@ -4,10 +4,10 @@ Bias testbench
 vsupply supply 0 {vdd}
 .include $ROOT/benches/board.spice
 
-* sense the bias blocks' own supply current
+* sense the bias blocks' own supply current, with the bias enabled
 vsense_bias vdd vdd_bias 0
-xref vdd_bias vss vbp bias_ref
-xdist vdd_bias vss vbp g1 g2 vc1 vc2 bias_dist
+xref vdd_bias vss vbp vdd_bias vss bias_ref
+xdist vdd_bias vss vbp g1 g2 vc1 vc2 vss bias_dist
 
 * both stages, sources at vss as through their coils
 xinput g1 vss d1 vc1 vss input_cascode

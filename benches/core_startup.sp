@@ -13,7 +13,7 @@ xl2 vdd d2 coil l=7.5n
 xls s1 vss_in coil l=0.35n
 
 * gates held only by the core's own bias feeds, as behind the DC blocks
-xcore g1 s1 d1 g2 d2 vdd vss lna_core
+xcore g1 s1 d1 g2 d2 vdd vss enable lna_core
 
 .control
 set num_threads=1

@@ -18,9 +18,9 @@ vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 * step the available power by 1 dB every few cycles, transient only
 btone tone drive v = 0.63246*pow(10, (pstart + min(floor(time*2.44g/cycles), levels-1))/20)*sin(2*pi*2.44g*time)
 
-* bias of both stages, with g1 and vc1 left on their own feeds
-xreference vdd vss vbp bias_ref
-xdistribution vdd vss vbp g1 g2 vc1 vc2 bias_dist
+* bias of both stages, enabled, with g1 and vc1 left on their own feeds
+xreference vdd vss vbp vdd vss bias_ref
+xdistribution vdd vss vbp g1 g2 vc1 vc2 vss bias_dist
 
 * gate resistance of the drawn M2, as at the top level
 rgate g2_network g2 7

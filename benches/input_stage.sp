@@ -16,9 +16,9 @@ rsource source rf_in 50 noisy=0
 * input network of the LNA
 xnetwork rf_in g1 s1 vss vss_in input_network
 
-* bias of both stages
-xreference vdd vss vbp bias_ref
-xdistribution vdd vss vbp g1 g2 vc1 vc2 bias_dist
+* bias of both stages, enabled
+xreference vdd vss vbp vdd vss bias_ref
+xdistribution vdd vss vbp g1 g2 vc1 vc2 vss bias_dist
 
 * device under test
 xdut g1 s1 d1 vc1 vss input_cascode

@@ -11,7 +11,7 @@ vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd} {dip} {vdd} {dip + 100n} {low} {d
 rsource rf_in 0 50 noisy=0
 rload rf_out 0 50 noisy=0
 
-xlna rf_in rf_out vdd vss vss_in lna
+xlna rf_in rf_out vdd vss vss_in enable lna
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ btone tone 0 v = 0.63246*pow(10, (pstart + min(floor(time*2.44g/cycles), levels-
 rsource tone rf_in 50 noisy=0
 rload rf_out 0 50 noisy=0
 
-xlna rf_in rf_out vdd vss vss_in lna
+xlna rf_in rf_out vdd vss vss_in enable lna
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ vtone tone 0 dc 0 sin(0 20m 2.44g 0 0)
 rsource tone rf_in 50 noisy=0
 rload rf_out 0 50 noisy=0
 
-xlna rf_in rf_out vdd vss vss_in lna
+xlna rf_in rf_out vdd vss vss_in enable lna
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * Bias distribution to both stages
-.subckt bias_dist vdd vss vbp g1 g2 vc1 vc2
+.subckt bias_dist vdd vss vbp g1 g2 vc1 vc2 enb
 
 * copy the reference into the M1 replica, 8 units of 25 uA for 200 uA
 xmp1a rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -58,8 +58,10 @@ xrcas1 rep2 vc1 vss sky130_fd_pr__res_high_po w=0.35 l=19.6
 xccas1 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
 * bias M4 at 9/10 of vdd, 1.62 V at tt, which lifts M2's Vds at ss_hot out of triode
-* ten 33 kohm units, 5 uA at 1.8 V
-xrcas2a vdd vc2 vss sky130_fd_pr__res_high_po w=0.35 l=32.9
+* ten 33 kohm units, 5 uA at 1.8 V, fed through a switch that opens in power-down
+* the switch is 4.4 um wide, because M2 sits near triode at ss_hot, where each mV it drops costs about 0.01 dB of S21
+xmpd_div top enb vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 nf=2 ad=0.638 as=1.276 pd=4.98 ps=9.96
+xrcas2a top vc2 vss sky130_fd_pr__res_high_po w=0.35 l=32.9
 xrcas2b vc2 div1 vss sky130_fd_pr__res_high_po w=0.35 l=32.9
 xrcas2c div1 div2 vss sky130_fd_pr__res_high_po w=0.35 l=32.9
 xrcas2d div2 div3 vss sky130_fd_pr__res_high_po w=0.35 l=32.9
@@ -70,4 +72,9 @@ xrcas2h div6 div7 vss sky130_fd_pr__res_high_po w=0.35 l=32.9
 xrcas2i div7 div8 vss sky130_fd_pr__res_high_po w=0.35 l=32.9
 xrcas2j div8 vss vss sky130_fd_pr__res_high_po w=0.35 l=32.9
 xccas2 vc2 vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+
+* pull both replicas to vss in power-down, which takes g1, g2 and vc1 down through their feeds
+* M1 and M2 would leak at the threshold where the replicas float
+xmpd_rep1 rep1 enb vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xmpd_rep2 rep2 enb vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
 .ends bias_dist

@@ -1,5 +1,5 @@
 * Constant-gm bias reference
-.subckt bias_ref vdd vss vbp
+.subckt bias_ref vdd vss vbp en enb
 
 * mirror the two branches, 8 units of 25 uA a side, common-centroid with the copies in bias_dist
 * each unit 4 fingers of 5 um at L = 1 um, long so that copies at 0.4 V of Vsd lose under 4%
@@ -41,10 +41,16 @@ xcbyp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
 * hold kick high while vbn is low
 * 0.42 um at L = 20 um, well under 1 uA once the sense device is on
-xmsu_pull kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* its gate is enb, so that it draws nothing while power-down holds kick low
+xmsu_pull kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pull kick low once vbn rises; 2 fingers of 5 um outdraw the pull-up well below the working vbn
 xmsu_sense kick vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * pull vbp down while kick is high, which starts the loop; the device then sits at Vgs = 0
 * 0.42 um at L = 0.5 um brings the stages within 10% by 1.2 us after a 100 ns ramp
 xmsu_start vbp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* stop the reference in power-down
+xmpd_vbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* hold kick low, or the start-up device would pull vbp down against the switch above
+xmpd_kick kick enb vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
 .ends bias_ref

@@ -32,11 +32,11 @@ xdecouple4 vdd decouple sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xdamping decouple vss sky130_fd_pr__res_generic_po w=24 l=2.0
 .ends decoupling
 
-.subckt lna rf_in rf_out vdd vss vss_in
+.subckt lna rf_in rf_out vdd vss vss_in enable
 
 * input network, core and matching
 xinput rf_in g1 s1 vss vss_in input_network
-xcore g1 s1 d1 g2 d2 vdd vss lna_core
+xcore g1 s1 d1 g2 d2 vdd vss enable lna_core
 xmatching d1 gate_g2 d2 rf_out vdd vss matching
 
 rgate2 gate_g2 g2 {rgate2}

@@ -33,6 +33,14 @@ MIRROR_NETS = {"a": "vbn", "b": "vbp", "c": "rep1", "d": "rep2"}
 PMOS_TRACKS = {"vdd": (0.2, 1.4), "vbn": (1.8, 2.2), "rep1": (2.6, 3.0), "rep2": (3.4, 3.8), "vbp": (4.2, 4.6)}
 NMOS_TRACKS = {"src": (0.2, 1.4), "vbn": (1.8, 2.2), "vss": (2.6, 3.0), "kick": (3.4, 3.8), "vbp": (4.2, 4.6)}
 
+# Power-down row: NMOS and PMOS diffusion bottoms, and the tracks in the gap between their rings
+NMOS_Y = 16.3
+PMOS_Y = 22.0
+GAP_TRACKS = {"en": (18.75, 19.15), "enb": (19.45, 19.85), "enable": (20.15, 20.55)}
+ENB_BUS = (19.45, 19.85)       # met3, along the whole cell
+ENABLE_Y = (20.25, 20.65)      # met3, out to the left edge
+VBP_X = 54.6
+
 
 def pad(cell, x0, y0, x1=None, y1=None):
     """Join met1 and met2 over a box, 0.4 um square by default."""
@@ -63,6 +71,146 @@ def dummy(cell, unit):
     strip = unit.strips[0]
     bottom, top = unit.buses["bottom"], unit.buses["top"]
     rect(cell, MET1, strip - 0.13, bottom[1], strip + 0.13, top[3])
+
+
+def tab(cell, unit, side, x0, x1):
+    """Widen a gate bus away from the fingers, from x0 to x1, so that a via1 fits."""
+    bus = unit.buses[side]
+    if side == "top":
+        return rect(cell, MET1, x0, bus[1], x1, bus[1] + 0.4)
+    return rect(cell, MET1, x0, bus[3] - 0.4, x1, bus[3])
+
+
+def riser(cell, x, y0, y1, width=0.4):
+    """A met2 run from a via1 at y0 to a via1 at y1, each 0.4 high."""
+    via(cell, (x, y0, x + width, y0 + 0.4), MET1, MET2)
+    via(cell, (x, y1, x + width, y1 + 0.4), MET1, MET2)
+    rect(cell, MET2, x, min(y0, y1), x + width, max(y0, y1) + 0.4)
+
+
+def strip_riser(cell, unit, strip, y0, y1):
+    """A met2 run from a source or drain strip at y0 to a gap track at y1."""
+    riser(cell, unit.strips[strip] - 0.13, y0, y1, width=0.26)
+
+
+def draw_power_down(cell, pins, rep1_x, mirror_ring, nmos_ring, divider_x):
+    """The enable buffer and the power-down switches of the reference, the replicas and the divider."""
+    n_low, n_high = NMOS_Y + 0.05, NMOS_Y + 0.6
+    p_low, p_high = PMOS_Y + 0.05, PMOS_Y + 0.6
+    tracks = {net: low for net, (low, high) in GAP_TRACKS.items()}
+
+    # place the NMOS row and the PMOS row in their own rings
+    lower_ring = tap_ring(cell, 55.5, 15.6, 96.4, 18.2)
+    upper_ring = tap_ring(cell, 55.5, 21.0, 94.5, 24.0, nwell=True)
+    # 1.1 um fingers, because at 1 um the contact column leaves li short of its enclosure
+    # one gate bus each, on the side of the gap, since a short unused bus is under met1's least area
+    kick_off = Mos(cell, 56.5, NMOS_Y, 1.1, 0.15, 1, buses=("top",))
+    driver_n = Mos(cell, 59.0, NMOS_Y, 1.1, 0.15, 1, buses=("top",))
+    reader_n = Mos(cell, 62.0, NMOS_Y, 1.1, 0.15, 1, buses=("top",))
+    rep1_off = Mos(cell, 95.0, NMOS_Y, 1.1, 0.15, 1, buses=("top",))
+    vbp_off = Mos(cell, 56.5, PMOS_Y, 1.1, 0.15, 1, pmos=True, buses=("bottom",))
+    driver_p = Mos(cell, 59.0, PMOS_Y, 1.1, 0.15, 1, pmos=True, buses=("bottom",))
+    reader_p = Mos(cell, 62.0, PMOS_Y, 1.1, 8.0, 1, pmos=True, buses=("bottom",))
+    pull_up = Mos(cell, 73.0, PMOS_Y, 0.42, 20.0, 1, pmos=True)
+
+    # tie the rings to vss below and to vdd above
+    rect(cell, MET1, 60.0, nmos_ring[3] - 0.29, 60.6, lower_ring[1] + 0.29)
+    for x in (60.0, 90.0):
+        rect(cell, MET1, x, upper_ring[3] - 0.29, x + 0.6, 27.0)
+
+    # run the gap tracks
+    rect(cell, MET1, 56.05, tracks["en"], 59.755, tracks["en"] + 0.4)
+    rect(cell, MET1, 57.3, tracks["enb"], 94.95, tracks["enb"] + 0.4)
+    rect(cell, MET1, 61.55, tracks["enable"], 73.275, tracks["enable"] + 0.4)
+
+    # tie the sources to a vss strap and a vdd strap, each joined to its ring
+    kick_off.strap(cell, [1], n_low, n_low + 0.35)
+    driver_n.strap(cell, [0], n_low, n_low + 0.35)
+    reader_n.strap(cell, [0], n_low, n_low + 0.35)
+    rect(cell, MET2, lower_ring[0], n_low, reader_n.strips[0] + 0.13, n_low + 0.35)
+    pad(cell, lower_ring[0], n_low, lower_ring[0] + 0.29, n_low + 0.35)
+    vbp_off.strap(cell, [1], p_high, p_high + 0.35)
+    driver_p.strap(cell, [0], p_high, p_high + 0.35)
+    reader_p.strap(cell, [0], p_high, p_high + 0.35)
+    rect(cell, MET2, upper_ring[0], p_high, reader_p.strips[0] + 0.13, p_high + 0.35)
+    pad(cell, upper_ring[0], p_high, upper_ring[0] + 0.29, p_high + 0.35)
+    rect(cell, MET1, pull_up.strips[1] - 0.13, PMOS_Y, upper_ring[2] - 0.29, PMOS_Y + 0.42)
+    rect(cell, MET1, rep1_off.strips[1] - 0.13, NMOS_Y, lower_ring[2] - 0.29, NMOS_Y + 1.1)
+
+    # wire the gates to the gap tracks
+    gate = tab(cell, vbp_off, "bottom", 56.05, vbp_off.buses["bottom"][2])
+    riser(cell, 56.05, gate[1], tracks["en"])
+    gate = tab(cell, kick_off, "top", kick_off.buses["top"][0], 57.7)
+    riser(cell, 57.3, gate[1], tracks["enb"])
+    gate = tab(cell, driver_p, "bottom", 58.55, driver_p.buses["bottom"][2])
+    riser(cell, 58.55, gate[1], tracks["enb"])
+    gate = tab(cell, driver_n, "top", 58.55, driver_n.buses["top"][2])
+    riser(cell, 58.55, gate[1], tracks["enb"])
+    gate = tab(cell, reader_n, "top", 61.55, reader_n.buses["top"][2])
+    riser(cell, 61.55, gate[1], tracks["enable"])
+    gate = tab(cell, reader_p, "bottom", 65.0, 65.4)
+    riser(cell, 65.0, gate[1], tracks["enable"])
+    gate = tab(cell, rep1_off, "top", 94.55, rep1_off.buses["top"][2])
+    riser(cell, 94.55, gate[1], tracks["enb"])
+
+    # hold the pull-up gate at vss, on the ring below
+    gate = tab(cell, pull_up, "bottom", 80.0, 80.4)
+    pad(cell, 80.0, gate[1])
+    pad(cell, 80.0, lower_ring[3] - 0.29, 80.4, lower_ring[3])
+    rect(cell, MET2, 80.0, lower_ring[3] - 0.29, 80.4, gate[3])
+
+    # wire the drains to the gap tracks
+    strip_riser(cell, driver_n, 1, n_high, tracks["en"])
+    strip_riser(cell, driver_p, 1, p_low, tracks["en"])
+    strip_riser(cell, reader_n, 1, n_high, tracks["enb"])
+    strip_riser(cell, reader_p, 1, p_low, tracks["enb"])
+    strip_riser(cell, pull_up, 0, p_low, tracks["enable"])
+
+    # take the switch drains out to vbp, kick and rep1
+    vbp_off.strap(cell, [0], p_low, p_low + 0.35)
+    rect(cell, MET2, VBP_X, p_low, vbp_off.strips[0], p_low + 0.35)
+    pad(cell, VBP_X, p_low, VBP_X + 0.4, p_low + 0.35)
+    kick_off.strap(cell, [0], n_high, n_high + 0.35)
+    rect(cell, MET2, 53.0, n_high, kick_off.strips[0], n_high + 0.35)
+    rep1_off.strap(cell, [0], n_high, n_high + 0.35)
+    rect(cell, MET2, rep1_off.strips[0], n_high, rep1_x + 0.4, n_high + 0.35)
+    pad(cell, rep1_x, n_high, rep1_x + 0.4, n_high + 0.35)
+    rect(cell, MET1, rep1_x, 13.9, rep1_x + 0.4, n_high + 0.35)
+
+    # carry enb along the cell in met3, and enable out to the left edge
+    via(cell, (86.0, ENB_BUS[0], 86.4, ENB_BUS[1]), MET1, MET3)
+    rect(cell, MET3, 30.0, ENB_BUS[0], 217.4, ENB_BUS[1])
+    via(cell, (66.0, tracks["enable"], 66.4, tracks["enable"] + 0.4), MET1, MET3)
+    rect(cell, MET3, 1.0, ENABLE_Y[0], 66.4, ENABLE_Y[1])
+    pins["enable"] = (MET3, (1.0, ENABLE_Y[0], 2.0, ENABLE_Y[1]))
+
+    # place the rep2 switch beside the rep2 feed
+    ring = tap_ring(cell, 189.4, 11.0, 193.0, 14.2)
+    rep2_off = Mos(cell, 190.5, 12.0, 1.1, 0.15, 1, buses=("top",))
+    rep2_off.strap(cell, [0], 12.05, 12.4)
+    rect(cell, MET2, 187.6, 9.0, 188.0, 12.4)
+    rect(cell, MET2, 187.6, 12.05, rep2_off.strips[0], 12.4)
+    rect(cell, MET1, rep2_off.strips[1] - 0.13, 12.0, ring[2] - 0.29, 13.1)
+    rect(cell, MET1, 192.0, 2.0, 192.6, ring[1] + 0.29)
+    bus = rep2_off.buses["top"]
+    gate = tab(cell, rep2_off, "top", bus[0], bus[2])
+    via(cell, gate, MET1, MET2)
+    rect(cell, MET2, bus[0], gate[1], bus[2], ENB_BUS[1])
+    via(cell, (bus[0], ENB_BUS[0], bus[2], ENB_BUS[1]), MET2, MET3)
+
+    # place the divider switch between the mirror's well ring and the top of the divider
+    ring = tap_ring(cell, 216.0, 17.5, 219.5, 21.6, nwell=True)
+    div_off = Mos(cell, 217.0, 18.5, 2.2, 0.15, 2, pmos=True, buses=("bottom",))
+    rect(cell, MET1, mirror_ring[2] - 0.29, 16.3, ring[0] + 0.6, 16.9)
+    rect(cell, MET1, ring[0], 16.3, ring[0] + 0.6, ring[1] + 0.29)
+    rect(cell, MET1, ring[0] + 0.29, 19.0, div_off.strips[0] + 0.13, 19.5)
+    rect(cell, MET1, div_off.strips[2] - 0.13, 19.0, ring[2] - 0.29, 19.5)
+    div_off.strap(cell, [1], 19.0, 19.5)
+    rect(cell, MET2, div_off.strips[1], 19.0, divider_x, 19.5)
+    pad(cell, divider_x - 0.6, 19.0, divider_x, 19.5)
+    gate = tab(cell, div_off, "bottom", 216.96, div_off.buses["bottom"][2])
+    via(cell, (217.0, gate[1], 217.4, gate[3]), MET1, MET3)
+    rect(cell, MET3, 217.0, gate[1], 217.4, ENB_BUS[1])
 
 
 def draw(lib):
@@ -208,13 +356,16 @@ def draw(lib):
     tap_bar(cell, 34.4, 17.0, 34.9, 18.4)
     rect(cell, MET1, 34.6, 17.55, start.strips[0] + 0.13, 17.9)
 
-    # ground the pull-up gate
+    # take the pull-up gate up to the enb bus
     pull_bus = pull.buses["bottom"]
     rect(cell, MET1, 30.0, 21.1, 30.4, pull_bus[3])
     pad(cell, 30.0, 21.1)
-    rect(cell, MET2, 30.0, 17.4, 30.4, 21.5)
-    rect(cell, MET2, 30.0, 17.4, 34.89, 17.8)
+    rect(cell, MET2, 30.0, ENB_BUS[0], 30.4, 21.5)
+    via(cell, (30.0, ENB_BUS[0], 30.4, ENB_BUS[1]), MET2, MET3)
+
+    # tie the start device's tap to the vss column beside it
     pad(cell, 34.4, 17.4, 34.9, 18.0)
+    rect(cell, MET2, 33.0, 17.4, 34.9, 17.8)
 
     # wire kick
     rect(cell, MET2, 53.0, track["kick"][0], 53.4, 22.42)
@@ -226,9 +377,10 @@ def draw(lib):
     pad(cell, start_bus[0] + 0.15, 18.45)
     rect(cell, MET2, start_bus[0] + 0.15, 18.45, 53.4, 18.85)
 
-    # bring vbp to the start drain
+    # bring vbp to the start drain, and up to its power-down switch
     pad(cell, 53.8, track["vbp"][0])
-    rect(cell, MET1, 50.0, track["vbp"][0], 54.2, track["vbp"][1])
+    rect(cell, MET1, 50.0, track["vbp"][0], VBP_X + 0.4, track["vbp"][1])
+    rect(cell, MET1, VBP_X, track["vbp"][0], VBP_X + 0.4, PMOS_Y + 0.4)
     rect(cell, MET1, 50.0, track["vbp"][0], 50.4, 17.9)
     rect(cell, MET1, start.strips[1] - 0.13, 17.55, 50.4, 17.9)
 
@@ -292,8 +444,7 @@ def draw(lib):
     rect(cell, MET1, divider_x - 0.6, 3.9, divider_x + 1.0, 4.3)
     top_y = 3.9 + 9 * 1.2
     rect(cell, MET1, divider_x - 0.6, top_y, divider_x + 1.0, top_y + 0.35)
-    rect(cell, MET1, divider_x - 0.6, top_y, divider_x, 16.9)
-    rect(cell, MET1, mirror_ring[2] - 0.29, 16.3, divider_x, 16.9)
+    rect(cell, MET1, divider_x - 0.6, top_y, divider_x, 19.5)
     vc2_y = 3.9 + 8 * 1.2 + 0.5
     rect(cell, MET1, heads[8][1][2] - 0.66, vc2_y, 272.3, vc2_y + 0.4)
     vc2_x = 271.9
@@ -344,6 +495,8 @@ def draw(lib):
         pad(cell, drop, 1.6, drop + 1.4, 2.6)
     rect(cell, MET3, 124.0, HEIGHT - 2.0, 162.0, HEIGHT)
     pins["vdd"] = (MET3, (124.0, HEIGHT - 1.0, 162.0, HEIGHT))
+
+    draw_power_down(cell, pins, rep1_x, mirror_ring, nmos_ring, divider_x)
 
     # label the pins
     pins = {name: (layer, tuple(round(value, 3) for value in box)) for name, (layer, box) in pins.items()}

@@ -118,6 +118,10 @@ def draw(lib):
     target = reference["vdd"][1]
     ports["vdd"] = (MET3, rect(cell, MET3, target[0], target[1], target[2], top))
 
+    # enable straight out to the core's left edge, in met3
+    target = reference["enable"][1]
+    ports["enable"] = (MET3, rect(cell, MET3, left, target[1], target[2], target[3]))
+
     # vss of every block down onto the guard ring, which is the vss port along the bottom
     for pins in (stage1, stage2, reference):
         box = pins["vss"][1]

@@ -9,7 +9,7 @@ vsupply supply 0 {vdd}
 
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
-xlna rf_in rf_out vdd vss vss_in lna
+xlna rf_in rf_out vdd vss vss_in enable lna
 
 .control
 set wr_vecnames

@@ -13,7 +13,7 @@ rgate2 gate_g2 g2 {rgate2}
 lfeed2 vdd d2 1m
 cblock2 d2 port2 1u
 
-xcore g1 s1 d1 g2 d2 vdd vss lna_core
+xcore g1 s1 d1 g2 d2 vdd vss enable lna_core
 
 * keep the input stage biased, its input on a quiet source and its drain on a quiet 50 ohm
 xinput rf_in g1 s1 vss vss_in input_network

@@ -20,7 +20,7 @@ cblock3 pin_in port3 1u
 rtie pin_in vss_in 1g noisy=0
 
 xinput rf_in g1 s1 vss pin_in input_network
-xcore g1 s1 d1 g2 d2 vdd vss lna_core
+xcore g1 s1 d1 g2 d2 vdd vss enable lna_core
 
 * keep the gain stage biased and its drain on a quiet 50 ohm
 lfeed2 vdd d2 1m

@@ -10,7 +10,7 @@ vsupply supply 0 {vdd}
 * the drains fed through the matching network's coils, as in the amplifier
 xinput rf_in g1 s1 vss vss_in input_network
 rsource rf_in 0 50 noisy=0
-xcore g1 s1 d1 g2 d2 vdd vss lna_core
+xcore g1 s1 d1 g2 d2 vdd vss enable lna_core
 xmatching d1 gate_g2 d2 rf_out vdd vss matching
 rgate2 gate_g2 g2 {rgate2}
 rload rf_out 0 50 noisy=0

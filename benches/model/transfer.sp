@@ -10,7 +10,7 @@ vsupply supply 0 {vdd}
 
 xinput rf_in g1 s1 vss vss_in input_network
 rsource rf_in 0 50 noisy=0
-xcore g1 s1 d1 g2 d2 vdd vss lna_core
+xcore g1 s1 d1 g2 d2 vdd vss enable lna_core
 
 * move each gate with a current into its bias feed, so that zero current is the quiescent point
 ig1 0 g1 dc 0
