@@ -3,12 +3,14 @@
 ocarina-lna is a 2.4 GHz low-noise amplifier for the receive path of a SKY130 ISM-band radio. It is hard IP: a two-stage single-ended cascode with lumped matching and its own constant-gm bias, designed at transistor level in ngspice on the sky130A PDK, with its core drawn by a gdstk script. Its input device is sized by noise-matched sizing from the project's own gm/ID and noise tables, and source degeneration then brings the input resistance to 50 ohm. The coils are lumped models with a Q of 10 at 2.44 GHz and sit outside the core, as do the matching and decoupling MIM capacitors.
 
 ```
- rf_in ─ Lg ─ Cdc ─ Rg1 ─┬─ g1 ┌──────────── lna_core ─────────────┐
-                         │     │ input_cascode   M1 + M3 ── d1 ─────┼─ interstage network ─ Rg2 ─┐
-                        s1 ─ Ls│ gain_cascode    M2 + M4 ── d2 ─────┼─ output network ─ rf_out   │
-                         │     │ bias_ref   beta multiplier         │   g2 ◄────────────────────┘
-                        vss    │ bias_dist  replicas and feeds      │
-                               └────────────────────────────────────┘
+ rf_in ─ Lg ─ Cdc ─ Rg1 ─── g1 ┌──────────── lna_core ─────────────┐
+                               │ input_cascode   M1 + M3 ── d1 ────┼─ interstage network ─ Rg2 ─┐
+ vss_in ─ Ls ────────────── s1 │ gain_cascode    M2 + M4 ── d2 ────┼─ output network ─ rf_out   │
+                               │ bias_ref   beta multiplier        │   g2 ◄─────────────────────┘
+ enable ─────────────────────► │ power_down pull-up and buffer     │
+                               │ bias_dist  replicas and feeds     │
+ vdd, vss ──────────────────── │                                   │
+                               └───────────────────────────────────┘
 ```
 
 ## Results
@@ -46,6 +48,7 @@ The core (both cascodes and the bias) is 288.6 by 125.1 um. `make layout` builds
 | d1, g2 | met3 | bottom |
 | d2 | met2 | right |
 | vdd | met3 | top |
+| enable | met3 | left |
 | vss | met1 | bottom, and the guard ring around the core |
 
 ## Ports
@@ -55,13 +58,17 @@ The core (both cascodes and the bias) is 288.6 by 125.1 um. `make layout` builds
 | rf_in | input | 50 ohm RF input, DC-blocked inside |
 | rf_out | output | 50 ohm RF output, DC-blocked inside |
 | vdd | supply | 1.62 to 1.98 V |
-| vss | ground | substrate and return, at most 0.1 nH to the RF ground of the board |
+| vss | ground | substrate, bias, gain stage and decoupling return, at most 0.1 nH to the RF ground of the board |
+| vss_in | ground | return of Ls alone, at most 0.1 nH to the RF ground of the board beside the input connector |
+| enable | input | 1.8 V CMOS, static. High or unconnected: amplifier on. Low: power-down |
 
-Note that vss is the return of both RF ports. Its inductance to the board's RF ground adds to the source degeneration and couples the output back to the input, so the IP is specified with at most 0.1 nH there (for example an exposed pad with several down bonds). Every testbench places 0.1 nH and 0.05 ohm in that return and 0.5 ohm and 1 nH in the supply.
+Ls returns through vss_in, so the input loop closes on the board without crossing vss, which carries the output current. Keep each return at or below 0.1 nH (for example a down bond of its own for vss_in and an exposed pad with several down bonds for vss). Every testbench places 0.1 nH and 0.05 ohm in each return and 0.5 ohm and 1 nH in the supply. With 0.15 nH in each return the amplifier stays stable to 20 GHz at every corner (the row k_package).
+
+A weak pull-up (about 0.5 uA) holds an unconnected enable pin high, so you can leave the pin open if you do not need power-down. Drive it low from a CMOS output to power the amplifier down. The input threshold lies between 0.54 and 0.62 V over the five corners (enable testbench of benches/blocks.toml, schematic), so enable held at vdd/2 reads as on.
 
 ## Using it
 
-You need the machine's ngspice, Magic, netgen, KLayout and the sky130A PDK under `PDK_ROOT`, Python 3 with NumPy, scikit-rf, gdstk and pytest, and `signoff`, the project's sign-off tool. `make picture` also needs the klayout Python module ($PYTHON_EXE has it), and `make datasheet` needs matplotlib. The design is signed off only where the last line of `signoff run` reads SIGNOFF PASS. Until then it ends in SIGNOFF OPEN, with every open item on signoff/pending.
+You need the machine's ngspice, Magic, netgen, KLayout and the sky130A PDK under `PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off tool. `make` and `make test` install the Python packages that the project imports (NumPy, scikit-rf, gdstk, pytest and matplotlib) from requirements.txt, at the pinned versions listed there. `make picture` also needs the klayout Python module ($PYTHON_EXE has it). The design is signed off only where the last line of `signoff run` reads SIGNOFF PASS. Until then it ends in SIGNOFF OPEN, with every open item on signoff/pending.
 
 ```
 make        # the typical-corner testbenches and their table
