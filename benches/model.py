@@ -15,6 +15,11 @@ DECKS = ROOT / "benches" / "model"
 BLOCKS = [("input", "input_block.txt"), ("interstage", "interstage_block.txt"),
           ("gain", "gain_block.txt"), ("output", "output_block.txt")]
 
+# stepped tone: cycles a level, cycles measured at its end, levels, first level and step (dBm),
+# harmonics of stage 1's output replayed into the gain stage, cycles of the drive's ramp
+CYCLES, WINDOW, LEVELS, START, STEP = 10, 4, 16, -30.0, 2.0
+HARMONICS, RAMP = 3, 2
+
 
 def simulate(deck, folder):
     """Run one deck in the run folder; a failed run stops the testbench."""
@@ -57,10 +62,27 @@ def quiescent(path):
     return {name: float(vectors[name][0]) for name in names}
 
 
-def transfer(path, bias):
-    """A stage's DC transfer curve with its quiescent gate voltage."""
-    _, vectors = rf.read_wrdata(path, ["gate", "drain"])
-    return vectors["gate"], vectors["drain"], bias
+def replay(phasors):
+    """B source that replays a stepped tone level by level from its phasors, one row a harmonic.
+
+    The drive ramps in over its first cycles, because a step at the start would
+    leave its initial value on the 1 nF coupling capacitor as a shift of the gate's bias.
+    """
+    period = CYCLES / model.CENTRE
+    lines = [f"btone tone 0 v = min(time*2.44g/{RAMP}, 1)*(0"]
+    for harmonic, row in enumerate(phasors, start=1):
+        for values, sign, function in [(np.real(row), "+", "cos"), (np.imag(row), "-", "sin")]:
+            lines.append(f"+ {sign} {function}({2 * harmonic}*pi*2.44g*time)*pwl(time")
+            for level, value in enumerate(values):
+                lines.append(f"+ , {level * period:.6e}, {value:.6e}, {(level + 1) * period - 1e-12:.6e}, {value:.6e}")
+            lines.append("+ )")
+    return "\n".join(lines + ["+ )"])
+
+
+def tone(path, node, harmonic=1):
+    """Phasors of one harmonic of the stepped tone at a node, a level at a time."""
+    time, vectors = rf.read_wrdata(path, [node])
+    return model.stepped_phasors(time, vectors[node], model.CENTRE, CYCLES, LEVELS, WINDOW, harmonic)
 
 
 def main():
@@ -80,30 +102,33 @@ def main():
     chain = model.packaged(input_ports, model.cascade(rest), lead, lead_in, temperature)
     centre = model.index_at(chain, model.CENTRE)
 
-    # loads of each stage at the band centre
-    after_input = model.cascade(blocks[1:])
-    after_gain = blocks[3]
-    load1 = abs(model.load_impedance(after_input, centre))
-    load2 = abs(model.load_impedance(after_gain, centre))
-
-    # drive of each stage per volt of source
+    # small-signal drive of each stage per volt of source
     drive1 = abs(single(folder / "input_drive.txt", "vgs"))
     drive2 = abs(model.junction_voltage(model.cascade(blocks[:2]), model.cascade(blocks[2:]), centre)
                  * single(folder / "gain_drive.txt", "gate"))
 
-    # transfer curves about the quiescent point, each drain on its load line
+    # input stage in place under a stepped tone from the source, its output at g2
+    (folder / "input_tone.spice").write_text(
+        "* stepped tone of the model's input stage deck\n"
+        f".param cycles={CYCLES} levels={LEVELS} pstart={START} pstep={STEP}\n")
+    simulate("input_tone", folder)
+    emf = [model.source_amplitude(START + STEP * level) for level in range(LEVELS)]
+    output1 = [tone(folder / "input_tone.txt", "v(g2)", harmonic) for harmonic in range(1, HARMONICS + 1)]
+    stage1 = model.tone_compression(emf, np.abs(output1[0]))
+    drive2_in_place = abs(output1[0][0]) / emf[0]
+
+    # gain stage in place, its gate driven level by level with stage 1's output, harmonics included
+    (folder / "gain_tone.spice").write_text(
+        "* drive of the model's gain stage deck, stage 1's output at g2\n"
+        f".param cycles={CYCLES} levels={LEVELS}\n" + replay(output1) + "\n")
+    simulate("gain_tone", folder)
+    stage2 = model.tone_compression(np.abs(tone(folder / "gain_tone.txt", "v(g2)")),
+                                    np.abs(tone(folder / "gain_tone.txt", "v(rf_out)")))
     simulate("quiescent", folder)
     point = quiescent(folder / "quiescent.txt")
-    (folder / "load_lines.spice").write_text(
-        "* load lines of the model's transfer deck\n"
-        f".param load1={load1:.4f} line1={point['drain1'] + point['stage1'] * load1:.6f}\n"
-        f".param load2={load2:.4f} line2={point['drain2'] + point['stage2'] * load2:.6f}\n")
-    simulate("transfer", folder)
-    stage1 = transfer(folder / "stage1_transfer.txt", point["gate1"] - point["source1"])
-    stage2 = transfer(folder / "stage2_transfer.txt", point["gate2"])
-    points = {"input": model.cascade_compression(stage1, stage2, drive1, drive2),
-              "stage1": model.stage_compression(stage1, drive1),
-              "stage2": model.stage_compression(stage2, drive2)}
+    points = {"input": model.cascade_compression(stage1, stage2, drive2_in_place),
+              "stage1": model.stage_compression(stage1, 1.0),
+              "stage2": model.stage_compression(stage2, drive2_in_place)}
 
     # the whole amplifier, for the comparison
     simulate("amplifier", folder)
@@ -117,14 +142,15 @@ def main():
                            f"ocarina-lna at the {corner} corner, from the scikit-rf model of its blocks\n"
                            "generated by benches/model.py; S-parameters and noise referred to 50 ohm and 290 K")
     powers = np.arange(-40.0, points["input"] + 3.0, 0.5)
-    changes = [20 * np.log10(model.cascade_gain(stage1, stage2, drive1, drive2, power)) for power in powers]
+    changes = [20 * np.log10(model.cascade_gain(stage1, stage2, drive2_in_place, power)) for power in powers]
     with open(folder / "compression.txt", "w") as table:
         table.write("power_dbm gain_change_db\n")
         for level, change in zip(powers, changes):
             table.write(f"{level:.2f} {change:.4f}\n")
 
     print(f"# quiescent: stage 1 {point['stage1'] * 1e3:.3f} mA, stage 2 {point['stage2'] * 1e3:.3f} mA")
-    print(f"# loads: d1 {load1:.1f} ohm, d2 {load2:.1f} ohm; drives: {drive1:.3f} and {drive2:.3f} V per V")
+    print(f"# drives: {drive1:.3f} V per V at M1, {drive2:.3f} at g2 from the blocks, "
+          f"{drive2_in_place:.3f} at g2 in place")
     print(f"# transistor-level S21 {transistors_db:.3f} dB")
     print(f"s21_db = {gain_db:.3f}")
     print(f"s21_error_db = {abs(gain_db - transistors_db):.3f}")

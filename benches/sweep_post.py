@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ocarina import rf  # noqa: E402
 
-# stepped tone of benches/sweep.sp
+# stepped tone of benches/sweep.sp and benches/stage1_sweep.sp
 FREQUENCY = 2.44e9
 CYCLES, LEVELS, START_DBM = 40, 36, -40
 WINDOW = 16
@@ -26,28 +26,44 @@ def compression_point(power, gain):
     raise rf.OutputError(f"no 1 dB compression up to {power[-1]} dBm")
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    time, vectors = rf.read_wrdata(folder / "sweep.txt", ["v(rf_out)", "v(xlna.g2)"])
+def gains(time, signal, scale):
+    """Gain of each level in dB, the fundamental at a node times scale over the source's peak EMF."""
     period = 1 / FREQUENCY
     if time[-1] < LEVELS * CYCLES * period * (1 - 1e-6):
         raise rf.OutputError("sweep ends before its last level")
-
-    power = START_DBM + np.arange(LEVELS)
-    gain, stage1 = [], []
+    result = []
     for level in range(LEVELS):
         end = (level + 1) * CYCLES * period
         inside = time <= end * (1 + 1e-9)
-        source_peak = 0.63246 * 10 ** (power[level] / 20)
-        output = rf.tone_amplitude(time[inside], vectors["v(rf_out)"][inside], FREQUENCY, WINDOW)
-        gate = rf.tone_amplitude(time[inside], vectors["v(xlna.g2)"][inside], FREQUENCY, WINDOW)
-        gain.append(20 * math.log10(2 * output / source_peak))
-        stage1.append(20 * math.log10(gate / source_peak))
+        source_peak = 0.63246 * 10 ** ((START_DBM + level) / 20)
+        amplitude = rf.tone_amplitude(time[inside], signal[inside], FREQUENCY, WINDOW)
+        result.append(20 * math.log10(scale * amplitude / source_peak))
+    return np.array(result)
 
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    power = START_DBM + np.arange(LEVELS)
+
+    # the input stage alone, its output at g2
+    if sys.argv[1:] == ["stage1"]:
+        time, vectors = rf.read_wrdata(folder / "stage1_sweep.txt", ["v(g2)"])
+        stage1 = gains(time, vectors["v(g2)"], 1)
+        for level in range(LEVELS):
+            print(f"# {power[level]:6.1f} dBm  stage 1 {stage1[level]:7.3f} dB")
+        print(f"stage1_ip1db_dbm = {compression_point(power, stage1):.3f}")
+        return
+    if sys.argv[1:]:
+        raise rf.OutputError(f"unknown sweep {' '.join(sys.argv[1:])}")
+
+    # the whole LNA, and stage 1 at g2 inside it
+    time, vectors = rf.read_wrdata(folder / "sweep.txt", ["v(rf_out)", "v(xlna.g2)"])
+    gain = gains(time, vectors["v(rf_out)"], 2)
+    stage1 = gains(time, vectors["v(xlna.g2)"], 1)
     for level in range(LEVELS):
         print(f"# {power[level]:6.1f} dBm  gain {gain[level]:7.3f} dB  stage 1 {stage1[level]:7.3f} dB")
-    print(f"ip1db_dbm = {compression_point(power, np.array(gain)):.3f}")
-    print(f"stage1_ip1db_dbm = {compression_point(power, np.array(stage1)):.3f}")
+    print(f"ip1db_dbm = {compression_point(power, gain):.3f}")
+    print(f"stage1_ip1db_dbm = {compression_point(power, stage1):.3f}")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,6 @@ from ocarina import rf
 
 Z0 = 50.0
 CENTRE = 2.44e9
-PHASES = 512
 
 
 def block(name, frequency, s, cy):
@@ -206,37 +205,6 @@ def junction_voltage(left, right, index):
     return s_left[1, 0] * (1 + gamma) / (2 * (1 - s_left[1, 1] * gamma))
 
 
-def load_impedance(right, index):
-    """Impedance looking into a chain whose far end is on Z0."""
-    gamma = right.s[index, 0, 0]
-    return Z0 * (1 + gamma) / (1 - gamma)
-
-
-def fundamental_transconductance(gate, drain, bias, amplitude):
-    """Describing function: the drain current's fundamental per volt of a sine on the gate.
-
-    gate and drain are a DC transfer curve; the gate swings as bias + A cos(theta).
-    """
-    gate = np.asarray(gate, dtype=float)
-    drain = np.asarray(drain, dtype=float)
-    if np.any(np.diff(gate) <= 0):
-        raise rf.OutputError("the transfer curve's gate voltage does not rise")
-    if bias - amplitude < gate[0] or bias + amplitude > gate[-1]:
-        raise rf.OutputError(f"a swing of {amplitude:.3f} V about {bias:.3f} V leaves the transfer curve "
-                             f"({gate[0]:.3f} to {gate[-1]:.3f} V)")
-    theta = 2 * math.pi * (np.arange(PHASES) + 0.5) / PHASES
-    current = np.interp(bias + amplitude * np.cos(theta), gate, drain)
-    return 2 * np.mean(current * np.cos(theta)) / amplitude
-
-
-def compression(gate, drain, bias, amplitude):
-    """Fundamental gain at a drive amplitude over its small-signal value."""
-    small = fundamental_transconductance(gate, drain, bias, 1e-3)
-    if small <= 0:
-        raise rf.OutputError("the transfer curve has no positive transconductance at its bias")
-    return fundamental_transconductance(gate, drain, bias, amplitude) / small
-
-
 def source_amplitude(power_dbm):
     """Peak EMF of a Z0 source with this available power."""
     return math.sqrt(8 * Z0 * 1e-3 * 10 ** (power_dbm / 10))
@@ -255,28 +223,87 @@ def first_drop(gain, start=-60.0, stop=30.0, step=0.01, drop=1.0):
     raise rf.OutputError(f"the gain does not fall {drop} dB up to {stop} dBm")
 
 
+def stepped_phasors(time, signal, frequency, cycles, levels, window, harmonic=1):
+    """Complex amplitude of one harmonic of a stepped tone at the end of each level, over its last whole cycles.
+
+    Over that window the harmonic is Re(P exp(j harmonic 2 pi frequency t)), with t
+    the transient's own time. The waveform is resampled on 64 points a cycle, so the
+    simulator's varying time step does not weight the sum.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if len(time) < 2 or len(time) != len(signal) or np.any(np.diff(time) < 0):
+        raise rf.OutputError("the stepped tone has no usable samples")
+    if window >= cycles:
+        raise rf.OutputError(f"a window of {window} cycles does not fit in a level of {cycles}")
+    if time[-1] < levels * cycles / frequency * (1 - 1e-6):
+        raise rf.OutputError("the stepped tone ends before its last level")
+    points = 64 * window
+    phasors = []
+    for level in range(levels):
+        end = (level + 1) * cycles / frequency
+        grid = end - window / frequency + np.arange(points) * (window / frequency / points)
+        samples = np.interp(grid, time, signal)
+        phasors.append(2 * np.mean(samples * np.exp(-2j * math.pi * harmonic * frequency * grid)))
+    return np.array(phasors)
+
+
+def stepped_amplitudes(time, signal, frequency, cycles, levels, window):
+    """Peak amplitude of a stepped tone at the end of each level, over its last whole cycles."""
+    return np.abs(stepped_phasors(time, signal, frequency, cycles, levels, window))
+
+
+def tone_compression(drives, outputs):
+    """A stage's fundamental gain against drive amplitude, over its gain at the lowest level of a stepped tone.
+
+    drives and outputs are the tone's amplitudes at the stage's input and
+    output, one a level. Below the lowest drive the stage is taken as linear.
+    Above the highest it is not known, and asking for it fails.
+    """
+    drives = np.asarray(drives, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if len(drives) < 2 or len(drives) != len(outputs):
+        raise rf.OutputError("a stepped tone needs at least two levels, each with a drive and an output")
+    if np.any(~np.isfinite(drives)) or np.any(~np.isfinite(outputs)) or np.any(drives <= 0) or np.any(outputs <= 0):
+        raise rf.OutputError("the stepped tone has a level with no drive or no output")
+    if np.any(np.diff(drives) <= 0):
+        raise rf.OutputError("the stepped tone's drive does not rise")
+    drive_db = 20 * np.log10(drives)
+    gain_db = 20 * np.log10(outputs / drives)
+    gain_db -= gain_db[0]
+
+    def compression(amplitude):
+        if amplitude > drives[-1] * (1 + 1e-9):
+            raise rf.OutputError(f"a drive of {amplitude:.4g} is above the stepped tone's last one, {drives[-1]:.4g}")
+        return 10 ** (np.interp(20 * math.log10(amplitude), drive_db, gain_db) / 20)
+
+    return compression
+
+
 def stage_compression(stage, drive):
     """Input 1 dB point (dBm) of one stage alone.
 
-    stage is a (gate, drain, bias) transfer curve and drive the gate amplitude
-    per volt of source EMF, small-signal.
+    stage is its compression against drive amplitude, and drive the stage's
+    input amplitude per volt of source EMF, small-signal.
     """
-    return first_drop(lambda power: compression(*stage, drive * source_amplitude(power)))
+    return first_drop(lambda power: stage(drive * source_amplitude(power)))
 
 
-def cascade_gain(stage1, stage2, drive1, drive2, power):
+def cascade_gain(stage1, stage2, drive2, power):
     """Fundamental gain of two stages in a chain over its small-signal value, at an input power (dBm).
 
-    Stage 2 is driven by stage 1's compressed fundamental, so expansion in one
-    stage and compression in the other are both kept.
+    stage1 is driven by the source EMF, and stage2 by stage 1's compressed
+    fundamental with drive2 its small-signal gate amplitude per volt of EMF, so
+    expansion in one stage and compression in the other are both kept.
     """
-    gain1 = compression(*stage1, drive1 * source_amplitude(power))
-    return gain1 * compression(*stage2, drive2 * source_amplitude(power) * gain1)
+    emf = source_amplitude(power)
+    first = stage1(emf)
+    return first * stage2(drive2 * emf * first)
 
 
-def cascade_compression(stage1, stage2, drive1, drive2):
+def cascade_compression(stage1, stage2, drive2):
     """Input 1 dB point (dBm) of two stages in a chain."""
-    return first_drop(lambda power: cascade_gain(stage1, stage2, drive1, drive2, power))
+    return first_drop(lambda power: cascade_gain(stage1, stage2, drive2, power))
 
 
 def write_touchstone(network, path, comment):

@@ -7,14 +7,15 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "benches/blocks.toml"
-CORNERS = ["tt", "ss_cold", "ff_cold"]
-BENCHES = {"sweep": ["ip1db_dbm", "stage1_ip1db_dbm"], "gain_stage": ["op1db_dbm", "gain_db", "i2_ma"]}
-WORKERS = 3
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+BENCHES = {"sweep": ["ip1db_dbm", "stage1_ip1db_dbm"], "stage1_sweep": ["stage1_ip1db_dbm"],
+           "gain_stage": ["op1db_dbm", "gain_db", "i2_ma"]}
+WORKERS = 4
 
 
 def simulate(bench, corner):
     folder = Path("build/sweep") / f"{bench}.{corner}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(folder)]
     print(f"sweep: {' '.join(command)}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     match = re.search(rf"^{bench} {corner}: (.*)$", result.stdout, re.M)

@@ -8,9 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def run_post(script, folder):
+def run_post(script, folder, arguments=()):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=environment,
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script), *arguments], env=environment,
                           capture_output=True, text=True, timeout=120)
 
 

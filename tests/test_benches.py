@@ -123,3 +123,28 @@ def test_package_missing_or_cut(tmp_path):
     lines = (tmp_path / "sparameters.txt").read_text().splitlines()
     (tmp_path / "sparameters.txt").write_text("\n".join(lines[:1000]) + "\n")
     assert run_post("package_post.py", tmp_path).returncode != 0
+
+
+def test_stage1_sweep_known_answer(tmp_path):
+    # tone stepped as benches/stage1_sweep.sp steps it, with a gate that compresses from -16 dBm
+    frequency, cycles, levels, start = sweep_post.FREQUENCY, sweep_post.CYCLES, sweep_post.LEVELS, sweep_post.START_DBM
+    points = 64
+    time = np.arange(levels * cycles * points + 1) / (points * frequency)
+    level = np.minimum((time * frequency / cycles).astype(int), levels - 1)
+    power = start + level
+    source = 0.63246 * 10 ** (power / 20)
+    gate = source * 10 ** ((3 - np.maximum(0, power - (-16)) * 0.5) / 20) * np.sin(2 * np.pi * frequency * time)
+    table = np.column_stack([time, gate])
+    np.savetxt(tmp_path / "stage1_sweep.txt", table, header="time v(g2)", comments=" ")
+
+    print("reducing a stage 1 sweep that compresses 1 dB at -14 dBm")
+    result = run_post("sweep_post.py", tmp_path, ["stage1"])
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["stage1_ip1db_dbm"] == pytest.approx(-14.0, abs=0.05)
+
+    print("checking that an unknown sweep and a garbled one are refused")
+    assert run_post("sweep_post.py", tmp_path, ["stage2"]).returncode != 0
+    text = (tmp_path / "stage1_sweep.txt").read_text().splitlines()
+    text[100] = text[100].replace("e", "x", 1)
+    (tmp_path / "stage1_sweep.txt").write_text("\n".join(text) + "\n")
+    assert run_post("sweep_post.py", tmp_path, ["stage1"]).returncode != 0

@@ -1,5 +1,6 @@
 """Model of the LNA"""
 
+import importlib.util
 import math
 import os
 import subprocess
@@ -153,55 +154,124 @@ def test_junction_voltage():
     right = skrf.Network(frequency=left.frequency, s=skrf.network.z2s(z, model.Z0), z0=model.Z0)
     load = 1 / (1 / 100 + 1 / 50)
     assert model.junction_voltage(left, right, 1) == pytest.approx(load / (50 + load), rel=1e-9)
-    assert model.load_impedance(right, 1) == pytest.approx(load, rel=1e-9)
 
 
-def cubic(gm=0.05, g3=0.2, bias=0.8, span=1.0, points=2001):
-    """Transfer curve with a cubic transconductance about its bias."""
-    gate = np.linspace(bias - span, bias + span, points)
-    swing = gate - bias
-    return gate, 3e-3 + gm * swing - g3 * swing**3, bias
+def stepped_cubic(amplitudes, c, cycles=10, points=64):
+    """Stepped sine x of the given amplitudes, a level each, and y = x - c x^3."""
+    levels = len(amplitudes)
+    time = np.arange(levels * cycles * points + 1) / (points * model.CENTRE)
+    level = np.minimum(np.floor(time * model.CENTRE / cycles + 1e-9).astype(int), levels - 1)
+    x = np.asarray(amplitudes)[level] * np.sin(2 * math.pi * model.CENTRE * time)
+    return time, x, x - c * x**3
+
+
+def cubic_stage(c, first, last, step_db=1.0, gain=3.0):
+    """Compression of gain (x - c x^3) from its stepped tone, x from first to last amplitude."""
+    levels = int(round(20 * math.log10(last / first) / step_db)) + 1
+    amplitudes = first * 10 ** (step_db * np.arange(levels) / 20)
+    time, x, y = stepped_cubic(amplitudes, c)
+    drives = model.stepped_amplitudes(time, x, model.CENTRE, 10, levels, 4)
+    outputs = model.stepped_amplitudes(time, gain * y, model.CENTRE, 10, levels, 4)
+    return model.tone_compression(drives, outputs)
+
+
+def cubic_point(c):
+    """Drive amplitude where x - c x^3 is 1 dB compressed: the fundamental is x (1 - 3 c A^2 / 4)."""
+    return math.sqrt((1 - 10 ** (-1 / 20)) / (0.75 * c))
+
+
+def test_stepped_amplitudes_of_known_levels():
+    print("checking the amplitude of each level of a stepped sine")
+    amplitudes = 0.01 * 10 ** (2 * np.arange(5) / 20)
+    time, x, _ = stepped_cubic(amplitudes, 0.0)
+    assert model.stepped_amplitudes(time, x, model.CENTRE, 10, 5, 4) == pytest.approx(amplitudes, rel=1e-3)
+
+
+def test_stepped_phasors_of_a_known_waveform():
+    print("checking the phasors of a tone with a known second harmonic")
+    time = np.arange(3 * 10 * 64 + 1) / (64 * model.CENTRE)
+    omega = 2 * math.pi * model.CENTRE
+    signal = 0.3 * np.cos(omega * time + 0.4) + 0.05 * np.cos(2 * omega * time - 1.1)
+    first = model.stepped_phasors(time, signal, model.CENTRE, 10, 3, 4)
+    second = model.stepped_phasors(time, signal, model.CENTRE, 10, 3, 4, harmonic=2)
+    assert first == pytest.approx(np.full(3, 0.3 * np.exp(0.4j)), abs=1e-4)
+    assert second == pytest.approx(np.full(3, 0.05 * np.exp(-1.1j)), abs=1e-4)
 
 
 def test_cubic_compression_point():
-    print("checking the 1 dB point of a cubic transconductance")
-    gm, g3 = 0.05, 0.2
-    amplitude = math.sqrt(4 * gm / (3 * g3) * (1 - 10 ** (-1 / 20)))
-    curve = cubic(gm, g3)
-    assert 20 * math.log10(model.compression(*curve, amplitude)) == pytest.approx(-1.0, abs=1e-3)
-    assert model.compression(*curve, amplitude / 2) > model.compression(*curve, amplitude)
+    print("checking the 1 dB point of a cubic stage from its stepped tone")
+    c = 0.5
+    stage = cubic_stage(c, 0.01, 2.0)
+    assert 20 * math.log10(stage(cubic_point(c))) == pytest.approx(-1.0, abs=0.03)
+    assert stage(0.005) == pytest.approx(1.0)
 
 
 def test_cubic_input_point_through_a_drive():
     print("checking the input 1 dB point of one cubic stage behind a known drive")
-    gm, g3, drive = 0.05, 0.2, 2.0
-    amplitude = math.sqrt(4 * gm / (3 * g3) * (1 - 10 ** (-1 / 20)))
-    power = 10 * math.log10((amplitude / drive) ** 2 / (8 * model.Z0) / 1e-3)
-    linear = (np.linspace(-100.0, 100.0, 9), np.linspace(-100.0, 100.0, 9) * 0.01, 0.8)
-    assert model.stage_compression(cubic(gm, g3), drive) == pytest.approx(power, abs=0.02)
-    assert model.cascade_compression(cubic(gm, g3), linear, drive, 1.0) == pytest.approx(power, abs=0.02)
+    c, drive = 0.5, 2.0
+    power = 10 * math.log10((cubic_point(c) / drive) ** 2 / (8 * model.Z0) / 1e-3)
+    stage = cubic_stage(c, 0.01, 2.0)
+    linear = cubic_stage(0.0, 0.01, 10.0)
+    assert model.stage_compression(stage, drive) == pytest.approx(power, abs=0.05)
+    alone = model.stage_compression(stage, 1.0)
+    assert model.cascade_compression(stage, linear, 1.0) == pytest.approx(alone, abs=0.01)
 
 
 def test_second_stage_sees_the_first_stage_gain():
     print("checking that stage 2 is driven by stage 1's output")
-    gm, g3 = 0.05, 0.2
-    linear = (np.linspace(-100.0, 100.0, 9), np.linspace(-100.0, 100.0, 9) * 0.01, 0.8)
-    weak = model.cascade_compression(linear, cubic(gm, g3), 1.0, 1.0)
-    strong = model.cascade_compression(linear, cubic(gm, g3), 1.0, 2.0)
-    assert weak - strong == pytest.approx(20 * math.log10(2), abs=0.02)
+    c = 0.5
+    linear = cubic_stage(0.0, 0.001, 10.0)
+    weak = model.cascade_compression(linear, cubic_stage(c, 0.01, 2.0), 1.0)
+    strong = model.cascade_compression(linear, cubic_stage(c, 0.01, 2.0), 2.0)
+    assert weak - strong == pytest.approx(20 * math.log10(2), abs=0.05)
 
 
-def test_linear_stage_never_compresses():
-    print("checking that a stage with no compression up to 30 dBm is refused")
-    linear = (np.linspace(-100.0, 100.0, 9), np.linspace(-100.0, 100.0, 9) * 0.01, 0.8)
+def test_compressed_first_stage_spares_the_second():
+    print("checking two cubic stages in a chain against their fundamentals worked by hand")
+    c = 0.5
+
+    def fundamental(a):
+        return 1 - 0.75 * c * a * a
+
+    low, high = 0.0, cubic_point(c)
+    for _ in range(60):
+        middle = (low + high) / 2
+        if fundamental(middle) * fundamental(middle * fundamental(middle)) > 10 ** (-1 / 20):
+            low = middle
+        else:
+            high = middle
+    power = 10 * math.log10(low**2 / (8 * model.Z0) / 1e-3)
+    chained = model.cascade_compression(cubic_stage(c, 0.01, 2.0), cubic_stage(c, 0.01, 2.0), 1.0)
+    assert chained == pytest.approx(power, abs=0.05)
+
+
+def test_drive_above_the_last_level_fails():
+    print("checking that a drive past the stepped tone's last level is refused")
+    stage = cubic_stage(0.0, 0.01, 1.0)
     with pytest.raises(rf.OutputError):
-        model.stage_compression(linear, 1e-3)
-
-
-def test_swing_off_the_curve_fails():
-    print("checking that a drive past the transfer curve is refused")
+        stage(2.0)
     with pytest.raises(rf.OutputError):
-        model.compression(*cubic(span=0.1), 0.5)
+        model.stage_compression(stage, 1.0)
+
+
+@pytest.mark.parametrize("drives, outputs", [([0.1, 0.05], [0.1, 0.05]), ([0.1, 0.2], [0.1, 0.0]),
+                                             ([0.1, 0.2], [0.1, float("nan")]), ([0.1], [0.1]),
+                                             ([0.1, 0.2, 0.4], [0.1, 0.2])])
+def test_garbled_stepped_tone_fails(drives, outputs):
+    print(f"checking that drives {drives} with outputs {outputs} are refused")
+    with pytest.raises(rf.OutputError):
+        model.tone_compression(drives, outputs)
+
+
+def test_short_stepped_tone_fails():
+    print("checking that a stepped tone cut before its last level is refused")
+    time, x, _ = stepped_cubic([0.1, 0.2, 0.4], 0.0)
+    with pytest.raises(rf.OutputError):
+        model.stepped_amplitudes(time[: len(time) // 2], x[: len(time) // 2], model.CENTRE, 10, 3, 4)
+    with pytest.raises(rf.OutputError):
+        model.stepped_amplitudes(time, x, model.CENTRE, 10, 3, 10)
+    with pytest.raises(rf.OutputError):
+        model.stepped_phasors(time[::-1], x, model.CENTRE, 10, 3, 4)
 
 
 def block_text(rows):
@@ -259,6 +329,35 @@ def test_touchstone_round_trip(tmp_path):
     assert np.allclose(back.s, chain.s, rtol=1e-5, atol=1e-6)
     assert back.noisy
     assert np.allclose(back.nfmin_db, 10 * np.log10(np.real(chain.nfmin)), atol=1e-3)
+
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_replayed_drive_follows_its_phasors():
+    print("evaluating the gain stage's drive source against the phasors it replays")
+    bench = bench_module()
+    levels = np.arange(bench.LEVELS)
+    phasors = [0.01 * 10 ** (levels / 10) * np.exp(0.3j * levels), 0.002 * levels * np.exp(-1j * levels)]
+    text = bench.replay(phasors)
+    expression = " ".join(line[1:] if line.startswith("+") else line for line in text.splitlines())
+    expression = expression.split("v = ", 1)[1].replace("2.44g", "2.44e9")
+
+    def pwl(x, *corners):
+        return np.interp(x, corners[0::2], corners[1::2])
+
+    period = bench.CYCLES / model.CENTRE
+    time = (bench.LEVELS - 1) * period + np.linspace(0.2, 0.9, 50) * period
+    value = eval(expression, {"pwl": pwl, "min": np.minimum, "cos": np.cos, "sin": np.sin, "pi": math.pi,
+                              "time": time})
+    omega = 2 * math.pi * model.CENTRE
+    expected = sum(np.real(row[-1] * np.exp(1j * harmonic * omega * time))
+                   for harmonic, row in enumerate(phasors, start=1))
+    assert value == pytest.approx(expected, abs=1e-6)
 
 
 def test_bench_stops_on_a_failed_simulation(tmp_path):

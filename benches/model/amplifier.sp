@@ -12,6 +12,7 @@ vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 xlna rf_in rf_out vdd vss vss_in enable lna
 
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 

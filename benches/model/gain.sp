@@ -23,6 +23,7 @@ cblock1b d1 term1 1u
 rterm1 term1 0 50 noisy=0
 
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 

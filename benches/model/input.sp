@@ -28,6 +28,7 @@ cblock2 d2 term2 1u
 rterm2 term2 0 50 noisy=0
 
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 

@@ -15,6 +15,7 @@ xmatching d1 gate_g2 d2 rf_out vdd vss matching
 rterm rf_out 0 50 noisy=0
 
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 

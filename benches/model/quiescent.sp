@@ -16,6 +16,7 @@ rgate2 gate_g2 g2 {rgate2}
 rload rf_out 0 50 noisy=0
 
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 

@@ -8,6 +8,7 @@ ireturn 0 vss dc 0 ac 1
 ireturn_in 0 vss_in dc 0 ac 0
 
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
