@@ -56,11 +56,12 @@ views: layout
 	signoff sim $(CONFIG) model --corner $(CORNERS) -j 5 --out build/views/run
 	cp build/views/run/spec/model/*/ocarina_lna.*.s2p build/views/
 
-# every testbench at every corner and the integration cases, then the datasheet's tables and plots
+# every testbench at its rows' corners and the integration cases, then the datasheet's tables and plots
+# each row keeps its own corners, because a forced corner list also judges the rows set at tt alone elsewhere
 # the compression plot also reads the power sweep, so run make sweep first
 datasheet: layout
 	@mkdir -p build/datasheet
-	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) -j 5 --out build/datasheet/run | tee build/datasheet/run.txt
+	signoff sim $(CONFIG) $(BENCHES) -j 5 --out build/datasheet/run | tee build/datasheet/run.txt
 	$(PYTHON) scripts/integration.py
 	$(PYTHON) scripts/datasheet.py
 
