@@ -1,9 +1,9 @@
 Design notes
 ============
 
-The LNA is two single-ended cascode stages. The input cascode (M1 under M3) is noise-matched and inductively degenerated, and drives a resistive interstage load at d1. The gain cascode (M2 under M4) is resistively degenerated and drives the output L-network, which presents at least 186 ohm at d2 at tt. A constant-gm beta multiplier sets both stage currents through cascoded replicas. Every device is nfet_01v8 or pfet_01v8, resistors are res_high_po (the supply damping is res_generic_po), and capacitors are cap_mim_m3_1.
+The LNA is two single-ended cascode stages. The input cascode (M1 under M3) is noise-matched and inductively degenerated, and drives a resistive interstage load at d1. The gain cascode (M2 under M4) is resistively degenerated and drives the output L-network, which presents at least 186 ohm at d2 at tt. A constant-gm beta multiplier sets both stage currents through cascoded replicas. Ls returns to the board through a pin of its own (vss_in), and the enable pin powers the amplifier down. Every device is nfet_01v8 or pfet_01v8, resistors are res_high_po (the supply damping is res_generic_po), and capacitors are cap_mim_m3_1.
 
-The core (both cascodes and the bias) is drawn, and every testbench of the whole LNA simulates it from its extracted layout (capacitance only) with the off-core networks as schematic. Each section says whether its figures come from the extracted core or from the schematic of an earlier stage of the design, and each figure names the testbench that printed it, run as ``signoff sim signoff/lna.toml BENCH --corner CORNER`` or, for the block testbenches, ``signoff sim benches/blocks.toml BENCH --corner CORNER``. The block testbenches (input_stage, gain_stage, bias) instantiate the blocks directly, so they run on the schematic.
+The core (both cascodes and the bias) is drawn, and every testbench of the whole LNA simulates it from its extracted layout (capacitance only) with the off-core networks as schematic. Each section says whether its figures come from the extracted core or from the schematic of an earlier stage of the design, and each figure names the testbench that printed it, run as ``signoff sim signoff/lna.toml BENCH --corner CORNER`` or, for the block testbenches, ``signoff sim benches/blocks.toml BENCH --corner CORNER``. The block testbenches (input_stage, gain_stage, bias, enable) instantiate the blocks directly, so they run on the schematic.
 
 Sizes
 -----
@@ -36,7 +36,7 @@ Sizes
      - 1 finger of 2.5 um (1 to 20) over 674 ohm, under a 3-finger replica of M4
      - 225 uA
    * - Input network
-     - Lg 7.8 nH from rf_in, then Cdc 6.1 pF, Rg1 3.2 ohm, Ls 0.45 nH
+     - Lg 7.8 nH from rf_in, then Cdc 6.1 pF, Rg1 3.2 ohm, Ls 0.35 nH to vss_in
      -
    * - Interstage
      - 12 nH shunt coil from vdd, 69 ohm load returned to vss through 10 pF, 0.5 pF to g2, Rg2 7 ohm
@@ -47,6 +47,12 @@ Sizes
    * - Supply decoupling
      - 51 pF of MIM in series with 4 ohm of res_generic_po
      -
+   * - Enable buffer
+     - pull-up PMOS 0.42/20 um, first inverter PMOS 1.1/8 um and NMOS 1.1/0.15 um, second inverter 1.1/0.15 um
+     - 0.55 uA of pull-up into a low pin, threshold 0.58 V
+   * - Power-down switches
+     - vbp to vdd, PMOS 1.1/0.15 um; kick, rep1 and rep2 to vss, NMOS 1.1/0.15 um; vc2 divider feed, PMOS 4.4/0.15 um in 2 fingers
+     - off while enable is high
 
 Sizing tables
 -------------
@@ -190,7 +196,7 @@ Layout
 .. image:: lna_core.png
    :width: 100%
 
-The core is 288.6 by 125.1 um. The bias runs along the top with its five 54 um MIMs in a row, and the device rows under them. The input cascode sits at the bottom left and the gain cascode at the bottom right, 180 um apart, so that d2 and g1 leave from opposite edges. Every cell has its own p+ tap ring on vss, and a guard ring on vss surrounds the core, so vss is one net tapped along every device row.
+The core is 288.6 by 125.1 um. The bias runs along the top with its five 54 um MIMs in a row, and the device rows under them. The input cascode sits at the bottom left and the gain cascode at the bottom right, 180 um apart, so that d2 and g1 leave from opposite edges. The enable buffer and the power-down switches of the reference sit in a row of their own at the left of the bias, between an NMOS tap ring and an n-well ring, with en, enb and enable on three met1 tracks between them. enb runs the width of the bias cell in met3 to the switches of the replicas and of the vc2 divider, which sit beside the nodes they pull, and enable leaves on met3 at the core's left edge. Every cell has its own p+ tap ring on vss, and a guard ring on vss surrounds the core, so vss is one net tapped along every device row.
 
 .. list-table::
    :header-rows: 1
@@ -210,6 +216,9 @@ The core is 288.6 by 125.1 um. The bias runs along the top with its five 54 um M
    * - vdd
      - met3
      - top
+   * - enable
+     - met3
+     - left
    * - vss
      - met1
      - bottom, the guard ring
@@ -258,7 +267,7 @@ The four MIMs on vss each show about 270 fF of wiring from top to bottom plate b
 Results at the corners
 ----------------------
 
-Every figure in this table is from the extracted core, printed by the testbenches rf, tone, startup and output at each corner (``signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0``). K is the lowest value from 0.1 to 10 GHz, and K to 20 GHz is the project's row k_wide.
+Every figure in this table is from the extracted core with Ls on its own return (vss_in) and the enable pin open, printed by ``make datasheet``, which runs the testbenches rf, tone, startup, output, package, powerdown and model with ``signoff sim signoff/lna.toml BENCH`` at the corners of each row. K is the lowest value from 0.1 to 10 GHz, K to 20 GHz is the project's row k_wide, and the next column is the project's row k_package (package testbench).
 
 .. list-table::
    :header-rows: 1
@@ -271,72 +280,78 @@ Every figure in this table is from the extracted core, printed by the testbenche
      - S22 (dB)
      - K
      - K to 20 GHz
+     - K with 0.15 nH returns
      - Tone gain (dB)
      - Supply (mA)
      - i1 / i2 (mA)
      - Load at d2 (ohm)
    * - tt
-     - 15.72
-     - 3.24
-     - -12.55
-     - -32.96
-     - -8.69
-     - 3.17
-     - 1.61
-     - 15.70
-     - 8.40
-     - 3.37 / 4.24
+     - 15.96
+     - 3.20
+     - -12.08
+     - -40.29
+     - -8.82
+     - 3.50
+     - 2.60
+     - 1.94
+     - 15.93
+     - 8.43
+     - 3.40 / 4.24
      - 380
    * - ss_cold
-     - 14.95
-     - 2.90
-     - -10.92
-     - -33.29
-     - -8.59
-     - 3.57
-     - 1.69
-     - 14.91
-     - 5.68
-     - 2.27 / 2.87
+     - 15.00
+     - 2.86
+     - -11.06
+     - -41.08
+     - -7.60
+     - 5.08
+     - 2.91
+     - 2.08
+     - 14.96
+     - 5.70
+     - 2.28 / 2.87
      - 324
    * - ss_hot
-     - 13.69
-     - 4.03
+     - 13.72
+     - 3.99
      - -11.47
-     - -33.60
-     - -9.17
-     - 4.36
-     - 1.69
-     - 13.64
-     - 7.85
-     - 3.12 / 3.99
+     - -41.34
+     - -8.22
+     - 6.51
+     - 2.93
+     - 2.08
+     - 13.66
+     - 7.88
+     - 3.15 / 3.99
      - 324
    * - ff_cold
-     - 16.36
-     - 2.41
-     - -15.00
-     - -33.01
-     - -4.40
-     - 2.39
-     - 1.49
-     - 16.34
-     - 9.03
-     - 3.78 / 4.42
+     - 16.85
+     - 2.38
+     - -13.52
+     - -39.21
+     - -4.60
+     - 2.16
+     - 2.00
+     - 1.32
+     - 16.83
+     - 9.07
+     - 3.83 / 4.42
      - 445
    * - ff_hot
-     - 15.09
-     - 3.57
-     - -14.49
-     - -33.16
-     - -4.76
-     - 2.93
-     - 1.51
-     - 15.09
-     - 12.32
-     - 5.16 / 6.05
+     - 15.49
+     - 3.53
+     - -13.03
+     - -39.92
+     - -4.99
+     - 2.55
+     - 2.20
+     - 1.67
+     - 15.48
+     - 12.38
+     - 5.21 / 6.05
      - 445
 
-S21 spans 13.69 to 16.36 dB, inside the specification's 12 to 18 dB with 1.7 dB to spare at both ends. NF is highest at ss_hot, 4.03 dB against 4.5 dB. The magnitude of Delta is at most 0.998 at every corner, highest at 0.1 GHz, where both DC-blocked ports reflect almost fully, and mu (Edwards-Sinsky, from 0.1 to 20 GHz) is at least 1.0001 at every corner. After a 2 us dip of the supply to 0.6 V, and 5 us after a 100 ns and a 100 us ramp, both stage currents are within 0.5% of their operating point at every corner (startup testbench, settle_pct and dip_pct). The core alone starts with 5.68 mA at ss_cold (startup testbench of signoff/lna_core.toml, extracted).
+S21 spans 13.72 to 16.85 dB, inside the specification's 12 to 18 dB with 1.7 dB to spare at ss_hot and 1.15 dB at ff_cold. NF is highest at ss_hot, 3.99 dB against 4.5 dB. S12 is at most -39.21 dB, 9 dB inside its limit, where the shared return of the first release left -32.96 dB. The magnitude of Delta is at most 0.998 at every corner, highest at 0.1 GHz, where both DC-blocked ports reflect almost fully, and mu (Edwards-Sinsky, from 0.1 to 20 GHz) is at least 1.0001 at every corner. After a 2 us dip of the supply to 0.6 V, and 5 us after a 100 ns and a 100 us ramp, both stage currents are within 0.5% of their operating point at every corner (startup testbench, settle_pct and dip_pct). The core alone starts with 5.70 mA at ss_cold (startup testbench of signoff/lna_core.toml, extracted, from ``signoff run signoff/lna_core.toml``).
 
 Mismatch
    Over 20 fixed mismatch samples of the extracted core (``signoff sim signoff/lna.toml rf --corner CORNER --samples 20``), the spread is:
@@ -350,27 +365,27 @@ Mismatch
         - S11 (dB)
         - K to 20 GHz
       * - tt
-        - 15.40 to 16.13 (sigma 0.22)
-        - 3.12 to 3.34
-        - -12.94 to -12.22
-        - 1.59 to 1.61
+        - 15.42 to 16.51 (sigma 0.26)
+        - 3.03 to 3.39
+        - -12.65 to -11.61
+        - 2.55 to 2.66
       * - ss_hot
-        - 13.22 to 14.14 (sigma 0.23)
-        - 3.86 to 4.18
-        - -11.75 to -11.23
-        - 1.68 to 1.70
+        - 13.29 to 14.16 (sigma 0.23)
+        - 3.78 to 4.20
+        - -11.91 to -11.11
+        - 2.89 to 2.96
       * - ff_cold
-        - 16.07 to 16.70 (sigma 0.19)
-        - 2.33 to 2.48
-        - -15.50 to -14.51
-        - 1.48 to 1.50
+        - 16.35 to 17.34 (sigma 0.25)
+        - 2.27 to 2.50
+        - -14.25 to -12.85
+        - 1.94 to 2.06
 
-   Only the tt samples are rows of the specification (s21_mismatch and nf_mismatch). The runs at ss_hot and ff_cold were made once, outside CI, and every sample holds every row there too.
+   Only the tt samples are rows of the specification (s21_mismatch and nf_mismatch), from ``make datasheet``. The runs at ss_hot and ff_cold were made once, outside CI, and every sample holds every row there too. The highest sample at ff_cold, 17.34 dB, is 0.66 dB under the specification's 18 dB.
 
 Noise
 -----
 
-The noise testbench (benches/noise.sp with its reduction) groups the output noise of every device and gives each group's part of F - 1. The extraction renumbers the core's devices, so the grouping needs the schematic core (``signoff sim benches/blocks.toml noise --corner tt --schematic``). There F is 1.97 (2.95 dB) at tt:
+The noise testbench (benches/noise.sp with its reduction) groups the output noise of every device and gives each group's part of F - 1. The extraction renumbers the core's devices, so the grouping needs the schematic core (``signoff sim benches/blocks.toml noise --corner tt --schematic``). There F is 1.96 (2.92 dB) at tt, with Ls on its own return:
 
 .. list-table::
    :header-rows: 1
@@ -379,10 +394,10 @@ The noise testbench (benches/noise.sp with its reduction) groups the output nois
      - Part of F - 1 at tt
      - Plan's share
    * - Lg loss
-     - 0.247
+     - 0.248
      - 0.35 with Ls
    * - Ls loss
-     - 0.008
+     - 0.006
      -
    * - M1
      - 0.204
@@ -391,142 +406,239 @@ The noise testbench (benches/noise.sp with its reduction) groups the output nois
      - 0.051
      - 0.05
    * - M3
-     - 0.042
+     - 0.040
      - 0.03
    * - g1 feed, 48 kohm
      - 0.007
      - 0.015
    * - M2, its degeneration, M4 and gate resistance (7 ohm)
-     - 0.288
+     - 0.283
      - 0.25 with the interstage load
    * - Interstage load
-     - 0.098
+     - 0.096
      -
    * - Output coil
      - 0.016
      -
-   * - Supply, return, interstage coil and the rest
-     - 0.012
+   * - g2 feed, supply, returns, interstage coil and the rest
+     - 0.009
      - 0.05
 
-With the extracted core the same testbench gives F = 2.11 (3.24 dB), as the rf testbench does. The Lg share is the same in both runs and the interstage load's rises from 0.098 to 0.118, because the extracted core has less gain at d1. The rest of the rise of 0.14 falls on the core's devices, whose noise the grouping then lists under the rest. The stage-2 share is over its plan, because M2 is noisier in this PDK than its gm suggests. The model gives it a flicker term that is still 16% of its noise power at 2.44 GHz. M3's share stays between 0.041 and 0.050 for M3 from 24 to 70 fingers and vc1 from 1.4 to 1.6 V (scratch copies of the input_stage testbench at tt, schematic, not committed), because it is set by the capacitance of M1's drains at the cascode node.
+With the extracted core the same testbench gives F = 2.09 (3.20 dB), as the rf testbench does. The Lg share is the same in both runs and the interstage load's rises from 0.096 to 0.114, because the extracted core has less gain at d1. The rest of the rise of 0.13 falls on the core's devices, whose noise the grouping then lists under the rest. Both runs are ``signoff sim benches/blocks.toml noise --corner tt``, with and without ``--schematic``. The stage-2 share is over its plan, because M2 is noisier in this PDK than its gm suggests. The model gives it a flicker term that is still 16% of its noise power at 2.44 GHz. M3's share stays between 0.041 and 0.050 for M3 from 24 to 70 fingers and vc1 from 1.4 to 1.6 V (scratch copies of the input_stage testbench at tt, schematic, not committed), because it is set by the capacitance of M1's drains at the cascode node.
 
-Package return
---------------
+Package returns
+---------------
 
-The antenna current returns through vss, so the return inductance is in series with Ls and the output current flows through it too. The rf testbench was run with 0, 0.1 and 0.2 nH in the return at every corner. With 0 nH S12 is -62 dB and K is at least 29. At 0.1 nH, the design value, S12 is -31.7 dB and K is 1.59 at ff_cold. At 0.2 nH S12 rises to -26 dB and K falls to 0.47 at ff_cold, so the amplifier can oscillate. The IP is therefore specified for at most 0.1 nH of return, and Ls is sized with 0.1 nH included. The runs at 0 and 0.2 nH used a copy of the rf testbench with only the return changed, and are not committed.
+In the first release the antenna current returned through vss, so the return inductance was in series with Ls and the output current flowed through it too. With 0.1 nH there S12 was -32.96 dB at tt, and with 0.2 nH K fell to 0.47 at ff_cold. The return, not the silicon, set S12 (-62 dB with no return), and an ordinary package error made the amplifier oscillate.
+
+Ls now returns through a pin of its own, vss_in, which carries only the input loop's current to the board. vss keeps the substrate, the bias, the gain stage and the decoupling. Every testbench places 0.1 nH and 0.05 ohm in each return (benches/board.spice). With Ls kept at 0.45 nH the split moved Re(Zin) at 2.44 GHz from 33.3 to 36.2 ohm and lowered S21 by 0.22 dB at tt. Ls was swept at tt (rf testbench, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ls (nH)
+     - Zin at 2.44 GHz (ohm)
+     - S11 at 2.44 GHz (dB)
+     - S21 (dB)
+     - NF (dB)
+   * - 0.35
+     - 32.8 + j7.5
+     - -12.92
+     - 15.96
+     - 3.20
+   * - 0.40
+     - 34.5 + j6.6
+     - -14.06
+     - 15.73
+     -
+   * - 0.45
+     - 36.2 + j5.6
+     - -15.29
+     - 15.50
+     - 3.32
+   * - 0.50
+     - 37.9 + j4.6
+     - -16.63
+     - 15.27
+     -
+   * - 0.55
+     - 39.4 + j3.5
+     - -18.11
+     - 15.06
+     -
+
+Ls is 0.35 nH, which with the 0.1 nH of vss_in gives the input match of the first release (33.3 + j5.2 ohm) and its gain. It also gives the lower NF, 3.98 dB at ss_hot against 4.11 dB with 0.45 nH, and 0.43 dB more S21 at ss_hot, where S21 is lowest. The worst in-band S11 is then -11.06 dB at ss_cold. The NF figures at 0.40, 0.50 and 0.55 nH were not taken.
+
+The project's row k_package holds K from 0.1 to 20 GHz with 0.15 nH in each return (package testbench, a short sp deck with its own returns). It is lowest at ff_cold, 1.32. The datasheet's integration table sweeps the vss return from 0 to 0.2 nH at tt and ff_cold with vss_in at 0.1 nH (``scripts/integration.py`` in ``make datasheet``). At 0.2 nH of vss return K to 20 GHz falls to 0.83 at ff_cold, so vss stays specified at 0.1 nH.
+
+Power-down
+----------
+
+The enable pin is read by the power_down block: a weak pull-up (PMOS of 0.42 by 20 um with its gate on vss) and two inverters. The first inverter has a strong NMOS (1.1/0.15 um) and a weak PMOS (1.1/8 um), so its threshold is well under vdd/2 and its current stays small while the pin sits at mid-supply. Its output enb is high in power-down, and the second inverter gives en.
+
+In power-down a PMOS pulls vbp to vdd, which turns off every mirror of the reference. The start-up node kick is held low by an NMOS, because the start-up device would otherwise pull vbp down against that switch, and the kick pull-up has its gate on enb, so it draws nothing. Two NMOS pull rep1 and rep2 to vss, which takes g1, g2 and vc1 down through their feeds, since M1 and M2 would leak at the threshold where the replicas float. A PMOS of 4.4 um in series with the top of the vc2 divider opens, which removes its 5.5 uA, and vc2 falls through the rest of the divider. When enable rises, kick is released and the start-up circuit restarts the reference as after a supply ramp.
+
+The powerdown testbench drives enable from a 1 kohm source with 10 ns edges. It reads the supply current 4.9 us after enable falls, the stage currents 5 us after it rises again, and the supply and stage currents 5 us after enable moves from low to vdd/2. From ``make datasheet`` (extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current, enable low (uA)
+     - Stage currents 5 us after enable rises (worst, %)
+     - Supply current at vdd/2 above the operating point (mA)
+     - Stage currents at vdd/2 (worst, %)
+   * - tt
+     - 0.547
+     - 0.05
+     - -0.001
+     - 0.05
+   * - ss_cold
+     - 0.315
+     - 0.36
+     - -0.009
+     - 0.39
+   * - ss_hot
+     - 0.304
+     - 0.46
+     - -0.015
+     - 0.47
+   * - ff_cold
+     - 0.966
+     - 0.002
+     - 0.001
+     - 0.001
+   * - ff_hot
+     - 1.097
+     - 0.003
+     - 0.001
+     - 0.004
+
+The pull-up is almost all of the current with enable low. The enable testbench of benches/blocks.toml sweeps the pin on the power_down block alone (schematic) and gives the threshold and the pull-up current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold (V)
+     - Highest supply current of the sweep (uA)
+     - Pull-up current, pin at 0 V (uA)
+   * - tt
+     - 0.582
+     - 22.4
+     - 0.545
+   * - ss_cold
+     - 0.557
+     - 1.4
+     - 0.314
+   * - ss_hot
+     - 0.544
+     - 10.4
+     - 0.300
+   * - ff_cold
+     - 0.622
+     - 43.1
+     - 0.964
+   * - ff_hot
+     - 0.568
+     - 64.3
+     - 0.850
+
+Note that a logic low must therefore stay below about 0.5 V at the corners, and below 0.4 V at the crossings below. The threshold is low on purpose, because enable held at vdd/2 must read as on at every corner.
 
 Compression
 -----------
 
-``make sweep`` steps a 2.44 GHz tone by 1 dB every 40 cycles from -40 dBm through the whole LNA (sweep testbench, extracted core) and through the gain stage alone driven into its interstage network (gain_stage testbench, schematic). Doubling the cycles at each level moved the result at ss_cold by 0.04 dB.
+``make sweep`` steps a 2.44 GHz tone by 1 dB every 40 cycles from -40 dBm through the whole LNA (sweep testbench), through the input stage alone on its interstage network with the gain stage's gate as its load and d2 on a 50 ohm bias tee (stage1_sweep testbench), both on the extracted core, and through the gain stage alone driven into its interstage network (gain_stage testbench, schematic). It runs tt, ss_cold, ss_hot and ff_cold. Doubling the cycles at each level moved the result at ss_cold by 0.04 dB in the first release.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - LNA input P1dB (dBm)
-     - Stage 1 input P1dB at g2 (dBm)
+     - Stage 1 input P1dB at g2, in the LNA (dBm)
+     - Stage 1 input P1dB at g2, alone (dBm)
      - Gain stage output P1dB (dBm)
    * - tt
-     - -14.1
-     - -9.7
+     - -14.6
+     - -10.5
+     - -10.0
      - +1.0
    * - ss_cold
-     - -16.5
-     - -11.1
-     - -1.3
+     - -16.7
+     - -11.5
+     - -11.2
+     - -1.4
+   * - ss_hot
+     - -16.3
+     - -9.8
+     - -9.4
+     - -3.7
    * - ff_cold
-     - -14.0
-     - -10.0
+     - -15.0
+     - -12.1
+     - -11.4
      - +2.3
 
-Stage 1 alone compresses near -10 dBm, well above the -19 dBm at which the plan would raise M1's current, so M1's current was not raised. The gain stage misses the plan's output P1dB of 0 dBm at ss_cold. The cascade still has 5.5 dB of margin on the specification's -22 dBm, because stage 1 is more linear than the plan assumed. The ip1db row itself is judged on the model, below.
+Stage 1 alone compresses near -10 dBm, well above the -19 dBm at which the plan would raise M1's current, so M1's current was not raised. The gain stage misses the plan's output P1dB of 0 dBm at ss_cold and ss_hot. The cascade still has 5.3 dB of margin on the specification's -22 dBm, because stage 1 is more linear than the plan assumed. The ip1db row itself is judged on the model, below.
 
 Model
 -----
 
-The model testbench (benches/model.py, a command testbench of signoff/lna.toml) simulates four blocks alone at the corner, each from its own deck in benches/model: the input network with the input cascode (rf_in to d1), the interstage network (d1 to the gate resistance of M2), the gain cascode with that resistance (to d2) and the output network (d2 to rf_out). The core is its extracted layout in every deck, and the fixtures feed the drains through bias tees that are transparent at 2.44 GHz. ocarina/model.py cascades the four two-ports with scikit-rf and carries their noise as correlation matrices from ngspice's sp analysis, which gives Cy at the circuit's own temperature. The package return enters last, as a lead common to both ports. Compression comes from DC sweeps of each stage's drain current against its gate voltage, with the drain on a resistor equal to the magnitude of its load at 2.44 GHz and fed so that the quiescent point is the amplifier's. The gate is moved by a current into its own bias feed, so zero current is the quiescent point. A describing function reduces each curve to the gain of the fundamental against drive, and stage 2 is driven by stage 1's compressed output. The testbench also simulates the whole amplifier and prints the difference of the two S21 at 2.44 GHz. It takes about 65 s a corner, most of it in the DC sweeps.
+The model testbench (benches/model.py, a command testbench of signoff/lna.toml) simulates four blocks alone at the corner, each from its own deck in benches/model: the input network with the input cascode (rf_in to d1), the interstage network (d1 to the gate resistance of M2), the gain cascode with that resistance (to d2) and the output network (d2 to rf_out). The core is its extracted layout in every deck, and the fixtures feed the drains through bias tees that are transparent at 2.44 GHz. Every block is referred to the IP's vss. The input block has a third port at its vss_in pin, so ocarina/model.py joins it to the cascade of the other three node to node in admittance form, adds the vss return as a lead common to all three ports and closes the third port with the vss_in return. The current of M1 that leaves by vss_in and comes back through vss is kept that way. The noise is carried as correlation matrices from ngspice's sp analysis, which gives Cy at the circuit's own temperature.
 
-The model against the transistors, from ``make datasheet`` (model and rf testbenches, extracted core):
+Compression comes from two short stepped-tone transients at the corner, 16 levels 2 dB apart from -30 dBm with 10 cycles each. The input stage is driven from a 50 ohm source on its interstage network, loaded by the gain stage's gate (input_tone deck). The gain stage is then driven at its gate, on its output network, with stage 1's output at g2, level by level, including its second and third harmonics (gain_tone deck). Each gives a stage's fundamental gain against drive, and the cascade drives stage 2 with stage 1's compressed fundamental. The testbench also simulates the whole amplifier and prints the difference of the two S21 at 2.44 GHz. It takes about 77 s a corner.
+
+Note that the specification describes the model's compression as taken from DC sweeps of each stage's transconductance. The model did that in the first release, and its input P1dB was then 1.5 to 2.3 dB above the power sweep. The attempts that kept the DC sweeps are recorded under the design failures below. None came within 1 dB of the sweep, so the model now uses the block transients.
+
+The model against the transistors, from ``make datasheet`` (model and rf testbenches) and ``make sweep``, both on the extracted core, is the table in the datasheet (doc/datasheet_model.rst, generated). In short:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Model S21 (dB)
-     - Transistor S21 (dB)
-     - Model NF (dB)
-     - Transistor NF (dB)
+     - Model S21 error (dB)
+     - Model NF against rf (dB)
+     - Model input P1dB (dBm)
+     - Sweep input P1dB (dBm)
    * - tt
-     - 15.46
-     - 15.72
-     - 3.16
-     - 3.24
+     - 0.40
+     - -0.09
+     - -14.3
+     - -14.6
    * - ss_cold
-     - 14.61
-     - 14.95
-     - 2.83
-     - 2.90
+     - 0.47
+     - -0.07
+     - -16.4
+     - -16.7
    * - ss_hot
-     - 13.32
-     - 13.69
-     - 4.00
-     - 4.03
+     - 0.49
+     - -0.03
+     - -15.9
+     - -16.3
    * - ff_cold
-     - 16.22
-     - 16.36
-     - 2.26
-     - 2.41
+     - 0.24
+     - -0.15
+     - -14.9
+     - -15.0
    * - ff_hot
-     - 14.95
-     - 15.09
-     - 3.45
-     - 3.57
+     - 0.25
+     - -0.12
+     - -13.6
+     - not run
 
-The rest of the S21 error is put down to the supply. The blocks share vdd through the decoupling and the 1 nH supply path, which the cascade does not couple. With the supply and return inductances both set to 1 pH in every deck, the model and the amplifier agree within 0.02 dB at tt (scratch copies of the decks, not committed).
+The model's input P1dB is now 0.1 to 0.4 dB above the sweep at the four corners that ``make sweep`` runs. Its worst corner is ss_cold at -16.4 dBm, 5.6 dB above the specification's -22 dBm.
 
-The input P1dB of the model against the transistor-level power sweep (``make sweep``, extracted core):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Model (dBm)
-     - Sweep (dBm)
-     - Model stage 1 input P1dB (dBm)
-     - Model gain stage output P1dB (dBm)
-     - Gain stage testbench output P1dB (dBm)
-   * - tt
-     - -12.2
-     - -14.1
-     - -8.8
-     - +2.4
-     - +1.0
-   * - ss_cold
-     - -14.2
-     - -16.5
-     - -10.2
-     - -0.7
-     - -1.3
-   * - ff_cold
-     - -12.6
-     - -14.0
-     - -9.0
-     - +3.3
-     - +2.3
-
-The model is 1.5 to 2.3 dB optimistic and keeps the order of the corners. Its worst corner is ss_hot at -14.4 dBm, 7.6 dB above the specification's -22 dBm. The quasi-static describing function leaves out the harmonics' own loads, the reactive part of each load and the stages' memory, and the gap was not traced to one of them. The sweep stays the figure for a link budget, and the datasheet says so.
+The rest of the S21 error is put down to the supply. The blocks share vdd through the decoupling and the 1 nH supply path, which the cascade does not couple. With the supply and return inductances both set to 1 pH in every deck, the model and the amplifier agreed within 0.02 dB at tt in the first release (scratch copies of the decks, not committed). With the return split the model's S21 error at tt rose from 0.26 to 0.40 dB. The cause of that rise was not traced.
 
 Budgets missed
 --------------
 
 - The gain stage current is 2.87 mA at ss_cold against the plan's 3 mA (startup testbench, extracted core). One more mirror unit gave 3.26 mA there but cost 0.45 dB of S21 at ss_hot, where headroom is short, so it was not kept.
-- The gain stage output P1dB is below 0 dBm at ss_cold, as above.
-- S12 is -33.0 dB at worst against the plan's -40 dB. The package return sets it.
-- S21 spans 2.7 dB over the corners against the plan's 2 dB, and is 15.7 dB at tt against the plan's 14.5 dB (see the corner spread below).
-- NF is 4.03 dB at ss_hot against the plan's 4.0 dB.
-- M3's noise share is 0.042 against 0.03, and stage 2's is 0.29 against 0.25 with the interstage load.
+- The gain stage output P1dB is below 0 dBm at ss_cold and ss_hot, as above.
+- S12 is -39.2 dB at worst (ff_cold) against the plan's -40 dB. The vss return still sets it, -70 dB with no vss return (integration table).
+- S21 spans 3.1 dB over the corners against the plan's 2 dB, and is 15.96 dB at tt against the plan's 14.5 dB (see the corner spread above).
+- M3's noise share is 0.040 against 0.03, and stage 2's is 0.28 against 0.25 with the interstage load.
 - The bias takes 0.79 mA at tt (bias testbench, schematic), within its 1 mA, and the replica of M2 runs at 1 to 20, at the plan's limit.
 
 Design failures
@@ -579,6 +691,45 @@ The first model missed S21 by 0.97 dB
 
 NF and S21 at ss_hot after extraction
    With the drawn core, NF at ss_hot rose from 3.81 to 4.19 dB and S21 fell to 13.14 dB, 0.14 dB above the 13.0 dB that the design keeps as its own floor, 1 dB inside the specification (rf testbench). Part of the rise is the gate resistance, which the drawn gates put at 3.2 ohm for M1 (two rows of contacts at both ends of every finger), against the 2 ohm estimate, and at 7 ohm for M2 against 3.3 ohm. The interstage load was raised from 65 to 69 ohm, which brought S21 at ss_hot to 13.69 dB and NF to 4.03 dB, and S21 at ff_cold to 16.36 dB.
+
+The common lead after the return split
+   With Ls on vss_in, the model first kept the vss return as a lead common to both ports. The input block's deck returned vss_in to its own reference, which is vss there, so the model put the shared return back. Its S12 at tt was -32.9 dB against -40.3 dB from the amplifier, and its S21 was 0.46 dB low (model testbench). The input block now has a third port at its vss_in pin, and the model closes that port with the vss_in return after adding the common lead. S12 then agrees within 0.1 dB and the S21 error is 0.40 dB at tt.
+
+The compression of the DC describing function
+   The model's input P1dB was 1.5 to 2.3 dB above the power sweep. Sweeping each stage alone showed both stages wrong, the gain stage by the most. These attempts were made on the extracted core of the first release, before the return was split, each read by the model testbench at tt against the sweep's -14.08 dBm:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Model input P1dB at tt (dBm)
+      * - 1
+        - Each stage's DC curve on a resistor of the magnitude of the load from the block cascade (334 ohm at d2)
+        - -12.62
+      * - 2
+        - The loads measured in place by an AC test current (71 ohm at d1, 341 + j81 ohm at d2, which counts the gain cascode's own drain capacitance and the supply path)
+        - -12.84
+      * - 3
+        - Stage 1 from a stepped-tone transient, stage 2 still from its DC curve on the load in place
+        - -13.60
+      * - 4
+        - Both stages from stepped-tone transients, stage 2 driven by a pure sine
+        - -14.36
+
+   Two causes remained that a DC curve cannot hold. In place, the transconductance of stage 1 compresses 0.2 to 0.4 dB more than its DC curve predicts at the same gate swing, which points at the cascode node between M1 and M3, although that was not proved. Near its 1 dB point stage 1 also puts a second harmonic of about 20% on g2, which moves the gain stage's compression, so attempt 4 was 0.97 dB pessimistic at ss_hot. The model now replays stage 1's output with its second and third harmonics into the gain stage. On the first release's core it then read -14.21, -16.38, -15.76 and -14.84 dBm at tt, ss_cold, ss_hot and ff_cold against the sweep's -14.08, -16.49, -15.87 and -14.05 dBm. With the return split it reads within 0.4 dB of the sweep at those corners (see the model above).
+
+The enable buffer against DRC
+   The first drawing of the power-down devices gave li.5 errors (36 in KLayout, 144 in Magic) and met1 area errors, because the contact column of a 1 um finger left the li 0.075 um short of its enclosure and an unused 0.35 um gate bus was under met1's least area. The small devices now have 1.1 um fingers and one gate bus each, on the side that faces their tracks (``signoff run signoff/lna_core.toml --only drc,lvs``).
+
+The start device's source cut off
+   The first LVS of the redrawn core reported a device whose source reached its net only through the substrate. The start-up device's tap had lost its met2 link when the pull-up's gate moved from vss to enb. The tap is now tied to the vss column beside it.
+
+The divider switch at 2.2 um
+   With a 2.2 um PMOS at the top of the vc2 divider, vc2 fell by 7.5 mV at tt (bias testbench, schematic) and S21 at ss_hot by 0.08 dB (rf testbench, extracted core), because M2 sits near triode there. The switch is 4.4 um wide, two fingers.
+
+make datasheet stopped on rows set at tt
+   ``make datasheet`` forced the five corners on every row, so the rows set at tt alone (idd, off_tt) were also judged at ff_hot, where they are not limits, and signoff sim exited 1 through the pipe. The target now runs each row at its own corners.
 
 Crossings
 ---------
@@ -635,14 +786,68 @@ The testbenches of the whole LNA and the gain_stage and bias testbenches were ru
 
 Every row of the specification and of the project holds at the crossings. The output network's tuning above the band relies on slow process coming with high capacitance, and ss_cold_lowrc, where it does not, still gives 14.83 dB. The supply current of 11.25 mA at ff_hot_lowvdd is above 11 mA, but the specification sets that limit at 1.8 V and 27 C only. The gain stage's output P1dB is below the plan's 0 dBm at two crossings, as at ss_cold. The bias testbench gives stage currents of 3.40 / 4.15 mA, 3.72 / 4.19 mA and 4.89 / 5.46 mA there.
 
+The return pin, the package row and power-down were run once more at the same three crossings on the extracted core (``signoff sim benches/crossings.toml rf startup package powerdown enable --corner CROSSING --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21 (dB)
+     - NF (dB)
+     - S12 (dB)
+     - K to 20 GHz
+     - K with 0.15 nH returns
+     - Supply (mA)
+     - Enable low (uA)
+     - Wake-up (%)
+     - At vdd/2 (mA, %)
+     - Enable threshold (V)
+   * - ss_cold_lowrc
+     - 15.14
+     - 2.76
+     - -40.38
+     - 2.10
+     - 1.45
+     - 8.12
+     - 0.31
+     - 0.001
+     - 0.000, 0.002
+     - 0.557
+   * - ff_hot_highrc
+     - 15.71
+     - 3.66
+     - -40.38
+     - 3.18
+     - 2.29
+     - 8.67
+     - 1.09
+     - 0.36
+     - -0.012, 0.36
+     - 0.568
+   * - ff_hot_lowvdd
+     - 13.90
+     - 3.89
+     - -40.27
+     - 2.30
+     - 1.78
+     - 11.30
+     - 0.54
+     - 0.005
+     - 0.000, 0.004
+     - 0.495
+
+Every row of the specification and of the project holds at the crossings, apart from the rows set at tt alone, which a crossing does not judge. The supply current with enable low is 1.09 uA at ff_hot_highrc, above the 1 uA that is set at tt, and within the 10 uA of every corner. The enable threshold is lowest at ff_hot_lowvdd, 0.495 V, so a logic low must stay below 0.4 V to keep some margin there.
+
 Planted faults
 --------------
 
-Three slips are planted in copies of the project by signoff's fault check. The start-up device's gate tied to vss instead of kick (tests/faults/startup_gate.patch) is applied to the schematic and to the layout script alike, so the drawn core still matches and the startup row must catch it. With the core drawn, a slip in the schematic alone no longer reaches any testbench of the whole LNA, which simulates the extracted layout. The via1 array under the third degeneration unit of M2 left out of the layout script (tests/faults/degeneration_contact.patch) must fail LVS in signoff/lna_core.toml. In a copy, the first gave 0.005 mA at tt and ss_cold against the startup row's 2.75 mA, and the second gave 11 res_high_po in the layout against 10 in the schematic.
+Four slips are planted in copies of the project by signoff's fault check. The start-up device's gate tied to vss instead of kick (tests/faults/startup_gate.patch) is applied to the schematic and to the layout script alike, so the drawn core still matches and the startup row must catch it. With the core drawn, a slip in the schematic alone no longer reaches any testbench of the whole LNA, which simulates the extracted layout. The via1 array under the third degeneration unit of M2 left out of the layout script (tests/faults/degeneration_contact.patch) must fail LVS in signoff/lna_core.toml. In a copy, the first gave 0.005 mA at tt and ss_cold against the startup row's 2.75 mA, and the second gave 11 res_high_po in the layout against 10 in the schematic.
 
-The third slip moves a figure of the model. Every supply decoupling MIM drawn 8 um wide instead of 80 um (tests/faults/decoupling_width.patch) leaves 5 pF of the 51 pF, so the supply couples the interstage and output networks, which meet only at their ports in the model. In a copy the model_s21 row read 2.05 dB at tt and 2.22 dB at ss_hot against its 1 dB. The slip that the plan named first, the gain stage's replica at 1 to 10 instead of 1 to 20, was tried on the schematic core and not kept: it moved the model's input P1dB at ss_cold from -15.2 to -17.5 dBm, because the replica also sets M3's gate and so M1's headroom, which still meets the ip1db row (model testbench with --schematic, scratch copy of bias_dist).
+The power-down circuit has its own slip. The gate of the switch that holds kick low is wired to en instead of enb (tests/faults/kick_gate.patch), in the schematic and the layout alike. The switch then holds kick low while the amplifier is on, so the start-up circuit cannot restart the reference when enable rises. In a copy the drawn core stayed clean in DRC and LVS, and the wake row read 100% at every corner against its 10%.
+
+The fourth slip moves a figure of the model. Every supply decoupling MIM drawn 8 um wide instead of 80 um (tests/faults/decoupling_width.patch) leaves 5 pF of the 51 pF, so the supply couples the interstage and output networks, which meet only at their ports in the model. In a copy with Ls on its own return the model_s21 row read 2.82 dB at tt against its 1 dB. The slip that the plan named first, the gain stage's replica at 1 to 10 instead of 1 to 20, was tried on the schematic core of the first release and not kept: it moved the model's input P1dB at ss_cold from -15.2 to -17.5 dBm, because the replica also sets M3's gate and so M1's headroom, which still meets the ip1db row (model testbench with --schematic, scratch copy of bias_dist).
 
 What was not run
 ----------------
 
-The model's input P1dB was compared with the power sweep at tt, ss_cold and ff_cold only, the corners that ``make sweep`` runs. Resistance was not extracted, so the wiring of the drawn core adds no resistance in any figure here, and the gate resistances are the hand values above. The layout's antenna and density rules were not run, since signoff leaves them out for this cell. The noise breakdown per device is from the schematic core only.
+The model's input P1dB was compared with the power sweep at tt, ss_cold, ss_hot and ff_cold, the corners that ``make sweep`` runs, and not at ff_hot. Resistance was not extracted, so the wiring of the drawn core adds no resistance in any figure here, and the gate resistances are the hand values above. The layout's antenna and density rules were not run, since signoff leaves them out for this cell. The noise breakdown per device is from the schematic core only. The wake-up was read only at 5 us after the edge in the committed testbench, so the time at which each stage current comes within 10% is not given.

@@ -15,32 +15,36 @@ ocarina-lna is a 2.4 GHz low-noise amplifier for the receive path of a SKY130 IS
 
 ## Results
 
-Every figure below is from the extracted core (capacitance only) with the off-core networks as schematic, or, where marked model, from the model of blocks simulated on it, printed by `signoff sim signoff/lna.toml BENCH --corner CORNER` for the named testbench. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Every figure below is from the extracted core (capacitance only) with the off-core networks as schematic, or, where marked model, from the model of blocks simulated on it, printed by `make datasheet`, which runs `signoff sim signoff/lna.toml BENCH` for the named testbench at the corners of each row. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 | figure | tt | worst corner | specification |
 |---|---|---|---|
-| S21 at 2.44 GHz (rf) | 15.72 dB | 13.69 dB at ss_hot, 16.36 dB at ff_cold | 12 to 18 dB |
-| NF at 2.44 GHz, 290 K source (rf) | 3.24 dB | 4.03 dB at ss_hot | at most 4.5 dB |
-| S11, 2.40 to 2.48 GHz (rf) | -12.55 dB | -10.9 dB at ss_cold | at most -7 dB |
-| S12, 2.40 to 2.48 GHz (rf) | -32.96 dB | -32.96 dB at tt | at most -30 dB |
-| S22, 2.40 to 2.48 GHz (rf) | -8.7 dB | -4.4 dB at ff_cold | at most -10 dB (stretch, not met) |
-| Rollett K, 0.1 to 10 GHz, lowest (rf) | 3.17 | 2.39 at ff_cold | above 1 |
-| Rollett K, 0.1 to 20 GHz, lowest (rf) | 1.61 | 1.49 at ff_cold | at least 1 (project row) |
+| S21 at 2.44 GHz (rf) | 15.96 dB | 13.72 dB at ss_hot, 16.85 dB at ff_cold | 12 to 18 dB |
+| NF at 2.44 GHz, 290 K source (rf) | 3.20 dB | 3.99 dB at ss_hot | at most 4.5 dB |
+| S11, 2.40 to 2.48 GHz (rf) | -12.08 dB | -11.06 dB at ss_cold | at most -7 dB |
+| S12, 2.40 to 2.48 GHz (rf) | -40.29 dB | -39.21 dB at ff_cold | at most -30 dB |
+| S22, 2.40 to 2.48 GHz (rf) | -8.82 dB | -4.60 dB at ff_cold | at most -10 dB (stretch, not met) |
+| Rollett K, 0.1 to 10 GHz, lowest (rf) | 3.50 | 2.16 at ff_cold | above 1 |
+| Rollett K, 0.1 to 20 GHz, lowest (rf) | 2.60 | 2.00 at ff_cold | at least 1 (project row) |
+| Rollett K to 20 GHz with 0.15 nH in each return (package) | 1.94 | 1.32 at ff_cold | above 1 (project row) |
 | \|Delta\|, 0.1 to 10 GHz, highest (rf) | 0.998 | 0.998 | below 1 |
-| transducer gain of a -30 dBm tone (tone) | 15.70 dB | 13.64 dB at ss_hot | 12 to 18 dB |
-| supply current (startup) | 8.4 mA | | at most 11 mA, at tt |
-| start-up current, lower of two ramps (startup) | 8.40 mA | 5.67 mA at ss_cold | at least 2.75 mA |
+| transducer gain of a -30 dBm tone (tone) | 15.93 dB | 13.66 dB at ss_hot | 12 to 18 dB |
+| supply current (startup) | 8.43 mA | | at most 11 mA, at tt |
+| start-up current, lower of two ramps (startup) | 8.43 mA | 5.69 mA at ss_cold | at least 2.75 mA |
 | drain load at d2 (output) | 380 ohm | 324 ohm at ss_hot | at least 160 ohm (project row) |
-| input P1dB at 2.44 GHz (model) | -12.2 dBm | -14.4 dBm at ss_hot | at least -22 dBm |
-| model S21 against the transistors (model) | 0.26 dB | 0.37 dB at ss_hot | at most 1 dB |
+| supply current with enable low (powerdown) | 0.55 uA | 1.10 uA at ff_hot | at most 1 uA at tt, 10 uA at every corner (project rows) |
+| stage currents 5 us after enable rises (powerdown) | within 0.05% | within 0.46% at ss_hot | within 10% (project row) |
+| enable held at vdd/2, supply above operating point (powerdown) | -0.001 mA | 0.001 mA at ff_cold | at most 0.5 mA (project row) |
+| input P1dB at 2.44 GHz (model) | -14.3 dBm | -16.4 dBm at ss_cold | at least -22 dBm |
+| model S21 against the transistors (model) | 0.40 dB | 0.49 dB at ss_hot | at most 1 dB |
 
-The [datasheet](doc/datasheet.rst) gives every row at the typical and the worst corner, the curves, the model and an integration table for your pad and package. The crossings of the ranges, the corner spread and the comparison of the model with the transistors are in doc/design_notes.rst, and the open items in signoff/pending. The model's input P1dB is 1.5 to 2.3 dB above the transistor-level power sweep (`make sweep`, extracted core), which gives -14.1 dBm at tt and -16.5 dBm at ss_cold.
+The [datasheet](doc/datasheet.rst) gives every row at the typical and the worst corner, the curves, the model and an integration table for your pad and package. The crossings of the ranges, the corner spread and the comparison of the model with the transistors are in doc/design_notes.rst, and the open items in signoff/pending. The model's input P1dB is 0.1 to 0.4 dB above the transistor-level power sweep (`make sweep`, extracted core), which gives -14.6 dBm at tt and -16.7 dBm at ss_cold.
 
 ## Layout
 
 ![The drawn core](doc/lna_core.png)
 
-The core (both cascodes and the bias) is 288.6 by 125.1 um. `make layout` builds it into build/layout/lna_core.gds, and `make picture` redraws the picture above from it. signoff/lna_core.toml signs the core off alone: zero DRC errors in Magic and KLayout, an LVS match, and the start-up of the core on its extracted netlist (5.68 mA at ss_cold). In signoff/lna.toml the core is simulated from its extracted layout.
+The core (both cascodes, the bias and its power-down) is 288.6 by 125.1 um. `make layout` builds it into build/layout/lna_core.gds, and `make picture` redraws the picture above from it. signoff/lna_core.toml signs the core off alone: zero DRC errors in Magic and KLayout, an LVS match, and the start-up of the core on its extracted netlist (5.70 mA at ss_cold, from `signoff run signoff/lna_core.toml`). In signoff/lna.toml the core is simulated from its extracted layout.
 
 | core port | layer | edge |
 |---|---|---|
@@ -76,7 +80,7 @@ make layout # the drawn core, into build/layout
 make test   # the layout, the unit tests, then signoff run on every configuration in signoff/
 ```
 
-Other targets: `make views` writes a Touchstone file of the model with its noise parameters at each corner to build/views, and `make datasheet` runs every testbench at the five corners and the integration cases, then redraws the datasheet's tables and plots in doc/ (run `make sweep` first, because the compression plot reads it). `make tables` writes the gm/ID, fT and noise-parameter tables of nfet_01v8 to build/tables, and `make sweep` runs the transistor-level power sweeps of the LNA and of the gain stage at tt, ss_cold and ff_cold. The block testbenches are in benches/blocks.toml, for `signoff sim benches/blocks.toml BENCH --corner CORNER`, and benches/crossings.toml adds three crossings of the ranges to the same testbenches.
+Other targets: `make views` writes a Touchstone file of the model with its noise parameters at each corner to build/views, and `make datasheet` runs every testbench at the corners of its rows and the integration cases, then redraws the datasheet's tables and plots in doc/ (run `make sweep` first, because the compression plot reads it). `make tables` writes the gm/ID, fT and noise-parameter tables of nfet_01v8 to build/tables, and `make sweep` runs the transistor-level power sweeps of the LNA, of the input stage and of the gain stage at tt, ss_cold, ss_hot and ff_cold. The block testbenches are in benches/blocks.toml, for `signoff sim benches/blocks.toml BENCH --corner CORNER`, and benches/crossings.toml adds three crossings of the ranges to the same testbenches.
 
 ## Files
 
