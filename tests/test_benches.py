@@ -55,15 +55,21 @@ def test_compression_point(knee):
         sweep_post.compression_point(power, np.full(36, 15.0))
 
 
-def test_sweep_known_answer(tmp_path):
-    # tone stepped as benches/sweep.sp steps it, with a 20 dB gain that compresses above -20 dBm
+def stepped_tone():
+    """Time, available power and source peak of the tone that the sweep testbenches step, 64 points a cycle."""
     frequency, cycles, levels, start = sweep_post.FREQUENCY, sweep_post.CYCLES, sweep_post.LEVELS, sweep_post.START_DBM
     points = 64
     time = np.arange(levels * cycles * points + 1) / (points * frequency)
     level = np.minimum((time * frequency / cycles).astype(int), levels - 1)
     power = start + level
+    return time, power, 0.63246 * 10 ** (power / 20)
+
+
+def test_sweep_known_answer(tmp_path):
+    # tone stepped as benches/sweep.sp steps it, with a 20 dB gain that compresses above -20 dBm
+    frequency = sweep_post.FREQUENCY
+    time, power, source = stepped_tone()
     gain = 20 - np.maximum(0, power - (-20)) * 0.25
-    source = 0.63246 * 10 ** (power / 20)
     output = source / 2 * 10 ** (gain / 20) * np.sin(2 * np.pi * frequency * time)
     gate = source * 10 ** (3 / 20) * np.sin(2 * np.pi * frequency * time + 0.3)
     table = np.column_stack([time, output, gate])
@@ -127,12 +133,8 @@ def test_package_missing_or_cut(tmp_path):
 
 def test_stage1_sweep_known_answer(tmp_path):
     # tone stepped as benches/stage1_sweep.sp steps it, with a gate that compresses from -16 dBm
-    frequency, cycles, levels, start = sweep_post.FREQUENCY, sweep_post.CYCLES, sweep_post.LEVELS, sweep_post.START_DBM
-    points = 64
-    time = np.arange(levels * cycles * points + 1) / (points * frequency)
-    level = np.minimum((time * frequency / cycles).astype(int), levels - 1)
-    power = start + level
-    source = 0.63246 * 10 ** (power / 20)
+    frequency = sweep_post.FREQUENCY
+    time, power, source = stepped_tone()
     gate = source * 10 ** ((3 - np.maximum(0, power - (-16)) * 0.5) / 20) * np.sin(2 * np.pi * frequency * time)
     table = np.column_stack([time, gate])
     np.savetxt(tmp_path / "stage1_sweep.txt", table, header="time v(g2)", comments=" ")
