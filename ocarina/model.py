@@ -27,7 +27,7 @@ def block(name, frequency, s, cy):
     transform[:, 0, 1] = abcd[:, 0, 1]
     transform[:, 1, 0] = 1
     transform[:, 1, 1] = abcd[:, 1, 1]
-    network.noise = transform @ cy @ np.conj(np.swapaxes(transform, 1, 2))
+    network.noise = transform @ cy @ hermitian(transform)
     network.noise_freq = network.frequency
     return network
 
@@ -118,13 +118,6 @@ def terminate(z, cz, port, impedance, temperature):
     noise = cz.copy()
     noise[:, port, port] += 4 * K_BOLTZMANN * temperature * np.real(impedance)
     return reduced, reduction @ noise @ hermitian(reduction)
-
-
-def common_lead(network, impedance, temperature):
-    """A two-port whose ground returns through a lead shared by both ports."""
-    z, cz = impedance_form(*admittance_form(network))
-    z, cz = common_lead_impedance(z, cz, impedance, temperature)
-    return two_port(network.frequency, z, cz, network.name)
 
 
 def packaged(input_ports, rest, lead, lead_in, temperature):

@@ -86,7 +86,8 @@ def test_common_lead_of_a_passive_network():
     print("checking a resistive common lead on a pad at 290 K against F = 1 / Ga")
     network = pad(6.0)
     lead = np.full(len(FREQUENCY), 10.0 + 0j)
-    led = model.common_lead(network, lead, 290.0)
+    z, cz = model.impedance_form(*model.admittance_form(network))
+    led = model.two_port(network.frequency, *model.common_lead_impedance(z, cz, lead, 290.0), "led")
     assert np.allclose(led.z, network.z + 10.0, atol=1e-9)
 
     # available gain from a 50 ohm source, whose output reflection is S22
