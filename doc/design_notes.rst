@@ -843,9 +843,9 @@ Planted faults
 
 Four slips are planted in copies of the project by signoff's fault check. The start-up device's gate tied to vss instead of kick (tests/faults/startup_gate.patch) is applied to the schematic and to the layout script alike, so the drawn core still matches and the startup row must catch it. With the core drawn, a slip in the schematic alone no longer reaches any testbench of the whole LNA, which simulates the extracted layout. The via1 array under the third degeneration unit of M2 left out of the layout script (tests/faults/degeneration_contact.patch) must fail LVS in signoff/lna_core.toml. In a copy, the first gave 0.005 mA at tt and ss_cold against the startup row's 2.75 mA, and the second gave 11 res_high_po in the layout against 10 in the schematic.
 
-The power-down circuit has its own slip. The gate of the switch that holds kick low is wired to en instead of enb (tests/faults/kick_gate.patch), in the schematic and the layout alike. The switch then holds kick low while the amplifier is on, so the start-up circuit cannot restart the reference when enable rises. In a copy the drawn core stayed clean in DRC and LVS, and the wake row read 100% at every corner against its 10%.
+The power-down circuit has its own slip. The gate of the switch that holds kick low is wired to en instead of enb (tests/faults/kick_gate.patch), in the schematic and the layout alike. The switch then holds kick low while the amplifier is on, so the start-up circuit cannot restart the reference when enable rises. In a copy the drawn core stayed clean in DRC and LVS, and in the fault check of ``signoff run signoff/lna.toml`` the wake row read 100% at every corner against its 10%.
 
-The fourth slip moves a figure of the model. Every supply decoupling MIM drawn 8 um wide instead of 80 um (tests/faults/decoupling_width.patch) leaves 5 pF of the 51 pF, so the supply couples the interstage and output networks, which meet only at their ports in the model. In a copy with Ls on its own return the model_s21 row read 2.82 dB at tt against its 1 dB. The slip that the plan named first, the gain stage's replica at 1 to 10 instead of 1 to 20, was tried on the schematic core of the first release and not kept: it moved the model's input P1dB at ss_cold from -15.2 to -17.5 dBm, because the replica also sets M3's gate and so M1's headroom, which still meets the ip1db row (model testbench with --schematic, scratch copy of bias_dist).
+The fourth slip moves a figure of the model. Every supply decoupling MIM drawn 8 um wide instead of 80 um (tests/faults/decoupling_width.patch) leaves 5 pF of the 51 pF, so the supply couples the interstage and output networks, which meet only at their ports in the model. With Ls on its own return the fault check of ``signoff run signoff/lna.toml`` read model_s21 at 1.38 to 2.89 dB over the five corners against its 1 dB. The slip that the plan named first, the gain stage's replica at 1 to 10 instead of 1 to 20, was tried on the schematic core of the first release and not kept: it moved the model's input P1dB at ss_cold from -15.2 to -17.5 dBm, because the replica also sets M3's gate and so M1's headroom, which still meets the ip1db row (model testbench with --schematic, scratch copy of bias_dist).
 
 What was not run
 ----------------
