@@ -44,15 +44,6 @@ def return_impedance(path, frequency):
     return vectors["impedance"]
 
 
-def single(path, name):
-    """One complex value of a one-point ac run."""
-    _, vectors = rf.read_wrdata(path, [name])
-    values = np.atleast_1d(vectors[name])
-    if len(values) != 1:
-        raise rf.OutputError(f"{path}: {len(values)} points where one is expected")
-    return complex(values[0])
-
-
 def quiescent(path):
     """Operating point of both stages: gate, drain voltage and current."""
     names = ["gate1", "source1", "drain1", "stage1", "gate2", "drain2", "stage2"]
@@ -98,14 +89,8 @@ def main():
     lead = return_impedance(folder / "return.txt", input_ports[0])
     lead_in = return_impedance(folder / "return_in.txt", input_ports[0])
     rest = [model.read_block(folder / output, deck) for deck, output in BLOCKS[1:]]
-    blocks = [model.input_block(input_ports, lead_in, temperature)] + rest
     chain = model.packaged(input_ports, model.cascade(rest), lead, lead_in, temperature)
     centre = model.index_at(chain, model.CENTRE)
-
-    # small-signal drive of each stage per volt of source
-    drive1 = abs(single(folder / "input_drive.txt", "vgs"))
-    drive2 = abs(model.junction_voltage(model.cascade(blocks[:2]), model.cascade(blocks[2:]), centre)
-                 * single(folder / "gain_drive.txt", "gate"))
 
     # input stage in place under a stepped tone from the source, its output at g2
     (folder / "input_tone.spice").write_text(
@@ -149,8 +134,7 @@ def main():
             table.write(f"{level:.2f} {change:.4f}\n")
 
     print(f"# quiescent: stage 1 {point['stage1'] * 1e3:.3f} mA, stage 2 {point['stage2'] * 1e3:.3f} mA")
-    print(f"# drives: {drive1:.3f} V per V at M1, {drive2:.3f} at g2 from the blocks, "
-          f"{drive2_in_place:.3f} at g2 in place")
+    print(f"# drive: {drive2_in_place:.3f} V at g2 per V of source EMF")
     print(f"# transistor-level S21 {transistors_db:.3f} dB")
     print(f"s21_db = {gain_db:.3f}")
     print(f"s21_error_db = {abs(gain_db - transistors_db):.3f}")

@@ -136,14 +136,6 @@ def packaged(input_ports, rest, lead, lead_in, temperature):
     return two_port(rest.frequency, z, cz, "amplifier")
 
 
-def input_block(input_ports, lead_in, temperature):
-    """The input block as a two-port, its vss_in pin closed by its own return."""
-    frequency, s, cy = input_ports
-    z, cz = impedance_form(skrf.network.s2y(s, Z0), cy)
-    z, cz = terminate(z, cz, 2, lead_in, temperature)
-    return two_port(skrf.Frequency.from_f(frequency, unit="Hz"), z, cz, "input")
-
-
 def read_ports(path, count):
     """S-parameters and Cy of an sp run with count ports."""
     pairs = [(row, column) for column in range(count) for row in range(count)]
@@ -184,18 +176,6 @@ def index_at(network, frequency):
 def noise_figure_db(network, source=Z0):
     """NF of a noisy two-port from a source impedance, referred to 290 K."""
     return 10 * np.log10(np.real(network.nf(source)))
-
-
-def junction_voltage(left, right, index):
-    """Voltage where two chains meet, per volt of a matched source's EMF, with the far end on Z0.
-
-    b2 of the left chain is S21 a1 / (1 - S22 Gamma), where Gamma is the right
-    chain's input reflection, and the voltage is sqrt(Z0) b2 (1 + Gamma) with
-    a1 = EMF / (2 sqrt(Z0)).
-    """
-    s_left = left.s[index]
-    gamma = right.s[index, 0, 0]
-    return s_left[1, 0] * (1 + gamma) / (2 * (1 - s_left[1, 1] * gamma))
 
 
 def source_amplitude(power_dbm):

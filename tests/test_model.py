@@ -131,7 +131,9 @@ def test_packaged_returns():
     ports = (FREQUENCY, s, cy)
     zero = np.zeros(len(FREQUENCY), dtype=complex)
     bare = model.packaged(ports, pad(3.0), zero, zero, 290.0)
-    chain = model.cascade([model.input_block(ports, zero, 290.0), pad(3.0)])
+    z, cz = model.impedance_form(y, cy)
+    shorted = model.two_port(pad(3.0).frequency, *model.terminate(z, cz, 2, zero, 290.0), "input")
+    chain = model.cascade([shorted, pad(3.0)])
     assert np.allclose(bare.s, chain.s, atol=1e-9)
 
     # a lead on the vss_in pin alone is in series with the star's third arm
@@ -144,17 +146,6 @@ def test_packaged_returns():
     common = model.packaged(ports, pad(3.0), np.full(len(FREQUENCY), 5.0 + 0j), zero, 290.0)
     assert not np.allclose(common.s[:, 0, 1], bare.s[:, 0, 1], atol=1e-3)
     assert np.allclose(model.noise_figure_db(led), model.noise_figure_db(longer), atol=1e-6)
-
-
-def test_junction_voltage():
-    print("checking the voltage where a thru meets a shunt 100 ohm on 50 ohm")
-    thru = np.zeros((len(FREQUENCY), 2, 2), dtype=complex)
-    thru[:, 0, 1] = thru[:, 1, 0] = 1
-    left = skrf.Network(frequency=skrf.Frequency.from_f(FREQUENCY, unit="Hz"), s=thru, z0=model.Z0)
-    z = np.full((len(FREQUENCY), 2, 2), 100.0 + 0j)
-    right = skrf.Network(frequency=left.frequency, s=skrf.network.z2s(z, model.Z0), z0=model.Z0)
-    load = 1 / (1 / 100 + 1 / 50)
-    assert model.junction_voltage(left, right, 1) == pytest.approx(load / (50 + load), rel=1e-9)
 
 
 def stepped_cubic(amplitudes, c, cycles=10, points=64):

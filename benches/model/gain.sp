@@ -29,10 +29,5 @@ set wr_singlescale
 
 sp lin 451 0.5g 5g 1
 wrdata gain_block.txt S_1_1 S_2_1 S_1_2 S_2_2 Cy_1_1 Cy_2_1 Cy_1_2 Cy_2_2
-
-* gate voltage of M2 per volt at the gate resistance, at the band centre
-ac lin 1 2.44g 2.44g
-let gate = v(g2)/v(gate_g2)
-wrdata gain_drive.txt gate
 .endc
 .end

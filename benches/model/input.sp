@@ -16,9 +16,6 @@ vport3 port3 0 dc 0 ac 0 portnum 3 z0 50
 lfeed3 pin_in 0 1m
 cblock3 pin_in port3 1u
 
-* tie the pin to its board return for the drive run only
-rtie pin_in vss_in 1g noisy=0
-
 xinput rf_in g1 s1 vss pin_in input_network
 xcore g1 s1 d1 g2 d2 vdd vss enable lna_core
 
@@ -35,12 +32,5 @@ set wr_singlescale
 * S-parameters and noise correlation from 0.5 to 5 GHz
 sp lin 451 0.5g 5g 1
 wrdata input_block.txt S_1_1 S_2_1 S_3_1 S_1_2 S_2_2 S_3_2 S_1_3 S_2_3 S_3_3 Cy_1_1 Cy_2_1 Cy_3_1 Cy_1_2 Cy_2_2 Cy_3_2 Cy_1_3 Cy_2_3 Cy_3_3
-
-* gate-source voltage of M1 per volt of source at the band centre, Ls on its board return
-alter rtie = 1m
-alter cblock3 = 1a
-ac lin 1 2.44g 2.44g
-let vgs = v(g1) - v(s1)
-wrdata input_drive.txt vgs
 .endc
 .end
