@@ -20,6 +20,8 @@ BLOCKS = [("input", "input_block.txt"), ("interstage", "interstage_block.txt"),
 CYCLES, WINDOW, LEVELS, START, STEP = 10, 4, 16, -30.0, 2.0
 HARMONICS, RAMP = 3, 2
 
+BAND = (2.40e9, 2.48e9)
+
 
 def simulate(deck, folder):
     """Run one deck in the run folder; a failed run stops the testbench."""
@@ -115,10 +117,14 @@ def main():
               "stage1": model.stage_compression(stage1, 1.0),
               "stage2": model.stage_compression(stage2, drive2_in_place)}
 
-    # the whole amplifier, for the comparison
+    # the whole amplifier, for the comparison of all four S-parameters in band
     simulate("amplifier", folder)
     frequency, amplifier = rf.read_sparameters(folder / "amplifier.txt", 0.5e9, 5e9, 451)
+    if not np.allclose(frequency, chain.f, rtol=1e-9):
+        raise rf.OutputError("the amplifier and the blocks are not on one frequency grid")
     transistors_db = float(rf.db(rf.at_frequency(frequency, amplifier[:, 1, 0], model.CENTRE)))
+    vector_errors = {name: rf.largest_difference(frequency, chain.s[:, row, column], amplifier[:, row, column], *BAND)
+                     for name, row, column in [("s11", 0, 0), ("s21", 1, 0), ("s12", 0, 1), ("s22", 1, 1)]}
 
     # views for integrators
     gain_db = float(rf.db(chain.s[centre, 1, 0]))
@@ -138,6 +144,8 @@ def main():
     print(f"# transistor-level S21 {transistors_db:.3f} dB")
     print(f"s21_db = {gain_db:.3f}")
     print(f"s21_error_db = {abs(gain_db - transistors_db):.3f}")
+    for name, error in vector_errors.items():
+        print(f"{name}_vector_error = {error:.4f}")
     print(f"nf_db = {nf_db:.3f}")
     print(f"stage1_ip1db_dbm = {points['stage1']:.3f}")
     print(f"stage2_op1db_dbm = {points['stage2'] + gain_db - 1:.3f}")

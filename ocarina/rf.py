@@ -124,6 +124,17 @@ def in_band(frequency, values, low, high, pick):
     return float(pick(np.asarray(values)[inside]))
 
 
+def largest_difference(frequency, first, second, low, high):
+    """Largest magnitude of the vector difference of two complex sweeps on one grid, within a band."""
+    first, second = np.asarray(first), np.asarray(second)
+    if first.shape != np.shape(frequency) or second.shape != np.shape(frequency):
+        raise OutputError(f"sweeps of {first.size} and {second.size} points on a grid of {np.size(frequency)}")
+    difference = np.abs(first - second)
+    if not np.all(np.isfinite(difference)):
+        raise OutputError("a sweep holds a value that is not finite")
+    return in_band(frequency, difference, low, high, max)
+
+
 def at_frequency(frequency, values, target):
     """Value on the sweep point at the target frequency."""
     match = np.flatnonzero(np.isclose(frequency, target, rtol=1e-6))

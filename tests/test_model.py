@@ -323,6 +323,27 @@ def test_touchstone_round_trip(tmp_path):
     assert np.allclose(back.nfmin_db, 10 * np.log10(np.real(chain.nfmin)), atol=1e-3)
 
 
+def test_view_holds_the_model_at_the_centre(tmp_path):
+    print("reading a view back with scikit-rf and finding the model's S-parameters and noise parameters at 2.44 GHz")
+    s = np.zeros((len(FREQUENCY), 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = 0.2j, 6.0 * np.exp(-2.0j), 0.01, -0.3
+    network = skrf.Network(frequency=skrf.Frequency.from_f(FREQUENCY, unit="Hz"), s=s, z0=model.Z0)
+    gamma = 0.35 * np.exp(0.7j)
+    network.set_noise_a(network.frequency, nfmin_db=1.7, gamma_opt=gamma, rn=23.0)
+
+    path = tmp_path / "ocarina_lna.tt.s2p"
+    model.write_touchstone(network, path, "view of a known two-port")
+    view = skrf.Network(str(path))
+    centre = model.index_at(view, model.CENTRE)
+    assert view.f[centre] == pytest.approx(2.44e9)
+    assert view.s[centre] == pytest.approx(s[1], rel=1e-4, abs=1e-5)
+    assert view.noisy
+    assert view.nfmin_db[centre] == pytest.approx(1.7, abs=1e-3)
+    assert view.g_opt[centre] == pytest.approx(gamma, abs=1e-4)
+    assert view.rn[centre] == pytest.approx(23.0, rel=1e-4)
+    assert model.noise_figure_db(view)[centre] == pytest.approx(model.noise_figure_db(network)[1], abs=1e-3)
+
+
 def bench_module():
     spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
     module = importlib.util.module_from_spec(spec)

@@ -137,6 +137,29 @@ def test_worst_in_band(worst_at):
     assert rf.in_band(frequency, -values, 2.40e9, 2.48e9, min) == 6.5
 
 
+@pytest.mark.parametrize("worst_at", ["first", "last"])
+def test_largest_difference_in_band(worst_at):
+    print(f"checking the largest vector difference with its worst point {worst_at} in band")
+    frequency = np.array([2.39e9, 2.40e9, 2.44e9, 2.48e9, 2.49e9])
+    first = 0.3 * np.exp(1j * np.linspace(0, 1, 5))
+    offset = np.array([0.5, 0.01, 0.02, 0.01, 0.5]) * np.exp(1j * np.array([0.0, 1.0, 2.0, 3.0, 4.0]))
+    offset[1 if worst_at == "first" else 3] *= 4
+    second = first + offset
+    assert rf.largest_difference(frequency, first, second, 2.40e9, 2.48e9) == pytest.approx(0.04)
+    assert rf.largest_difference(frequency, second, first, 2.40e9, 2.48e9) == pytest.approx(0.04)
+
+
+def test_largest_difference_needs_one_grid():
+    print("checking that sweeps of unequal length or with a missing value fail")
+    frequency = np.array([2.40e9, 2.44e9, 2.48e9])
+    with pytest.raises(rf.OutputError):
+        rf.largest_difference(frequency, np.zeros(3), np.zeros(2), 2.40e9, 2.48e9)
+    with pytest.raises(rf.OutputError):
+        rf.largest_difference(frequency, np.zeros(3), np.array([0, np.nan, 0]), 2.40e9, 2.48e9)
+    with pytest.raises(rf.OutputError):
+        rf.largest_difference(frequency, np.zeros(3), np.zeros(3), 2.50e9, 2.60e9)
+
+
 def test_rollett_known_answer():
     # matched 6 dB pad, then a mismatched active two-port
     s = np.array([[[0.0, 0.5], [0.5, 0.0]]], dtype=complex)
