@@ -5,7 +5,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/lna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := rf tone startup output package powerdown model
+BENCHES := rf tone startup output package powerdown threshold model
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CORNER ?= tt
 

@@ -10,9 +10,9 @@ vsupply supply 0 dc {vdd}
 rsource rf_in 0 50 noisy=0
 rload rf_out 0 50 noisy=0
 
-* enable from a driver of 1 kohm, low until 5 us, then a 10 ns edge to level times vdd
-.param level=1 rise=5u
-venable drive 0 dc {vdd} pwl(0 0 {rise} 0 {rise + 10n} {level * vdd})
+* enable from a driver of 1 kohm, at base times vdd until 5 us, then a 10 ns edge to level times vdd
+.param base=0 level=1 rise=5u
+venable drive 0 dc {vdd} pwl(0 {base * vdd} {rise} {base * vdd} {rise + 10n} {level * vdd})
 rdrive drive enable 1k
 
 xlna rf_in rf_out vdd vss vss_in enable lna
@@ -69,5 +69,14 @@ echo "off_ua = $off_ua"
 echo "wake_pct = $&wake"
 echo "half_ma = $&half"
 echo "half_pct = $&half_dev"
+
+* enable held at a valid low of 0.35 vdd, where the input NMOS is already above its threshold
+alterparam base=0.35
+reset
+save i(vsupply)
+tran 10n 5u
+linearize i(vsupply)
+let off_low = -1e6 * i(vsupply)[490]
+echo "off_low_ua = $&off_low"
 .endc
 .end

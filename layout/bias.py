@@ -106,11 +106,11 @@ def draw_power_down(cell, pins, rep1_x, mirror_ring, nmos_ring, divider_x):
     # one gate bus each, on the side of the gap, since a short unused bus is under met1's least area
     kick_off = Mos(cell, 56.5, NMOS_Y, 1.1, 0.15, 1, buses=("top",))
     driver_n = Mos(cell, 59.0, NMOS_Y, 1.1, 0.15, 1, buses=("top",))
-    reader_n = Mos(cell, 62.0, NMOS_Y, 1.1, 0.15, 1, buses=("top",))
+    reader_n = Mos(cell, 62.0, NMOS_Y, 1.1, 11.0, 1, buses=("top",))
     rep1_off = Mos(cell, 95.0, NMOS_Y, 1.1, 0.15, 1, buses=("top",))
     vbp_off = Mos(cell, 56.5, PMOS_Y, 1.1, 0.15, 1, pmos=True, buses=("bottom",))
     driver_p = Mos(cell, 59.0, PMOS_Y, 1.1, 0.15, 1, pmos=True, buses=("bottom",))
-    reader_p = Mos(cell, 62.0, PMOS_Y, 1.1, 8.0, 1, pmos=True, buses=("bottom",))
+    reader_p = Mos(cell, 62.0, PMOS_Y, 1.1, 1.0, 1, pmos=True, buses=("bottom",))
     pull_up = Mos(cell, 73.0, PMOS_Y, 0.42, 20.0, 1, pmos=True)
 
     # tie the rings to vss below and to vdd above
@@ -148,8 +148,8 @@ def draw_power_down(cell, pins, rep1_x, mirror_ring, nmos_ring, divider_x):
     riser(cell, 58.55, gate[1], tracks["enb"])
     gate = tab(cell, reader_n, "top", 61.55, reader_n.buses["top"][2])
     riser(cell, 61.55, gate[1], tracks["enable"])
-    gate = tab(cell, reader_p, "bottom", 65.0, 65.4)
-    riser(cell, 65.0, gate[1], tracks["enable"])
+    gate = tab(cell, reader_p, "bottom", 61.55, reader_p.buses["bottom"][2])
+    riser(cell, 61.55, gate[1], tracks["enable"])
     gate = tab(cell, rep1_off, "top", 94.55, rep1_off.buses["top"][2])
     riser(cell, 94.55, gate[1], tracks["enb"])
 

@@ -34,6 +34,7 @@ SOURCES = {
     "output": "schematic (passive network alone)",
     "package": "extracted core (C only), networks schematic",
     "powerdown": "extracted core (C only), networks schematic",
+    "threshold": "extracted core (C only), networks schematic",
     "model": "model, from blocks on the extracted core",
 }
 

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-UNITS = {"db": "dB", "ma": "mA", "ua": "uA", "ohm": "ohm", "pct": "%", "dbm": "dBm", "ff": "fF"}
+UNITS = {"db": "dB", "ma": "mA", "ua": "uA", "ohm": "ohm", "pct": "%", "dbm": "dBm", "ff": "fF", "mv": "mV", "v": "V"}
 
 
 def read_figures(path, bench, corner):
