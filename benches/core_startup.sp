@@ -7,9 +7,11 @@ Start-up testbench of the LNA core
 vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 .include $ROOT/benches/board.spice
 
-* drains fed through the off-core coils, source through Ls, at the top level's values
-xl1 vdd d1 coil l=12n
-xl2 vdd d2 coil l=7.5n
+* drains fed through the off-core coils and their supply feeds, source through Ls, at the top level's values
+xfeed1 vdd feed1 sky130_fd_pr__res_generic_po w=20 l=8.3
+xl1 feed1 d1 coil l=12n
+xfeed2 vdd feed2 sky130_fd_pr__res_generic_po w=20 l=8.3
+xl2 feed2 d2 coil l=8.4n
 xls s1 vss_in coil l=0.35n
 
 * gates held only by the core's own bias feeds, as behind the DC blocks

@@ -48,8 +48,8 @@ Sizes
      - 51 pF of MIM in series with 4 ohm of res_generic_po
      -
    * - Enable buffer
-     - pull-up PMOS 0.42/20 um, first inverter PMOS 1.1/8 um and NMOS 1.1/0.15 um, second inverter 1.1/0.15 um
-     - 0.55 uA of pull-up into a low pin, threshold 0.58 V
+     - pull-up PMOS 0.42/20 um, first inverter PMOS 1.1/1 um and NMOS 1.1/11 um, second inverter 1.1/0.15 um
+     - 0.55 uA of pull-up into a low pin, threshold 0.76 V (0.42 vdd)
    * - Power-down switches
      - vbp to vdd, PMOS 1.1/0.15 um; kick, rep1 and rep2 to vss, NMOS 1.1/0.15 um; vc2 divider feed, PMOS 4.4/0.15 um in 2 fingers
      - off while enable is high
@@ -474,77 +474,100 @@ The project's row k_package holds K from 0.1 to 20 GHz with 0.15 nH in each retu
 Power-down
 ----------
 
-The enable pin is read by the power_down block: a weak pull-up (PMOS of 0.42 by 20 um with its gate on vss) and two inverters. The first inverter has a strong NMOS (1.1/0.15 um) and a weak PMOS (1.1/8 um), so its threshold is well under vdd/2 and its current stays small while the pin sits at mid-supply. Its output enb is high in power-down, and the second inverter gives en.
+The enable pin is read by the power_down block: a weak pull-up (PMOS of 0.42 by 20 um with its gate on vss) and two inverters. Its output enb is high in power-down, and the second inverter gives en.
+
+The pin is a 1.8 V CMOS input, so every level up to 0.35 vdd must read as low and every level from 0.65 vdd as high (JEDEC JESD8-7, normal range). Enable held at vdd/2 must also read as on, so the threshold must lie between 0.35 vdd and 0.5 vdd at every corner. The first inverter is a PMOS of 1.1/1 um over an NMOS of 1.1/11 um. A valid low of 0.35 vdd lies above the NMOS threshold, so the NMOS is long (W/L = 0.1) to keep the current it draws there near that of a pin at 0 V. The PMOS length then places the trip point. Both devices sit near weak inversion at the trip point, so it moves with temperature, and it lies lowest at ss_cold and highest at ff_hot.
 
 In power-down a PMOS pulls vbp to vdd, which turns off every mirror of the reference. The start-up node kick is held low by an NMOS, because the start-up device would otherwise pull vbp down against that switch, and the kick pull-up has its gate on enb, so it draws nothing. Two NMOS pull rep1 and rep2 to vss, which takes g1, g2 and vc1 down through their feeds, since M1 and M2 would leak at the threshold where the replicas float. A PMOS of 4.4 um in series with the top of the vc2 divider opens, which removes its 5.5 uA, and vc2 falls through the rest of the divider. When enable rises, kick is released and the start-up circuit restarts the reference as after a supply ramp.
 
-The powerdown testbench drives enable from a 1 kohm source with 10 ns edges. It reads the supply current 4.9 us after enable falls, the stage currents 5 us after it rises again, and the supply and stage currents 5 us after enable moves from low to vdd/2. From ``make datasheet`` (extracted core):
+The threshold testbench (benches/threshold.sp) drives enable from a 1 kohm source, ramps it from 0.25 vdd to 0.65 vdd over 8 ms and back, and reads the pin voltage where each stage current crosses half its operating value on each ramp. Near the threshold the inverter has little overdrive, so the stages lag the pin by far more than their wake-up time. At ss_cold a ramp of 0.5 ms read 0.631 V rising and 0.600 V falling, 2 ms read 0.621 and 0.607 V, 8 ms read 0.617 and 0.611 V and 32 ms read 0.615 and 0.612 V, against 0.6145 V from the block's DC sweep (scratch copies of the testbench, not committed). The 8 ms ramp therefore reads each threshold about 3 mV toward the nearer edge of the window, which only shrinks the margins. About 2 mV of real hysteresis remains at tt, from the drop in the supply network when the amplifier turns on. The project's rows threshold_low and threshold_high hold each margin at 20 mV or more.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Supply current, enable low (uA)
+     - Rising threshold (V)
+     - Falling threshold (V)
+     - Margin to 0.35 vdd (mV)
+     - Margin to 0.5 vdd (mV)
+   * - tt
+     - THR_TT
+   * - ss_cold
+     - THR_SS_COLD
+   * - ss_hot
+     - THR_SS_HOT
+   * - ff_cold
+     - THR_FF_COLD
+   * - ff_hot
+     - THR_FF_HOT
+
+Over 20 fixed mismatch seeds at tt (``signoff sim signoff/lna.toml threshold --corner tt --samples 20``, extracted core, run once outside CI) the rising threshold spans 0.7533 to 0.7653 V and the falling one 0.7495 to 0.7613 V, with a sigma of 3.2 mV. The worst seed leaves 119.5 mV to 0.35 vdd and 134.7 mV to 0.5 vdd.
+
+The powerdown testbench drives enable from a 1 kohm source with 10 ns edges. It reads the supply current 4.9 us after enable falls to 0 V, and again with enable held at 0.35 vdd, the stage currents 5 us after enable rises, and the supply and stage currents 5 us after enable moves from low to vdd/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current, enable at 0 V (uA)
+     - Supply current, enable at 0.35 vdd (uA)
      - Stage currents 5 us after enable rises (worst, %)
      - Supply current at vdd/2 above the operating point (mA)
      - Stage currents at vdd/2 (worst, %)
    * - tt
-     - 0.547
-     - 0.05
-     - -0.001
-     - 0.05
+     - PD_TT
    * - ss_cold
-     - 0.315
-     - 0.36
-     - -0.009
-     - 0.39
+     - PD_SS_COLD
    * - ss_hot
-     - 0.304
-     - 0.46
-     - -0.015
-     - 0.47
+     - PD_SS_HOT
    * - ff_cold
-     - 0.966
-     - 0.002
-     - 0.001
-     - 0.001
+     - PD_FF_COLD
    * - ff_hot
-     - 1.097
-     - 0.003
-     - 0.001
-     - 0.004
+     - PD_FF_HOT
 
-The pull-up is almost all of the current with enable low. The enable testbench of benches/blocks.toml sweeps the pin on the power_down block alone (schematic) and gives the threshold and the pull-up current:
+The pull-up is almost all of the current with enable low. At 0.35 vdd the input NMOS conducts a little, which adds 0.1 uA at tt and 0.5 uA at ff_hot. The enable testbench of benches/blocks.toml sweeps the pin up and down on the power_down block alone (schematic):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Threshold (V)
+     - Threshold (fraction of vdd)
+     - Supply current, pin at 0.35 vdd (uA)
      - Highest supply current of the sweep (uA)
      - Pull-up current, pin at 0 V (uA)
    * - tt
-     - 0.582
-     - 22.4
+     - 0.7585
+     - 0.421
+     - 0.659
+     - 6.1
      - 0.545
    * - ss_cold
-     - 0.557
-     - 1.4
+     - 0.6145
+     - 0.379
+     - 0.319
+     - 0.92
      - 0.314
    * - ss_hot
-     - 0.544
-     - 10.4
+     - 0.7045
+     - 0.435
+     - 0.348
+     - 5.0
      - 0.300
    * - ff_cold
-     - 0.622
-     - 43.1
+     - 0.8113
+     - 0.410
+     - 1.212
+     - 41.4
      - 0.964
    * - ff_hot
-     - 0.568
-     - 64.3
+     - 0.9276
+     - 0.469
+     - 1.341
+     - 44.3
      - 0.850
 
-Note that a logic low must therefore stay below about 0.5 V at the corners, and below 0.4 V at the crossings below. The threshold is low on purpose, because enable held at vdd/2 must read as on at every corner.
+A DC sweep has no hysteresis, so the rising and falling thresholds of the block are equal.
 
 Compression
 -----------
@@ -730,6 +753,15 @@ The divider switch at 2.2 um
 
 make datasheet stopped on rows set at tt
    ``make datasheet`` forced the five corners on every row, so the rows set at tt alone (idd, off_tt) were also judged at ff_hot, where they are not limits, and signoff sim exited 1 through the pipe. The target now runs each row at its own corners.
+
+The enable threshold at the plan's ratio
+   The plan put the first inverter's threshold at 0.41 to 0.43 vdd over the corners. With the NMOS at 1.1/11 um, a sweep of the PMOS length on the block alone (scratch copies of the enable testbench, schematic) gave 0.360 to 0.400 vdd at 1.1/4 um, only 15.6 mV above 0.35 vdd at ss_cold, then 0.368 to 0.431 vdd at 1.1/2 um, 0.373 to 0.446 vdd at 1.1/1.5 um, 0.376 to 0.458 vdd at 1.1/1.2 um and 0.379 to 0.469 vdd at 1.1/1 um. Near 0.42 vdd both devices are close to weak inversion, so the trip point spreads with temperature more than the plan's estimate. The PMOS is 1.1/1 um, which gives the most even margins to both edges.
+
+The threshold ramp read the lag
+   The threshold testbench first ramped enable over 0.2 ms and then 0.5 ms. It read the rising threshold up to 17 mV high and the falling one up to 14 mV low at ss_cold, because near the trip point the inverter has little overdrive and the bias lags the pin by far more than its 1 us wake-up time. The ramp takes 8 ms now, which leaves about 3 mV each way.
+
+The threshold testbench past a missing crossing
+   A test of the threshold testbench on a stand-in amplifier whose output stage never reaches half its current (tests/test_threshold.py) showed that ngspice carries on past a failed measure and a failed comparison, and the first cut printed a rising threshold of 0.72 V from stage 1 alone. Every crossing is now preset to -1, and the figures are printed only when all four crossings are found.
 
 Crossings
 ---------
