@@ -22,6 +22,8 @@ GROUPS = [
     ("interstage_load", r"\.xmatching\.xr1"),
     ("interstage_coil", r"\.xmatching\.xl1\."),
     ("output_coil", r"\.xmatching\.xl2\."),
+    ("output_load", r"\.xmatching\.xload2\."),
+    ("coil_feeds", r"\.xmatching\.xfeed[12]\."),
     ("gate_feed_1", r"\.xdistribution\.xrfeed1\."),
     ("gate_feed_2", r"\.xdistribution\.xrfeed2\."),
     ("bias", r"\.xcore\.x(reference|distribution)\."),

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-The LNA is two single-ended cascode stages. The input cascode (M1 under M3) is noise-matched and inductively degenerated, and drives a resistive interstage load at d1. The gain cascode (M2 under M4) is resistively degenerated and drives the output L-network, which presents at least 186 ohm at d2 at tt. A constant-gm beta multiplier sets both stage currents through cascoded replicas. Ls returns to the board through a pin of its own (vss_in), and the enable pin powers the amplifier down. Every device is nfet_01v8 or pfet_01v8, resistors are res_high_po (the supply damping is res_generic_po), and capacitors are cap_mim_m3_1.
+The LNA is two single-ended cascode stages. The input cascode (M1 under M3) is noise-matched and inductively degenerated, and drives a resistive interstage load at d1. The gain cascode (M2 under M4) is resistively degenerated and drives the output L-network, which with a 600 ohm load across d2 presents 208 ohm there at tt. A constant-gm beta multiplier sets both stage currents through cascoded replicas. Ls returns to the board through a pin of its own (vss_in), and the enable pin powers the amplifier down. Every device is nfet_01v8 or pfet_01v8, resistors are res_high_po (the supply damping and the coil feeds are res_generic_po), and capacitors are cap_mim_m3_1.
 
 The core (both cascodes and the bias) is drawn, and every testbench of the whole LNA simulates it from its extracted layout (capacitance only) with the off-core networks as schematic. Each section says whether its figures come from the extracted core or from the schematic of an earlier stage of the design, and each figure names the testbench that printed it, run as ``signoff sim signoff/lna.toml BENCH --corner CORNER`` or, for the block testbenches, ``signoff sim benches/blocks.toml BENCH --corner CORNER``. The block testbenches (input_stage, gain_stage, bias, enable) instantiate the blocks directly, so they run on the schematic.
 
@@ -39,11 +39,14 @@ Sizes
      - Lg 7.8 nH from rf_in, then Cdc 6.1 pF, Rg1 3.2 ohm, Ls 0.35 nH to vss_in
      -
    * - Interstage
-     - 12 nH shunt coil from vdd, 69 ohm load returned to vss through 10 pF, 0.5 pF to g2, Rg2 7 ohm
+     - 12 nH shunt coil from its own feed, 101 ohm load returned to vss through 10 pF, 0.5 pF to g2, Rg2 7 ohm
      -
    * - Output network
-     - 7.5 nH shunt coil from vdd, 0.40 pF series MIM, 54 fF and 102 ohm from d2 to vdd
-     - 380 ohm at d2
+     - 8.4 nH shunt coil from its own feed, 0.47 pF series MIM, 600 ohm of res_high_po from d2 to vss through 4 pF
+     - 208 ohm at d2
+   * - Coil feeds
+     - 20 ohm of res_generic_po from vdd to each coil's supply node, bypassed to vss by 20 pF of MIM
+     - 68 mV of drop at tt
    * - Supply decoupling
      - 51 pF of MIM in series with 4 ohm of res_generic_po
      -
@@ -93,7 +96,7 @@ The design follows the two-stage cascode LNA of the paper on a 60 GHz two-stage 
 Corner spread and stability to 20 GHz
 --------------------------------------
 
-Every figure in this section is from the schematic, before the core was drawn, and was printed by the rf testbench (``signoff sim signoff/lna.toml rf --corner CORNER``) unless it names another testbench. The figures after extraction are under Results at the corners.
+Every figure in this section is from the schematic, before the core was drawn, and was printed by the rf testbench (``signoff sim signoff/lna.toml rf --corner CORNER``) unless it names another testbench. The figures after extraction are under Results at the corners. This section records how the first release set its output network above the band. The third release centred that network in band and takes the gain spread with a load at d2 instead (see Output match and coil feeds).
 
 Stability above 10 GHz
    The rf testbench sweeps to 20 GHz. With Cdc next to rf_in, K fell to 0.48 at 12.3 GHz at ff_cold and stayed under 1 from 10.6 to 15 GHz, while the input reflected almost fully. The path was the 50 fF from rf_in to vss (Cdc's bottom plate and the route). The output current returns through the 0.1 nH package return, so vss moves with the output, and that capacitance fed the movement back into the input port. In a scratch copy of the rf testbench at ff_cold (not committed), K stayed above 1.8 to 20 GHz with the same capacitance tied to the testbench's ground instead of vss, and it fell below 1 again once 30 to 40 fF of rf_in was on vss. Cdc is therefore placed behind Lg, and only the route (an estimated 20 fF) is left on rf_in. The bottom plate of Cdc (68 fF) now sits at the gate side, where Lg isolates it from the port, and Lg was retuned from 8.8 to 7.8 nH and Ls raised from 0.4 to 0.45 nH for the match.
@@ -267,7 +270,7 @@ The four MIMs on vss each show about 270 fF of wiring from top to bottom plate b
 Results at the corners
 ----------------------
 
-Every figure in this table is from the extracted core with Ls on its own return (vss_in) and the enable pin open, printed by ``make datasheet``, which runs the testbenches rf, tone, startup, output, package, powerdown and model with ``signoff sim signoff/lna.toml BENCH`` at the corners of each row. K is the lowest value from 0.1 to 10 GHz, K to 20 GHz is the project's row k_wide, and the next column is the project's row k_package (package testbench).
+Every figure in this table is from the extracted core with Ls on its own return (vss_in) and the enable pin open, printed by ``make datasheet``, which runs the testbenches rf, tone, startup, output, package, powerdown, threshold and model with ``signoff sim signoff/lna.toml BENCH`` at the corners of each row. K is the lowest value from 0.1 to 10 GHz, K to 20 GHz is the project's row k_wide, and the next column is the project's row k_package (package testbench).
 
 .. list-table::
    :header-rows: 1
@@ -286,72 +289,72 @@ Every figure in this table is from the extracted core with Ls on its own return 
      - i1 / i2 (mA)
      - Load at d2 (ohm)
    * - tt
-     - 15.96
-     - 3.20
-     - -12.08
-     - -40.29
-     - -8.82
-     - 3.50
-     - 2.60
-     - 1.94
-     - 15.93
-     - 8.43
-     - 3.40 / 4.24
-     - 380
+     - 15.52
+     - 2.76
+     - -11.28
+     - -43.23
+     - -20.01
+     - 7.18
+     - 2.34
+     - 1.81
+     - 15.48
+     - 8.42
+     - 3.40 / 4.23
+     - 208
    * - ss_cold
-     - 15.00
-     - 2.86
-     - -11.06
-     - -41.08
-     - -7.60
-     - 5.08
-     - 2.91
-     - 2.08
-     - 14.96
+     - 14.93
+     - 2.44
+     - -10.60
+     - -43.52
+     - -11.35
+     - 6.94
+     - 2.19
+     - 1.70
+     - 14.87
      - 5.70
      - 2.28 / 2.87
-     - 324
+     - 193
    * - ss_hot
-     - 13.72
-     - 3.99
-     - -11.47
-     - -41.34
-     - -8.22
-     - 6.51
-     - 2.93
-     - 2.08
-     - 13.66
-     - 7.88
-     - 3.15 / 3.99
-     - 324
+     - 13.85
+     - 3.44
+     - -11.00
+     - -43.51
+     - -11.12
+     - 8.56
+     - 2.17
+     - 1.68
+     - 13.74
+     - 7.87
+     - 3.14 / 3.98
+     - 196
    * - ff_cold
-     - 16.85
-     - 2.38
-     - -13.52
-     - -39.21
-     - -4.60
-     - 2.16
-     - 2.00
-     - 1.32
-     - 16.83
-     - 9.07
-     - 3.83 / 4.42
-     - 445
+     - 16.34
+     - 2.04
+     - -12.10
+     - -42.78
+     - -11.62
+     - 7.57
+     - 2.23
+     - 1.78
+     - 16.30
+     - 9.05
+     - 3.81 / 4.41
+     - 214
    * - ff_hot
-     - 15.49
-     - 3.53
-     - -13.03
-     - -39.92
-     - -4.99
-     - 2.55
-     - 2.20
-     - 1.67
-     - 15.48
-     - 12.38
-     - 5.21 / 6.05
-     - 445
+     - 15.13
+     - 3.07
+     - -11.78
+     - -43.27
+     - -12.06
+     - 8.06
+     - 2.42
+     - 1.88
+     - 15.11
+     - 12.34
+     - 5.18 / 6.04
+     - 218
 
-S21 spans 13.72 to 16.85 dB, inside the specification's 12 to 18 dB with 1.7 dB to spare at ss_hot and 1.15 dB at ff_cold. NF is highest at ss_hot, 3.99 dB against 4.5 dB. S12 is at most -39.21 dB, 9 dB inside its limit, where the shared return of the first release left -32.96 dB. The magnitude of Delta is at most 0.998 at every corner, highest at 0.1 GHz, where both DC-blocked ports reflect almost fully, and mu (Edwards-Sinsky, from 0.1 to 20 GHz) is at least 1.0001 at every corner. After a 2 us dip of the supply to 0.6 V, and 5 us after a 100 ns and a 100 us ramp, both stage currents are within 0.5% of their operating point at every corner (startup testbench, settle_pct and dip_pct). The core alone starts with 5.70 mA at ss_cold (startup testbench of signoff/lna_core.toml, extracted, from ``signoff run signoff/lna_core.toml``).
+S21 spans 13.85 to 16.34 dB, inside the specification's 12 to 18 dB with 1.85 dB to spare at ss_hot and 1.66 dB at ff_cold. NF is highest at ss_hot, 3.44 dB against 4.5 dB. S22 is at most -11.12 dB in band (ss_hot), inside the stretch row's -10 dB at every corner. S12 is at most -42.78 dB, where the shared return of the first release left -32.96 dB. The magnitude of Delta is at most 0.998 at every corner, highest at 0.1 GHz, where both DC-blocked ports reflect almost fully, and mu (Edwards-Sinsky, from 0.1 to 20 GHz) is at least 1.0002 at every corner. After a 2 us dip of the supply to 0.6 V, and 5 us after a 100 ns and a 100 us ramp, both stage currents are within 0.7% of their operating point at every corner (startup testbench, settle_pct and dip_pct). The core alone starts with 5.70 mA at ss_cold (startup testbench of signoff/lna_core.toml, extracted, from ``signoff run signoff/lna_core.toml``).
 
 Mismatch
    Over 20 fixed mismatch samples of the extracted core (``signoff sim signoff/lna.toml rf --corner CORNER --samples 20``), the spread is:
@@ -365,66 +368,77 @@ Mismatch
         - S11 (dB)
         - K to 20 GHz
       * - tt
-        - 15.42 to 16.51 (sigma 0.26)
-        - 3.03 to 3.39
-        - -12.65 to -11.61
-        - 2.55 to 2.66
+        - 14.84 to 16.09 (sigma 0.27)
+        - 2.63 to 2.92
+        - -11.72 to -10.92
+        - 2.29 to 2.40
       * - ss_hot
-        - 13.29 to 14.16 (sigma 0.23)
-        - 3.78 to 4.20
-        - -11.91 to -11.11
-        - 2.89 to 2.96
+        - 13.29 to 14.31 (sigma 0.23)
+        - 3.28 to 3.63
+        - -11.39 to -10.71
+        - 2.15 to 2.19
       * - ff_cold
-        - 16.35 to 17.34 (sigma 0.25)
-        - 2.27 to 2.50
-        - -14.25 to -12.85
-        - 1.94 to 2.06
+        - 15.68 to 16.84 (sigma 0.26)
+        - 1.96 to 2.15
+        - -12.62 to -11.62
+        - 2.15 to 2.32
 
-   Only the tt samples are rows of the specification (s21_mismatch and nf_mismatch), from ``make datasheet``. The runs at ss_hot and ff_cold were made once, outside CI, and every sample holds every row there too. The highest sample at ff_cold, 17.34 dB, is 0.66 dB under the specification's 18 dB.
+   Only the tt samples are rows of the specification (s21_mismatch and nf_mismatch), from ``make datasheet``. The runs at ss_hot and ff_cold were made once, outside CI, on the third release, and every sample holds every row there too, S22 included (at most -10.95 dB at ss_hot). The lowest sample at ss_hot, 13.29 dB, is 1.29 dB above the specification's 12 dB, and the highest at ff_cold, 16.84 dB, is 1.16 dB under its 18 dB, so both keep the plan's 0.3 dB. The highest NF over the seeds at ss_hot is 3.63 dB, inside the plan's 4.3 dB.
 
 Noise
 -----
 
-The noise testbench (benches/noise.sp with its reduction) groups the output noise of every device and gives each group's part of F - 1. The extraction renumbers the core's devices, so the grouping needs the schematic core (``signoff sim benches/blocks.toml noise --corner tt --schematic``). There F is 1.96 (2.92 dB) at tt, with Ls on its own return:
+The noise testbench (benches/noise.sp with its reduction) groups the output noise of every device and gives each group's part of F - 1. The extraction renumbers the core's devices, so the grouping needs the schematic core (``signoff sim benches/blocks.toml noise --corner tt --schematic``). There F is 1.80 (2.55 dB) at tt. The column of the second release gives the same testbench on that circuit, before the interstage load was raised to 101 ohm and the output network was loaded at d2.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - Part of F - 1 at tt
+     - Second release
      - Plan's share
    * - Lg loss
+     - 0.248
      - 0.248
      - 0.35 with Ls
    * - Ls loss
      - 0.006
+     - 0.006
      -
    * - M1
+     - 0.204
      - 0.204
      - 0.25
    * - M1 gate resistance, 3.2 ohm
      - 0.051
+     - 0.051
      - 0.05
    * - M3
+     - 0.040
      - 0.040
      - 0.03
    * - g1 feed, 48 kohm
      - 0.007
+     - 0.007
      - 0.015
    * - M2, its degeneration, M4 and gate resistance (7 ohm)
+     - 0.148
      - 0.283
      - 0.25 with the interstage load
    * - Interstage load
+     - 0.065
      - 0.096
      -
-   * - Output coil
+   * - Output coil and the 600 ohm load at d2
+     - 0.024
      - 0.016
      -
-   * - g2 feed, supply, returns, interstage coil and the rest
+   * - g2 feed, coil feeds, supply, returns, interstage coil and the rest
+     - 0.006
      - 0.009
      - 0.05
 
-With the extracted core the same testbench gives F = 2.09 (3.20 dB), as the rf testbench does. The Lg share is the same in both runs and the interstage load's rises from 0.096 to 0.114, because the extracted core has less gain at d1. The rest of the rise of 0.13 falls on the core's devices, whose noise the grouping then lists under the rest. Both runs are ``signoff sim benches/blocks.toml noise --corner tt``, with and without ``--schematic``. The stage-2 share is over its plan, because M2 is noisier in this PDK than its gm suggests. The model gives it a flicker term that is still 16% of its noise power at 2.44 GHz. M3's share stays between 0.041 and 0.050 for M3 from 24 to 70 fingers and vc1 from 1.4 to 1.6 V (scratch copies of the input_stage testbench at tt, schematic, not committed), because it is set by the capacitance of M1's drains at the cascode node.
+With the extracted core the same testbench gives F = 1.89 (2.76 dB), as the rf testbench does. The Lg share is the same in both runs and the interstage load's rises from 0.065 to 0.078, because the extracted core has less gain at d1. The rest of the rise falls on the core's devices, whose noise the grouping then lists under the rest. Both runs are ``signoff sim benches/blocks.toml noise --corner tt``, with and without ``--schematic``. Raising the interstage load from 69 to 101 ohm gives stage 1 more gain, which halves the share of the gain stage. M2 is still noisier in this PDK than its gm suggests, and the model gives it a flicker term that is still 16% of its noise power at 2.44 GHz. M3's share stays between 0.041 and 0.050 for M3 from 24 to 70 fingers and vc1 from 1.4 to 1.6 V (scratch copies of the input_stage testbench at tt, schematic, not committed), because it is set by the capacitance of M1's drains at the cascode node.
 
 Package returns
 ---------------
@@ -471,6 +485,129 @@ Ls is 0.35 nH, which with the 0.1 nH of vss_in gives the input match of the firs
 
 The project's row k_package holds K from 0.1 to 20 GHz with 0.15 nH in each return (package testbench, a short sp deck with its own returns). It is lowest at ff_cold, 1.32. The datasheet's integration table sweeps the vss return from 0 to 0.2 nH at tt and ff_cold with vss_in at 0.1 nH (``scripts/integration.py`` in ``make datasheet``). At 0.2 nH of vss return K to 20 GHz falls to 0.83 at ff_cold, so vss stays specified at 0.1 nH.
 
+Output match and coil feeds
+---------------------------
+
+The second release missed the specification's stretch row for S22 (at most -10 dB in band) with -8.82 dB at tt and -4.60 dB at ff_cold. Its output network was tuned above the band on purpose, so that the high MIM of the slow corners pulled it back and flattened S21 over the corners, and its drain load of about 1 mS at d2 could not absorb the susceptance that the MIM corners and the band edges add. The third release centres the output network in band and loads d2 with 600 ohm of res_high_po, returned to vss through 4 pF so that it draws no DC. The load takes the most gain at the fast corners, where res_high_po runs low, which takes out the gain spread that the detuning used to absorb. The interstage load was raised from 69 to 101 ohm to restore the gain, which also halves the gain stage's share of the noise (see the noise table above). The shunt coil is 8.4 nH and the series MIM 0.47 pF, and the 54 fF and 102 ohm that damped d2 above the band are gone, because the 600 ohm damps it there too.
+
+The admittance at d2 was taken at both band edges and at every corner by injecting a test current at d2 of the flat LNA (a scratch deck on the extracted core, not committed). G_L and B_L are the core and the shunt parts at d2, and G_R and B_R the series MIM into 50 ohm, in mS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Network
+     - Corner, frequency
+     - G_L
+     - G_R
+     - B_L + B_R
+     - S22 (dB)
+   * - second release
+     - ff_cold, 2.40 GHz
+     - 0.95
+     - 1.30
+     - -1.57
+     - -4.6
+   * - third release
+     - ff_cold, 2.40 GHz
+     - 2.68
+     - 1.78
+     - -0.76
+     - -11.7
+   * - third release
+     - ss_hot, 2.48 GHz
+     - 2.12
+     - 2.92
+     - +1.20
+     - -11.1
+   * - third release
+     - tt, 2.40 GHz
+     - 2.38
+     - 2.24
+     - -0.02
+     - -30.7
+
+The MIM running 12% high or low moves B_R by about 0.6 mS and the band edges add about 0.25 mS. At 2.1 to 2.7 mS of conductance at d2 that still leaves S22 under -11 dB, where the 1 mS of the second release could not.
+
+Each coil is now fed from a supply node of its own (feed1 and feed2), 20 ohm of res_generic_po from vdd and bypassed to vss by 20 pF of MIM. The coils' RF currents then return to vss beside each coil. In the second release both coils hung on vdd, which sits about 4.4 ohm above vss at 2.44 GHz (the decoupling's damping), so the output coil's current reached d1 through the 12 nH feed and closed a loop that no block deck of the model holds. The feed resistor was chosen against a scratch run with vdd tied ideally to vss, the largest difference of S22 in band being what still passes through vdd:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feed resistor
+     - Difference of S22 in band through vdd
+   * - none (second release)
+     - 0.059 to 0.075
+   * - 10 ohm
+     - up to 0.011
+   * - 20 ohm
+     - up to 0.006
+   * - 30 ohm
+     - up to 0.0044
+
+The 20 ohm drops 68 mV at tt and about 110 mV at ff_hot. M3 keeps at least 1.07 V of drain-source voltage and M4 at least 0.94 V at every corner (operating point, scratch run), against a Vdsat of at most 0.12 and 0.145 V.
+
+S22 of at most -10 dB was met at every corner at the first recorded attempt, the network described above (``signoff sim signoff/lna.toml rf output --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``, extracted core), so no second or third attempt was made:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 (dB)
+     - S22 (dB)
+     - NF (dB)
+     - S11 (dB)
+     - S12 (dB)
+     - K
+     - K to 20 GHz
+     - Load at d2 (ohm)
+   * - tt
+     - 15.52
+     - -20.01
+     - 2.76
+     - -11.28
+     - -43.23
+     - 7.18
+     - 2.34
+     - 208
+   * - ss_cold
+     - 14.93
+     - -11.35
+     - 2.44
+     - -10.60
+     - -43.52
+     - 6.94
+     - 2.19
+     - 193
+   * - ss_hot
+     - 13.85
+     - -11.12
+     - 3.44
+     - -11.00
+     - -43.51
+     - 8.56
+     - 2.17
+     - 196
+   * - ff_cold
+     - 16.34
+     - -11.62
+     - 2.04
+     - -12.10
+     - -42.78
+     - 7.57
+     - 2.23
+     - 214
+   * - ff_hot
+     - 15.13
+     - -12.06
+     - 3.07
+     - -11.78
+     - -43.27
+     - 8.06
+     - 2.42
+     - 218
+
+S21 spans 2.49 dB over the five corners, inside the plan's goal of 2.5 dB, where the second release spanned 3.13 dB. The worst S22 is at the slow corners at the upper band edge, where the high MIM tunes the network low. S11 is about 0.4 dB worse than in the second release and S12 about 3 dB better, because less of the output current returns through vdd.
+
 Power-down
 ----------
 
@@ -491,15 +628,30 @@ The threshold testbench (benches/threshold.sp) drives enable from a 1 kohm sourc
      - Margin to 0.35 vdd (mV)
      - Margin to 0.5 vdd (mV)
    * - tt
-     - THR_TT
+     - 0.760
+     - 0.756
+     - 125.8
+     - 140.2
    * - ss_cold
-     - THR_SS_COLD
+     - 0.617
+     - 0.611
+     - 43.6
+     - 192.9
    * - ss_hot
-     - THR_SS_HOT
+     - 0.706
+     - 0.702
+     - 134.7
+     - 104.3
    * - ff_cold
-     - THR_FF_COLD
+     - 0.812
+     - 0.808
+     - 115.2
+     - 177.9
    * - ff_hot
-     - THR_FF_HOT
+     - 0.929
+     - 0.924
+     - 231.0
+     - 60.7
 
 Over 20 fixed mismatch seeds at tt (``signoff sim signoff/lna.toml threshold --corner tt --samples 20``, extracted core, run once outside CI) the rising threshold spans 0.7533 to 0.7653 V and the falling one 0.7495 to 0.7613 V, with a sigma of 3.2 mV. The worst seed leaves 119.5 mV to 0.35 vdd and 134.7 mV to 0.5 vdd.
 
@@ -515,15 +667,35 @@ The powerdown testbench drives enable from a 1 kohm source with 10 ns edges. It 
      - Supply current at vdd/2 above the operating point (mA)
      - Stage currents at vdd/2 (worst, %)
    * - tt
-     - PD_TT
+     - 0.547
+     - 0.662
+     - 0.047
+     - -0.001
+     - 0.058
    * - ss_cold
-     - PD_SS_COLD
+     - 0.315
+     - 0.320
+     - 0.375
+     - -0.013
+     - 0.560
    * - ss_hot
-     - PD_SS_HOT
+     - 0.304
+     - 0.352
+     - 0.485
+     - -0.020
+     - 0.648
    * - ff_cold
-     - PD_FF_COLD
+     - 0.966
+     - 1.217
+     - 0.002
+     - 0.001
+     - 0.002
    * - ff_hot
-     - PD_FF_HOT
+     - 1.097
+     - 1.565
+     - 0.004
+     - 0.001
+     - 0.004
 
 The pull-up is almost all of the current with enable low. At 0.35 vdd the input NMOS conducts a little, which adds 0.1 uA at tt and 0.5 uA at ff_hot. The enable testbench of benches/blocks.toml sweeps the pin up and down on the power_down block alone (schematic):
 
@@ -583,34 +755,34 @@ Compression
      - Stage 1 input P1dB at g2, alone (dBm)
      - Gain stage output P1dB (dBm)
    * - tt
-     - -14.6
-     - -10.5
-     - -10.0
-     - +1.0
+     - -16.4
+     - -11.3
+     - -10.9
+     - -0.9
    * - ss_cold
-     - -16.7
-     - -11.5
-     - -11.2
-     - -1.4
+     - -19.0
+     - -12.2
+     - -11.9
+     - -4.0
    * - ss_hot
-     - -16.3
-     - -9.8
-     - -9.4
-     - -3.7
+     - -18.8
+     - -11.0
+     - -10.7
+     - -6.0
    * - ff_cold
-     - -15.0
-     - -12.1
-     - -11.4
-     - +2.3
+     - -17.1
+     - -13.4
+     - -12.8
+     - +0.4
 
-Stage 1 alone compresses near -10 dBm, well above the -19 dBm at which the plan would raise M1's current, so M1's current was not raised. The gain stage misses the plan's output P1dB of 0 dBm at ss_cold and ss_hot. The cascade still has 5.3 dB of margin on the specification's -22 dBm, because stage 1 is more linear than the plan assumed. The ip1db row itself is judged on the model, below.
+Stage 1 alone compresses near -11 dBm, well above the -19 dBm at which the plan would raise M1's current, so M1's current was not raised. The third release lowered the drain load at d2 from about 380 to 208 ohm at tt, and raised the interstage load, so the gain stage's output P1dB fell by 1.9 to 2.6 dB and stage 1 drives it harder. The second release's sweep gave -14.6, -16.7, -16.3 and -15.0 dBm for the LNA at the same corners. The gain stage misses the plan's output P1dB of 0 dBm at every corner but ff_cold. The cascade still has 3.0 dB of margin on the specification's -22 dBm at ss_cold, and 2.0 dB on the plan's -21 dBm. The ip1db row itself is judged on the model, below.
 
 Model
 -----
 
 The model testbench (benches/model.py, a command testbench of signoff/lna.toml) simulates four blocks alone at the corner, each from its own deck in benches/model: the input network with the input cascode (rf_in to d1), the interstage network (d1 to the gate resistance of M2), the gain cascode with that resistance (to d2) and the output network (d2 to rf_out). The core is its extracted layout in every deck, and the fixtures feed the drains through bias tees that are transparent at 2.44 GHz. Every block is referred to the IP's vss. The input block has a third port at its vss_in pin, so ocarina/model.py joins it to the cascade of the other three node to node in admittance form, adds the vss return as a lead common to all three ports and closes the third port with the vss_in return. The current of M1 that leaves by vss_in and comes back through vss is kept that way. The noise is carried as correlation matrices from ngspice's sp analysis, which gives Cy at the circuit's own temperature.
 
-Compression comes from two short stepped-tone transients at the corner, 16 levels 2 dB apart from -30 dBm with 10 cycles each. The input stage is driven from a 50 ohm source on its interstage network, loaded by the gain stage's gate (input_tone deck). The gain stage is then driven at its gate, on its output network, with stage 1's output at g2, level by level, including its second and third harmonics (gain_tone deck). Each gives a stage's fundamental gain against drive, and the cascade drives stage 2 with stage 1's compressed fundamental. The testbench also simulates the whole amplifier and prints the difference of the two S21 at 2.44 GHz. It takes about 77 s a corner.
+Compression comes from two short stepped-tone transients at the corner, 16 levels 2 dB apart from -30 dBm with 10 cycles each. The input stage is driven from a 50 ohm source on its interstage network, loaded by the gain stage's gate (input_tone deck). The gain stage is then driven at its gate, on its output network, with stage 1's output at g2, level by level, including its second and third harmonics (gain_tone deck). Each gives a stage's fundamental gain against drive, and the cascade drives stage 2 with stage 1's compressed fundamental. The testbench also simulates the whole amplifier and compares the two. It takes about 75 s a corner.
 
 Note that the specification describes the model's compression as taken from DC sweeps of each stage's transconductance. The model did that in the first release, and its input P1dB was then 1.5 to 2.3 dB above the power sweep. The attempts that kept the DC sweeps are recorded under the design failures below. None came within 1 dB of the sweep, so the model now uses the block transients.
 
@@ -620,48 +792,62 @@ The model against the transistors, from ``make datasheet`` (model and rf testben
    :header-rows: 1
 
    * - Corner
-     - Model S21 error (dB)
+     - Model S21 against rf (dB)
      - Model NF against rf (dB)
+     - S11 difference in band
+     - S22 difference in band
      - Model input P1dB (dBm)
      - Sweep input P1dB (dBm)
    * - tt
-     - 0.40
-     - -0.09
-     - -14.3
-     - -14.6
-   * - ss_cold
-     - 0.47
-     - -0.07
+     - +0.14
+     - -0.11
+     - 0.010
+     - 0.011
+     - -16.2
      - -16.4
-     - -16.7
+   * - ss_cold
+     - +0.10
+     - -0.10
+     - 0.007
+     - 0.009
+     - -18.8
+     - -19.0
    * - ss_hot
-     - 0.49
-     - -0.03
-     - -15.9
-     - -16.3
+     - +0.16
+     - -0.09
+     - 0.007
+     - 0.011
+     - -18.4
+     - -18.8
    * - ff_cold
-     - 0.24
-     - -0.15
-     - -14.9
-     - -15.0
+     - +0.19
+     - -0.14
+     - 0.013
+     - 0.011
+     - -16.8
+     - -17.1
    * - ff_hot
-     - 0.25
-     - -0.12
-     - -13.6
+     - +0.27
+     - -0.14
+     - 0.016
+     - 0.012
+     - -14.6
      - not run
 
-The model's input P1dB is now 0.1 to 0.4 dB above the sweep at the four corners that ``make sweep`` runs. Its worst corner is ss_cold at -16.4 dBm, 5.6 dB above the specification's -22 dBm.
+The model's input P1dB is 0.2 to 0.4 dB above the sweep at the four corners that ``make sweep`` runs. Its worst corner is ss_cold at -18.8 dBm, 3.2 dB above the specification's -22 dBm.
 
-The rest of the S21 error is put down to the supply. The blocks share vdd through the decoupling and the 1 nH supply path, which the cascade does not couple. With the supply and return inductances both set to 1 pH in every deck, the model and the amplifier agreed within 0.02 dB at tt in the first release (scratch copies of the decks, not committed). With the return split the model's S21 error at tt rose from 0.26 to 0.40 dB. The cause of that rise was not traced.
+The model testbench compares all four S-parameters with the whole amplifier on the blocks' grid and prints the largest magnitude of each vector difference from 2.40 to 2.48 GHz. The project's rows model_s11 and model_s22 hold those of S11 and S22 at 0.03. In the second release the model's S21 sat 0.24 to 0.49 dB low and its S22 differed by 0.04 to 0.055, because the blocks coupled through vdd, which no block deck carries with its neighbours. The coil feeds of the third release (see Output match and coil feeds) take that loop out of the circuit, and the differences are now at most 0.016 for S11 and 0.012 for S22 at every corner. The model's S21 now reads 0.10 to 0.27 dB above the transistors, within the plan's goal of 0.2 dB at every corner but ff_hot. What remains was not traced. The vector difference of S21 is 0.07 to 0.20, most of it phase.
+
+``make views`` runs the model testbench at the five corners and copies the Touchstone files of the model to build/views. A unit test writes a view of a known noisy two-port and reads it back with scikit-rf, which finds its S-parameters and its noise parameters at 2.44 GHz.
 
 Budgets missed
 --------------
 
 - The gain stage current is 2.87 mA at ss_cold against the plan's 3 mA (startup testbench, extracted core). One more mirror unit gave 3.26 mA there but cost 0.45 dB of S21 at ss_hot, where headroom is short, so it was not kept.
-- The gain stage output P1dB is below 0 dBm at ss_cold and ss_hot, as above.
-- S12 is -39.2 dB at worst (ff_cold) against the plan's -40 dB. The vss return still sets it, -70 dB with no vss return (integration table).
-- S21 spans 3.1 dB over the corners against the plan's 2 dB, and is 15.96 dB at tt against the plan's 14.5 dB (see the corner spread above).
-- M3's noise share is 0.040 against 0.03, and stage 2's is 0.28 against 0.25 with the interstage load.
+- The gain stage output P1dB is below 0 dBm at tt, ss_cold and ss_hot, as above.
+- S21 spans 2.49 dB over the corners against the plan's 2 dB, and is 15.52 dB at tt against the plan's 14.5 dB. The third release's goal of 2.5 dB is met.
+- The model's S21 is 0.27 dB above the transistors at ff_hot, against the goal of 0.2 dB. It is within 0.2 dB at the other four corners.
+- M3's noise share is 0.040 against 0.03.
 - The bias takes 0.79 mA at tt (bias testbench, schematic), within its 1 mA, and the replica of M2 runs at 1 to 20, at the plan's limit.
 
 Design failures
@@ -707,7 +893,7 @@ Implants between close devices
    Resistors and transistors placed closer than the implant spacing left gaps of rpm, nsdm or psdm under the minimum (rpm.2, nsdm.1, psdm.1). Each such group is covered by one implant.
 
 Negative output conductance after extraction
-   The first extraction of the core gave K = -1.04 at tt on 0.1 to 10 GHz and the magnitude of S22 above 0 dB from 8 GHz up (rf testbench), while the schematic had K of 1.68 to 20 GHz. M4's drain and source strips ran side by side for their whole 2.5 um, with 31.5 fF between d2 and M4's source. That capacitance from the output of the common-gate device to its input gives the cascode a negative output conductance that grows with frequency. Removing only that capacitor from a copy of the extracted netlist brought K back to 2.82 (a scratch configuration, not committed). The strips of M2, M4, M1 and M3 now keep their met1 on the half of the finger where their strap lies, so drain and source metal no longer face each other, and the capacitance fell to 14.7 fF (31.5 to 14.7 fF from d2 to M4's source, 71 to 33 fF from s1 to x, 40 to 18 fF from d1 to x). K on 0.1 to 20 GHz was still 0.93 at tt, so d2 is damped above the band by 54 fF and 102 ohm to vdd in the output network. At 2.44 GHz that branch is mostly its capacitance, which moved the output tuning down and raised S21 by 0.6 dB at tt. K to 20 GHz is now at least 1.49 at every corner.
+   The first extraction of the core gave K = -1.04 at tt on 0.1 to 10 GHz and the magnitude of S22 above 0 dB from 8 GHz up (rf testbench), while the schematic had K of 1.68 to 20 GHz. M4's drain and source strips ran side by side for their whole 2.5 um, with 31.5 fF between d2 and M4's source. That capacitance from the output of the common-gate device to its input gives the cascode a negative output conductance that grows with frequency. Removing only that capacitor from a copy of the extracted netlist brought K back to 2.82 (a scratch configuration, not committed). The strips of M2, M4, M1 and M3 now keep their met1 on the half of the finger where their strap lies, so drain and source metal no longer face each other, and the capacitance fell to 14.7 fF (31.5 to 14.7 fF from d2 to M4's source, 71 to 33 fF from s1 to x, 40 to 18 fF from d1 to x). K on 0.1 to 20 GHz was still 0.93 at tt, so d2 is damped above the band by 54 fF and 102 ohm to vdd in the output network. At 2.44 GHz that branch is mostly its capacitance, which moved the output tuning down and raised S21 by 0.6 dB at tt. K to 20 GHz was then at least 1.49 at every corner. The third release removed that branch, because the 600 ohm load at d2 damps the node above the band too, and K to 20 GHz is at least 2.17 at every corner without it.
 
 The first model missed S21 by 0.97 dB
    The first fixtures kept the package return inside every block, so each block saw only its own current in it. The model gave 14.75 dB at tt against 15.72 dB from the amplifier, and S11 of -17.6 dB against -13.6 dB, because the output current through the shared return feeds back to M1's source. Every block is now referred to the IP's vss, and the return is added to the cascade as a lead common to both ports. The error fell to 0.26 dB at tt and S12 now agrees within 0.1 dB (model testbench).
@@ -868,18 +1054,72 @@ The return pin, the package row and power-down were run once more at the same th
      - 0.000, 0.004
      - 0.495
 
-Every row of the specification and of the project holds at the crossings, apart from the rows set at tt alone, which a crossing does not judge. The supply current with enable low is 1.09 uA at ff_hot_highrc, above the 1 uA that is set at tt, and within the 10 uA of every corner. The enable threshold is lowest at ff_hot_lowvdd, 0.495 V, so a logic low must stay below 0.4 V to keep some margin there.
+Every row of the specification and of the project holds at the crossings, apart from the rows set at tt alone, which a crossing does not judge. The supply current with enable low is 1.09 uA at ff_hot_highrc, above the 1 uA that is set at tt, and within the 10 uA of every corner. The enable threshold of that release was lowest at ff_hot_lowvdd, 0.495 V.
+
+The third release was run once more at the same three crossings for rf, powerdown and threshold on the extracted core (``signoff sim benches/crossings.toml rf powerdown threshold --corner ss_cold_lowrc,ff_hot_highrc,ff_hot_lowvdd --samples 0``), and the enable testbench on the block alone (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21 (dB)
+     - S22 (dB)
+     - NF (dB)
+     - S11 (dB)
+     - S12 (dB)
+     - K to 20 GHz
+     - Enable at 0 V, 0.35 vdd (uA)
+     - Wake-up (%)
+     - Threshold rising, falling (V)
+     - Margins to 0.35 vdd, 0.5 vdd (mV)
+   * - ss_cold_lowrc
+     - 14.40
+     - -12.28
+     - 2.33
+     - -12.83
+     - -44.13
+     - 2.39
+     - 0.31, 0.32
+     - 0.002
+     - 0.617, 0.610
+     - 43.1, 193.0
+   * - ff_hot_highrc
+     - 15.78
+     - -11.68
+     - 3.21
+     - -9.77
+     - -42.52
+     - 2.31
+     - 1.09, 1.56
+     - 0.34
+     - 0.929, 0.925
+     - 232.1, 60.6
+   * - ff_hot_lowvdd
+     - 13.43
+     - -12.06
+     - 3.35
+     - -11.33
+     - -43.62
+     - 2.56
+     - 0.54, 0.64
+     - 0.005
+     - 0.703, 0.698
+     - 131.2, 107.2
+
+Every row of the specification and of the project holds at these crossings too, S22 included, apart from the rows set at tt alone. The block's threshold is 0.6145 V at ss_cold_lowrc, 0.9276 V at ff_hot_highrc and 0.7015 V at ff_hot_lowvdd, and its current with the pin at 0.35 vdd is 0.32, 1.34 and 0.54 uA there.
 
 Planted faults
 --------------
 
-Four slips are planted in copies of the project by signoff's fault check. The start-up device's gate tied to vss instead of kick (tests/faults/startup_gate.patch) is applied to the schematic and to the layout script alike, so the drawn core still matches and the startup row must catch it. With the core drawn, a slip in the schematic alone no longer reaches any testbench of the whole LNA, which simulates the extracted layout. The via1 array under the third degeneration unit of M2 left out of the layout script (tests/faults/degeneration_contact.patch) must fail LVS in signoff/lna_core.toml. In a copy, the first gave 0.005 mA at tt and ss_cold against the startup row's 2.75 mA, and the second gave 11 res_high_po in the layout against 10 in the schematic.
+Five slips are planted in copies of the project by signoff's fault check. The start-up device's gate tied to vss instead of kick (tests/faults/startup_gate.patch) is applied to the schematic and to the layout script alike, so the drawn core still matches and the startup row must catch it. With the core drawn, a slip in the schematic alone no longer reaches any testbench of the whole LNA, which simulates the extracted layout. The via1 array under the third degeneration unit of M2 left out of the layout script (tests/faults/degeneration_contact.patch) must fail LVS in signoff/lna_core.toml. In a copy, the first gave 0.005 mA at tt and ss_cold against the startup row's 2.75 mA, and the second gave 11 res_high_po in the layout against 10 in the schematic.
 
 The power-down circuit has its own slip. The gate of the switch that holds kick low is wired to en instead of enb (tests/faults/kick_gate.patch), in the schematic and the layout alike. The switch then holds kick low while the amplifier is on, so the start-up circuit cannot restart the reference when enable rises. In a copy the drawn core stayed clean in DRC and LVS, and in the fault check of ``signoff run signoff/lna.toml`` the wake row read 100% at every corner against its 10%.
 
-The fourth slip moves a figure of the model. Every supply decoupling MIM drawn 8 um wide instead of 80 um (tests/faults/decoupling_width.patch) leaves 5 pF of the 51 pF, so the supply couples the interstage and output networks, which meet only at their ports in the model. With Ls on its own return the fault check of ``signoff run signoff/lna.toml`` read model_s21 at 1.38 to 2.89 dB over the five corners against its 1 dB. The slip that the plan named first, the gain stage's replica at 1 to 10 instead of 1 to 20, was tried on the schematic core of the first release and not kept: it moved the model's input P1dB at ss_cold from -15.2 to -17.5 dBm, because the replica also sets M3's gate and so M1's headroom, which still meets the ip1db row (model testbench with --schematic, scratch copy of bias_dist).
+The fourth slip moved a figure of the model in the second release. Every supply decoupling MIM drawn 8 um wide instead of 80 um (tests/faults/decoupling_width.patch) leaves 5 pF of the 51 pF. While both coils hung on vdd, that let the supply couple the interstage and output networks, which meet only at their ports in the model, and the fault check read model_s21 at 1.38 to 2.89 dB over the five corners against its 1 dB. With the coil feeds of the third release the coils no longer share vdd at RF, and with this fault the model's S21 error reads 0.13 to 0.29 dB over the five corners (model testbench, extracted core, on a copy). The fault is kept, and stands on signoff/pending as a listed miss.
+
+The fifth slip moves a figure of the model in the third release. The interstage coil is fed from the output coil's supply node instead of its own (tests/faults/shared_feed.patch), so both coils return their RF current through one bypass, and the output current reaches d1 by a loop through the gain stage that no block deck of the model holds. On a copy the model testbench read model_s22 at 0.035 to 0.037 over the five corners against its 0.03. Two other slips in the coil feeds were tried on a copy and not kept, because neither parts the model by enough for a row: the bypass MIMs drawn 7 um wide instead of 70 um moved model_s21 by 0.10 dB at tt, and the bypass MIMs returned to vdd instead of vss gave a vector difference of S22 of 0.029 at tt. The slip that the plan named first, the gain stage's replica at 1 to 10 instead of 1 to 20, was tried on the schematic core of the first release and not kept: it moved the model's input P1dB at ss_cold from -15.2 to -17.5 dBm, because the replica also sets M3's gate and so M1's headroom, which still meets the ip1db row (model testbench with --schematic, scratch copy of bias_dist).
 
 What was not run
 ----------------
 
-The model's input P1dB was compared with the power sweep at tt, ss_cold, ss_hot and ff_cold, the corners that ``make sweep`` runs, and not at ff_hot. Resistance was not extracted, so the wiring of the drawn core adds no resistance in any figure here, and the gate resistances are the hand values above. The layout's antenna and density rules were not run, since signoff leaves them out for this cell. The noise breakdown per device is from the schematic core only. The wake-up was read only at 5 us after the edge in the committed testbench, so the time at which each stage current comes within 10% is not given.
+The model's input P1dB was compared with the power sweep at tt, ss_cold, ss_hot and ff_cold, the corners that ``make sweep`` runs, and not at ff_hot. Resistance was not extracted, so the wiring of the drawn core adds no resistance in any figure here, and the gate resistances are the hand values above. The layout's antenna and density rules were not run, since signoff leaves them out for this cell. The noise breakdown per device is from the schematic core only. The wake-up was read only at 5 us after the edge in the committed testbench, so the time at which each stage current comes within 10% is not given. The enable threshold over 20 seeds was run at tt only. The rf testbench over 20 seeds was run at ss_hot and ff_cold once outside CI, and the crossings once, as recorded above.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice against the requirements alone, by reading and hand calculation, before any circuit was simulated, and the landed circuit was reviewed once more before the core was drawn. The plan of the second release (a return pin for Ls, power-down and the differential variant) was reviewed a fourth time against the requirements and the landed figures. Each fault below was shown with a failing case, and the plan was fixed without easing a limit. The last column names the test or run that covers the fault and whether it has been run.
+The plan was reviewed twice against the requirements alone, by reading and hand calculation, before any circuit was simulated, and the landed circuit was reviewed once more before the core was drawn. The plan of the second release (a return pin for Ls, power-down and the differential variant) was reviewed a fourth time against the requirements and the landed figures, and the plan of the third release (the enable input at CMOS levels, the model's reflections and S22) a fifth time. Each fault below was shown with a failing case, and the plan was fixed without easing a limit. The last column names the test or run that covers the fault and whether it has been run.
 
 First review
 ------------
@@ -163,3 +163,38 @@ The fourth review read the second-release plan against the specification and the
      - medium
      - The input source is the differential EMF, split by noiseless sources of plus and minus one half behind noiseless 50 ohm resistors, and NF is referred to a 100 ohm source at 290 K.
      - Not covered yet, because the differential variant is not built. It will be a known-answer test of the differential NF on a pair of matched pads with a loss of exactly 4 (6.02 dB).
+
+Fifth review
+------------
+
+The fifth review read the plan of the third release (the enable input at CMOS levels, the model's reflections and S22) against the specification and the figures of the second release, for faults in ordinary operation, at the limits, at changes of mode and against the budgets. Two scratch runs of the rf testbench checked the causes named in cases 22 and 25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - S22 is a tuning miss, not a resistance miss. The drain load of 380 ohm already holds the coil's loss, and the port wants about 581 ohm at d2 against about 850 ohm behind it, which alone would give -15 dB. The output network was tuned above the band on purpose, so at ff_cold the susceptance error at d2 is about 1.6 mS against 1.36 mS of load, and no resistor does better than about -6.7 dB there. Centring the network alone would take the ff_cold seeds past 18 dB.
+     - high
+     - S22 is budgeted from the complex admittance at d2 at both band edges and both MIM corners. The output network is centred, and the extra gain of the fast corners is taken by a loss that is largest there, with the interstage load trimmed again. S21 keeps 0.3 dB to each limit over 20 seeds at ss_hot and ff_cold, or the stretch row stays unmet with its analysis.
+     - The stretch row s22 and the locked S21 rows at every corner in CI, and the project's row load. The output network was centred and loaded at d2 with 600 ohm of res_high_po in the first recorded attempt, and S22 is now at most -11.1 dB in band at every corner. The 20-seed runs of the rf testbench at ss_hot and ff_cold were run once outside CI and are recorded in the design notes.
+   * - 23
+     - Shunt feedback around the gain stage. Its admittance at d2 is Gf (1 + gm Zs), and with Zs near 73 - j133 ohm at g2 a 2 kohm resistor adds about 1.0 - j0.95 mS, which doubles the tuning error of case 22 and moves with gm over the corners. Its Miller load at g2 costs stage 1 about 1.5 dB and raises NF at ss_hot. Placed in the matching cell, it would be counted twice by the model, whose block decks each hold the whole cell.
+     - medium
+     - Feedback is not used. The loss sits at d2 in the output network.
+     - The nf and model_s21 rows at every corner in CI. No feedback is placed, so the case has no circuit of its own to test.
+   * - 24
+     - The enable pin at a valid low. A threshold of 0.42 vdd puts a valid low of 0.35 vdd (0.63 V at tt, 0.69 V at 1.98 V) on an input NMOS whose threshold is lower, so the landed 1.1/0.15 um device would draw about 17 uA at tt and 100 uA at ff_hot, against off rows of 1 and 10 uA. The powerdown testbench drove enable to 0 V only, and the enable testbench read only the rising crossing.
+     - medium
+     - The input inverter is built from long devices. The off rows are also taken with enable held at 0.35 vdd, and the threshold is taken rising and falling on the whole LNA, with its 20 mV margin checked over 20 seeds at tt.
+     - The project's rows off_low_tt and off_low (enable held at 0.35 vdd, powerdown testbench) and threshold_low and threshold_high (threshold testbench, rising and falling on the whole LNA) at every corner in CI. The 20-seed run of the threshold testbench at tt was run once outside CI and is recorded in the design notes.
+   * - 25
+     - The model's reflections. The blocks coupled through vdd (about 4.4 ohm at 2.44 GHz, set by the decoupling's damping), and no block deck carries a neighbour on vdd, so no tuning of the model could bring the vector difference of S22 under 0.03. With vdd tied ideally to the ports' ground, S21 moved by about 0.3 dB and S22 by about 1.2 dB, the size of the model's error.
+     - medium
+     - Each coil's supply end is decoupled apart inside the matching cell, so that no loop between the stages passes through vdd, and the model is compared with the transistors on all four S-parameters.
+     - The project's rows model_s11 and model_s22 (model testbench, vector difference in band at most 0.03) and the locked model_s21 at every corner in CI. The planted fault shared_feed, which feeds both coils from one bypassed node, must fail model_s22.

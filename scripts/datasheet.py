@@ -136,7 +136,7 @@ def model_table(table):
              "   * - Corner", "     - Model S21 (dB)", "     - Transistor S21 (dB)", "     - Model NF (dB)",
              "     - Transistor NF (dB)", "     - Model stage 1 input P1dB (dBm)",
              "     - Model gain stage output P1dB (dBm)", "     - Model input P1dB (dBm)",
-             "     - Sweep input P1dB (dBm)"]
+             "     - Sweep input P1dB (dBm)", "     - S11 difference in band", "     - S22 difference in band"]
     for corner in CORNERS:
         model = printed(RUN / "model" / corner / "command.log")
         if corner in SWEEP_CORNERS:
@@ -146,7 +146,8 @@ def model_table(table):
         lines += [f"   * - {corner}", f"     - {model['s21_db']:.2f}", f"     - {table['s21'][corner]:.2f}",
                   f"     - {model['nf_db']:.2f}", f"     - {table['nf'][corner]:.2f}",
                   f"     - {model['stage1_ip1db_dbm']:.1f}", f"     - {model['stage2_op1db_dbm']:+.1f}",
-                  f"     - {model['ip1db_dbm']:.1f}", f"     - {sweep}"]
+                  f"     - {model['ip1db_dbm']:.1f}", f"     - {sweep}",
+                  f"     - {model['s11_vector_error']:.3f}", f"     - {model['s22_vector_error']:.3f}"]
     return lines
 
 

@@ -1,6 +1,6 @@
 # ocarina-lna
 
-ocarina-lna is a 2.4 GHz low-noise amplifier for the receive path of a SKY130 ISM-band radio. It is hard IP: a two-stage single-ended cascode with lumped matching and its own constant-gm bias, designed at transistor level in ngspice on the sky130A PDK, with its core drawn by a gdstk script. Its input device is sized by noise-matched sizing from the project's own gm/ID and noise tables, and source degeneration then brings the input resistance to 50 ohm. The coils are lumped models with a Q of 10 at 2.44 GHz and sit outside the core, as do the matching and decoupling MIM capacitors.
+ocarina-lna is a 2.4 GHz low-noise amplifier for the receive path of a SKY130 ISM-band radio. It is hard IP: a two-stage single-ended cascode with lumped matching and its own constant-gm bias, designed at transistor level in ngspice on the sky130A PDK, with its core drawn by a gdstk script. Its input device is sized by noise-matched sizing from the project's own gm/ID and noise tables, and source degeneration then brings the input resistance to 50 ohm. The coils are lumped models with a Q of 10 at 2.44 GHz and sit outside the core, as do the matching and decoupling MIM capacitors. Each drain coil is fed from vdd through a bypassed supply node of its own, so the stages do not couple through vdd.
 
 ```
  rf_in ─ Lg ─ Cdc ─ Rg1 ─── g1 ┌──────────── lna_core ─────────────┐
@@ -19,26 +19,30 @@ Every figure below is from the extracted core (capacitance only) with the off-co
 
 | figure | tt | worst corner | specification |
 |---|---|---|---|
-| S21 at 2.44 GHz (rf) | 15.96 dB | 13.72 dB at ss_hot, 16.85 dB at ff_cold | 12 to 18 dB |
-| NF at 2.44 GHz, 290 K source (rf) | 3.20 dB | 3.99 dB at ss_hot | at most 4.5 dB |
-| S11, 2.40 to 2.48 GHz (rf) | -12.08 dB | -11.06 dB at ss_cold | at most -7 dB |
-| S12, 2.40 to 2.48 GHz (rf) | -40.29 dB | -39.21 dB at ff_cold | at most -30 dB |
-| S22, 2.40 to 2.48 GHz (rf) | -8.82 dB | -4.60 dB at ff_cold | at most -10 dB (stretch, not met) |
-| Rollett K, 0.1 to 10 GHz, lowest (rf) | 3.50 | 2.16 at ff_cold | above 1 |
-| Rollett K, 0.1 to 20 GHz, lowest (rf) | 2.60 | 2.00 at ff_cold | at least 1 (project row) |
-| Rollett K to 20 GHz with 0.15 nH in each return (package) | 1.94 | 1.32 at ff_cold | above 1 (project row) |
+| S21 at 2.44 GHz (rf) | 15.52 dB | 13.85 dB at ss_hot, 16.34 dB at ff_cold | 12 to 18 dB |
+| NF at 2.44 GHz, 290 K source (rf) | 2.76 dB | 3.44 dB at ss_hot | at most 4.5 dB |
+| S11, 2.40 to 2.48 GHz (rf) | -11.28 dB | -10.60 dB at ss_cold | at most -7 dB |
+| S12, 2.40 to 2.48 GHz (rf) | -43.23 dB | -42.78 dB at ff_cold | at most -30 dB |
+| S22, 2.40 to 2.48 GHz (rf) | -20.01 dB | -11.12 dB at ss_hot | at most -10 dB (stretch) |
+| Rollett K, 0.1 to 10 GHz, lowest (rf) | 7.18 | 6.94 at ss_cold | above 1 |
+| Rollett K, 0.1 to 20 GHz, lowest (rf) | 2.34 | 2.17 at ss_hot | at least 1 (project row) |
+| Rollett K to 20 GHz with 0.15 nH in each return (package) | 1.81 | 1.68 at ss_hot | above 1 (project row) |
 | \|Delta\|, 0.1 to 10 GHz, highest (rf) | 0.998 | 0.998 | below 1 |
-| transducer gain of a -30 dBm tone (tone) | 15.93 dB | 13.66 dB at ss_hot | 12 to 18 dB |
-| supply current (startup) | 8.43 mA | | at most 11 mA, at tt |
-| start-up current, lower of two ramps (startup) | 8.43 mA | 5.69 mA at ss_cold | at least 2.75 mA |
-| drain load at d2 (output) | 380 ohm | 324 ohm at ss_hot | at least 160 ohm (project row) |
-| supply current with enable low (powerdown) | 0.55 uA | 1.10 uA at ff_hot | at most 1 uA at tt, 10 uA at every corner (project rows) |
-| stage currents 5 us after enable rises (powerdown) | within 0.05% | within 0.46% at ss_hot | within 10% (project row) |
-| enable held at vdd/2, supply above operating point (powerdown) | -0.001 mA | 0.001 mA at ff_cold | at most 0.5 mA (project row) |
-| input P1dB at 2.44 GHz (model) | -14.3 dBm | -16.4 dBm at ss_cold | at least -22 dBm |
-| model S21 against the transistors (model) | 0.40 dB | 0.49 dB at ss_hot | at most 1 dB |
+| transducer gain of a -30 dBm tone (tone) | 15.49 dB | 13.75 dB at ss_hot | 12 to 18 dB |
+| supply current (startup) | 8.42 mA | | at most 11 mA, at tt |
+| start-up current, lower of two ramps (startup) | 8.42 mA | 5.68 mA at ss_cold | at least 2.75 mA |
+| drain load at d2 (output) | 208 ohm | 193 ohm at ss_cold | at least 160 ohm (project row) |
+| supply current with enable at 0 V (powerdown) | 0.55 uA | 1.10 uA at ff_hot | at most 1 uA at tt, 10 uA at every corner (project rows) |
+| supply current with enable at 0.35 vdd (powerdown) | 0.66 uA | 1.57 uA at ff_hot | at most 1 uA at tt, 10 uA at every corner (project rows) |
+| enable threshold above 0.35 vdd, rising or falling (threshold) | 126 mV | 44 mV at ss_cold | at least 20 mV (project row) |
+| enable threshold below 0.5 vdd, rising or falling (threshold) | 140 mV | 61 mV at ff_hot | at least 20 mV (project row) |
+| stage currents 5 us after enable rises (powerdown) | within 0.05% | within 0.48% at ss_hot | within 10% (project row) |
+| enable held at vdd/2, supply above operating point (powerdown) | -0.001 mA | 0.001 mA at ff_hot | at most 0.5 mA (project row) |
+| input P1dB at 2.44 GHz (model) | -16.2 dBm | -18.8 dBm at ss_cold | at least -22 dBm |
+| model S21 against the transistors (model) | 0.14 dB | 0.27 dB at ff_hot | at most 1 dB |
+| model S11 and S22 against the transistors, largest vector difference in band (model) | 0.010, 0.011 | 0.016, 0.012 at ff_hot | at most 0.03 (project rows) |
 
-The [datasheet](doc/datasheet.rst) gives every row at the typical and the worst corner, the curves, the model and an integration table for your pad and package. The crossings of the ranges, the corner spread and the comparison of the model with the transistors are in doc/design_notes.rst, and the open items in signoff/pending. The model's input P1dB is 0.1 to 0.4 dB above the transistor-level power sweep (`make sweep`, extracted core), which gives -14.6 dBm at tt and -16.7 dBm at ss_cold.
+The [datasheet](doc/datasheet.rst) gives every row at the typical and the worst corner, the curves, the model and an integration table for your pad and package. The crossings of the ranges, the corner spread and the comparison of the model with the transistors are in doc/design_notes.rst, and the open items in signoff/pending. The model's input P1dB is 0.2 to 0.4 dB above the transistor-level power sweep (`make sweep`, extracted core), which gives -16.4 dBm at tt and -19.0 dBm at ss_cold.
 
 ## Layout
 
@@ -68,7 +72,7 @@ The core (both cascodes, the bias and its power-down) is 288.6 by 125.1 um. `mak
 
 Ls returns through vss_in, so the input loop closes on the board without crossing vss, which carries the output current. Keep each return at or below 0.1 nH (for example a down bond of its own for vss_in and an exposed pad with several down bonds for vss). Every testbench places 0.1 nH and 0.05 ohm in each return and 0.5 ohm and 1 nH in the supply. With 0.15 nH in each return the amplifier stays stable to 20 GHz at every corner (the row k_package).
 
-A weak pull-up (about 0.5 uA) holds an unconnected enable pin high, so you can leave the pin open if you do not need power-down. Drive it low from a CMOS output to power the amplifier down. The input threshold lies between 0.54 and 0.62 V over the five corners (enable testbench of benches/blocks.toml, schematic), so enable held at vdd/2 reads as on.
+A weak pull-up (about 0.5 uA) holds an unconnected enable pin high, so you can leave the pin open if you do not need power-down. Drive it low from a 1.8 V CMOS output to power the amplifier down. The pin reads every level up to 0.35 vdd as low and every level from 0.5 vdd as high. Its threshold lies between 0.377 and 0.470 vdd over the five corners, rising and falling, at least 43 mV inside that window (threshold testbench, extracted core), so enable held at vdd/2 reads as on.
 
 ## Using it
 
