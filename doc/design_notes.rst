@@ -483,7 +483,7 @@ Ls now returns through a pin of its own, vss_in, which carries only the input lo
 
 Ls is 0.35 nH, which with the 0.1 nH of vss_in gives the input match of the first release (33.3 + j5.2 ohm) and its gain. It also gives the lower NF, 3.98 dB at ss_hot against 4.11 dB with 0.45 nH, and 0.43 dB more S21 at ss_hot, where S21 is lowest. The worst in-band S11 is then -11.06 dB at ss_cold. The NF figures at 0.40, 0.50 and 0.55 nH were not taken.
 
-The project's row k_package holds K from 0.1 to 20 GHz with 0.15 nH in each return (package testbench, a short sp deck with its own returns). It is lowest at ff_cold, 1.32. The datasheet's integration table sweeps the vss return from 0 to 0.2 nH at tt and ff_cold with vss_in at 0.1 nH (``scripts/integration.py`` in ``make datasheet``). At 0.2 nH of vss return K to 20 GHz falls to 0.83 at ff_cold, so vss stays specified at 0.1 nH.
+The project's row k_package holds K from 0.1 to 20 GHz with 0.15 nH in each return (package testbench, a short sp deck with its own returns). It was lowest at ff_cold, 1.32, in the second release, and is at least 1.68 (ss_hot) in the third. The datasheet's integration table sweeps the vss return from 0 to 0.2 nH at tt and ff_cold with vss_in at 0.1 nH (``scripts/integration.py`` in ``make datasheet``). At 0.2 nH of vss return K to 20 GHz fell to 0.83 at ff_cold in the second release. In the third release it is 1.69 there, because the 600 ohm load at d2 damps the output and less of the output current returns through vdd, but S12 rises to -36.8 dB, so vss stays specified at 0.1 nH.
 
 Output match and coil feeds
 ---------------------------
