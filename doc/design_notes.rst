@@ -617,7 +617,7 @@ The pin is a 1.8 V CMOS input, so every level up to 0.35 vdd must read as low an
 
 In power-down a PMOS pulls vbp to vdd, which turns off every mirror of the reference. The start-up node kick is held low by an NMOS, because the start-up device would otherwise pull vbp down against that switch, and the kick pull-up has its gate on enb, so it draws nothing. Two NMOS pull rep1 and rep2 to vss, which takes g1, g2 and vc1 down through their feeds, since M1 and M2 would leak at the threshold where the replicas float. A PMOS of 4.4 um in series with the top of the vc2 divider opens, which removes its 5.5 uA, and vc2 falls through the rest of the divider. When enable rises, kick is released and the start-up circuit restarts the reference as after a supply ramp.
 
-The threshold testbench (benches/threshold.sp) drives enable from a 1 kohm source, ramps it from 0.25 vdd to 0.65 vdd over 8 ms and back, and reads the pin voltage where each stage current crosses half its operating value on each ramp. Near the threshold the inverter has little overdrive, so the stages lag the pin by far more than their wake-up time. At ss_cold a ramp of 0.5 ms read 0.631 V rising and 0.600 V falling, 2 ms read 0.621 and 0.607 V, 8 ms read 0.617 and 0.611 V and 32 ms read 0.615 and 0.612 V, against 0.6145 V from the block's DC sweep (scratch copies of the testbench, not committed). The 8 ms ramp therefore reads each threshold about 3 mV toward the nearer edge of the window, which only shrinks the margins. About 2 mV of real hysteresis remains at tt, from the drop in the supply network when the amplifier turns on. The project's rows threshold_low and threshold_high hold each margin at 20 mV or more.
+The threshold testbench (benches/threshold.sp) drives enable from a 1 kohm source, ramps it from 0.25 vdd to 0.65 vdd over 8 ms and back, and reads the pin voltage where each stage current crosses half its operating value on each ramp. Near the threshold the inverter has little overdrive, so the stages lag the pin by far more than their wake-up time. At ss_cold a ramp of 0.5 ms read 0.631 V rising and 0.600 V falling, 2 ms read 0.621 and 0.607 V, 8 ms read 0.617 and 0.611 V and 32 ms read 0.615 and 0.612 V, against 0.6145 V from the block's DC sweep (scratch copies of the testbench, not committed). The 8 ms ramp therefore reads the rising threshold about 3 mV high and the falling one about 3 mV low at ss_cold, which only shrinks the margins. About 2 mV of real hysteresis remains at tt, from the drop in the supply network when the amplifier turns on. The project's rows threshold_low and threshold_high hold each margin at 20 mV or more. From ``make datasheet`` (extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -653,9 +653,9 @@ The threshold testbench (benches/threshold.sp) drives enable from a 1 kohm sourc
      - 231.0
      - 60.7
 
-Over 20 fixed mismatch seeds at tt (``signoff sim signoff/lna.toml threshold --corner tt --samples 20``, extracted core, run once outside CI) the rising threshold spans 0.7533 to 0.7653 V and the falling one 0.7495 to 0.7613 V, with a sigma of 3.2 mV. The worst seed leaves 119.5 mV to 0.35 vdd and 134.7 mV to 0.5 vdd.
+Over 20 fixed mismatch seeds at tt (``signoff sim signoff/lna.toml threshold --corner tt --samples 20``, extracted core, run once outside CI) the rising threshold spans 0.7533 to 0.7653 V and the falling one 0.7494 to 0.7612 V, with a sigma of 3.2 mV. The worst seed leaves 119.4 mV to 0.35 vdd and 134.7 mV to 0.5 vdd.
 
-The powerdown testbench drives enable from a 1 kohm source with 10 ns edges. It reads the supply current 4.9 us after enable falls to 0 V, and again with enable held at 0.35 vdd, the stage currents 5 us after enable rises, and the supply and stage currents 5 us after enable moves from low to vdd/2.
+The powerdown testbench drives enable from a 1 kohm source with 10 ns edges. It reads the supply current 4.9 us after enable falls to 0 V, and again with enable held at 0.35 vdd, the stage currents 5 us after enable rises, and the supply and stage currents 5 us after enable moves from low to vdd/2. From ``make datasheet`` (extracted core):
 
 .. list-table::
    :header-rows: 1
