@@ -9,7 +9,7 @@ BENCHES := rf tone startup output package powerdown threshold model
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CORNER ?= tt
 
-.PHONY: all results test layout picture tables sweep views datasheet clean
+.PHONY: all results test layout picture tables sweep sweep_diff views datasheet clean
 
 all: results
 
@@ -48,7 +48,11 @@ tables: $(REQUIREMENTS)
 	$(PYTHON) scripts/tables.py
 
 sweep: $(REQUIREMENTS)
-	$(PYTHON) scripts/sweep.py
+	$(PYTHON) scripts/sweep.py lna
+
+# power sweep of the differential variant, whose core is still schematic
+sweep_diff: $(REQUIREMENTS)
+	$(PYTHON) scripts/sweep.py lna_diff
 
 # Touchstone files of the model at every corner, with noise parameters, for integrators
 views: layout
