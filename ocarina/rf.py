@@ -4,9 +4,16 @@ import math
 from pathlib import Path
 
 import numpy as np
+import skrf
 
 BOLTZMANN = 1.380649e-23
 T_REFERENCE = 290.0
+DIFFERENTIAL_OHM = 100.0
+COMMON_OHM = 25.0
+
+# The testbench numbers its ports rf_inp, rf_outp, rf_inn, rf_outn, but se2gmm pairs
+# single-ended ports 1 and 2 into the first mixed-mode port and 3 and 4 into the second.
+SE2GMM_ORDER = [0, 2, 1, 3]
 
 
 class OutputError(RuntimeError):
@@ -72,6 +79,30 @@ def read_sparameters(path, start, stop, points):
     return frequency, s
 
 
+def read_four_port(path, start, stop, points):
+    """Read S_1_1 .. S_4_4 of a four-port sp sweep and check that the sweep is whole."""
+    names = [f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5)]
+    frequency, vectors = read_wrdata(path, names)
+    if len(frequency) != points:
+        raise OutputError(f"{path}: {len(frequency)} frequencies where the sweep has {points}")
+    if not (math.isclose(frequency[0], start, rel_tol=1e-6) and math.isclose(frequency[-1], stop, rel_tol=1e-6)):
+        raise OutputError(f"{path}: sweep runs from {frequency[0]:g} to {frequency[-1]:g} Hz, not {start:g} to {stop:g} Hz")
+    s = np.empty((len(frequency), 4, 4), dtype=complex)
+    for row in range(4):
+        for column in range(4):
+            s[:, row, column] = vectors[f"S_{row + 1}_{column + 1}"]
+    return frequency, s
+
+
+def mixed_mode(frequency, s):
+    """Sdd, Scc, Sdc and Scd two-ports of a four-port in the testbench's port order."""
+    ordered = s[:, SE2GMM_ORDER][:, :, SE2GMM_ORDER]
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=ordered, z0=50.0)
+    network.se2gmm(p=2, z0_mm=np.array([DIFFERENTIAL_OHM, DIFFERENTIAL_OHM, COMMON_OHM, COMMON_OHM]))
+    mixed = network.s
+    return mixed[:, :2, :2], mixed[:, 2:, 2:], mixed[:, :2, 2:], mixed[:, 2:, :2]
+
+
 def read_input_noise(path, frequency):
     """Input-referred noise density (V/sqrt(Hz)) at one frequency of a .noise run."""
     scale, vectors = read_wrdata(path, ["inoise_spectrum"])
@@ -88,6 +119,11 @@ def noise_figure_db(input_noise, source_ohm=50.0):
     """NF referred to a 290 K source, from the input-referred noise of a noiseless source."""
     source_noise = 4 * BOLTZMANN * T_REFERENCE * source_ohm
     return 10 * math.log10(1 + input_noise**2 / source_noise)
+
+
+def differential_noise_figure_db(input_noise):
+    """NF referred to a 100 ohm source at 290 K, from the input noise of the differential EMF."""
+    return noise_figure_db(input_noise, source_ohm=DIFFERENTIAL_OHM)
 
 
 def db(value):
