@@ -13,10 +13,10 @@ vemf emf 0 dc 0 ac 1
 eplus drive_p 0 emf 0 0.5
 eminus drive_n 0 emf 0 -0.5
 
-* 50 ohm ports, noiseless, numbered as scikit-rf pairs them (inputs 1 and 2, outputs 3 and 4)
+* 50 ohm ports, noiseless, positive pins first (rf.mixed_mode pairs port 1 with 3 and 2 with 4)
 vport1 rf_inp drive_p dc 0 ac 0 portnum 1 z0 50
-vport2 rf_inn drive_n dc 0 ac 0 portnum 2 z0 50
-vport3 rf_outp 0 dc 0 ac 0 portnum 3 z0 50
+vport2 rf_outp 0 dc 0 ac 0 portnum 2 z0 50
+vport3 rf_inn drive_n dc 0 ac 0 portnum 3 z0 50
 vport4 rf_outn 0 dc 0 ac 0 portnum 4 z0 50
 
 xlna rf_inp rf_inn rf_outp rf_outn vdd vss enable lna_diff
