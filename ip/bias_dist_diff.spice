@@ -52,9 +52,16 @@ xcfilt2 filt2 vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 xrfeed2p filt2 g2p vss sky130_fd_pr__res_high_po w=0.35 l=12
 xrfeed2n filt2 g2n vss sky130_fd_pr__res_high_po w=0.35 l=12
 
-* bias M3 at 7/10 of vdd from the divider, because at 1.5 mA the M2 replica's gate sits too low
-* to leave M1 its Vds above the drop across Rcm
-xrcas1 div2 vc1 vss sky130_fd_pr__res_high_po w=0.35 l=19.6
+* bias M3 from a branch of its own, one unit of 25 uA into a replica of M3 on a level resistor
+* vc1 is then M3's Vgs plus the level, which scales with the reference current as the drop across Rcm does
+* the level is not taken from the M1 replica's own copies, which would then lose their Vsd and current at ss_hot
+xmplev lev1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* 1 finger of 1.5 um, near M3's 17 uA/um, its source near M3's source voltage for the same body effect
+xmlev1 lev1 lev1 base1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* level of 20 kohm, 0.46 V at tt, which holds M1's Vds at 0.31 V at ss_cold and 0.54 V at ff_hot
+* its copy runs short of Vsd at ss_hot and gives 21 uA there, which trims the level where M1 has Vds to spare
+xrlev1 base1 vss vss sky130_fd_pr__res_high_po w=0.35 l=19
+xrcas1 lev1 vc1 vss sky130_fd_pr__res_high_po w=0.35 l=19.6
 xccas1 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
 * bias M4 at 9/10 of vdd, 1.62 V at tt, which lifts M2's Vds at ss_hot out of triode
@@ -73,8 +80,9 @@ xrcas2i div7 div8 vss sky130_fd_pr__res_high_po w=0.35 l=32.9
 xrcas2j div8 vss vss sky130_fd_pr__res_high_po w=0.35 l=32.9
 xccas2 vc2 vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
-* pull both replicas to vss in power-down, which takes g1, g2 and vc1 down through their feeds
+* pull both replicas and the level branch to vss in power-down, which takes g1, g2 and vc1 down through their feeds
 * M1 and M2 would leak at the threshold where the replicas float
 xmpd_rep1 rep1 enb vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xmpd_lev1 lev1 enb vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xmpd_rep2 rep2 enb vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
 .ends bias_dist_diff
