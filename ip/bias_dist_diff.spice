@@ -1,7 +1,8 @@
 * Bias distribution to both halves
 .subckt bias_dist_diff vdd vss vbp g1p g1n g2p g2n vc1 vc2 enb
 
-* copy the reference into the M1 replica, 8 units of 25 uA for 200 uA
+* copy the reference into the M1 replica, 7 units of 25 uA for 175 uA
+* 3.0 mA in each M1 at tt, which leaves the gain stages enough current for compression at ss_cold
 xmp1a rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmp1b rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmp1c rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -9,7 +10,6 @@ xmp1d rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=2
 xmp1e rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmp1f rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmp1g rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmp1h rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * stack the M1 replica under a replica of M3 and take its gate from the top
 * at L = 0.15 um M1 draws 70% more at 1.8 V of Vds than at 0.76 V, so the replica must see the Vds that M3 leaves M1
@@ -19,14 +19,15 @@ xmcas1 rep1 vc1 tail1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.
 xmrep1 tail1 rep1 srep1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * replica of the common-mode coil's 3.07 ohm of loss, 35 times over, 107 ohm
-* both halves' M1 current crosses the coil, and the replica lifts g1 by the same 21 mV
+* both halves' M1 current crosses the coil, and the replica lifts g1 by the same 18 mV
 xrsrep1 srep1 vss sky130_fd_pr__res_generic_po w=2 l=4.32
 
-* copy the reference into the M2 replica, 3 units of 25 uA for 75 uA
-* 1.5 mA in each M2 by ratio at tt, the low-power point of the halves
+* copy the reference into the M2 replica, 4 units of 25 uA for 100 uA
+* 1.9 mA in each M2 by ratio at tt, the low-power point of the halves
 xmp2a rep2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmp2b rep2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmp2c rep2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmp2d rep2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * stack the M2 replica under a replica of M4 the same way
 * 3 fingers of 2.5 um, 1 to 20 of M4 (150 um)
@@ -58,7 +59,7 @@ xrfeed2n filt2 g2n vss sky130_fd_pr__res_high_po w=0.35 l=12
 xmplev lev1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * 1 finger of 1.5 um, near M3's 17 uA/um, its source near M3's source voltage for the same body effect
 xmlev1 lev1 lev1 base1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* level of 20 kohm, 0.46 V at tt, which holds M1's Vds at 0.31 V at ss_cold and 0.54 V at ff_hot
+* level of 20 kohm, 0.46 V at tt, which holds M1's Vds at 0.36 V at ss_cold and 0.62 V at ff_hot
 * its copy runs short of Vsd at ss_hot and gives 21 uA there, which trims the level where M1 has Vds to spare
 xrlev1 base1 vss vss sky130_fd_pr__res_high_po w=0.35 l=19
 xrcas1 lev1 vc1 vss sky130_fd_pr__res_high_po w=0.35 l=19.6

@@ -8,7 +8,7 @@ xinputn rf_inn g1n s1n vss common input_network
 
 * common-mode return, 2 nH, which the differential current never crosses
 * return the common mode through a coil, because a resistor needs about 60 ohm for common-mode K above 1 with
-* the 0.5 nH vss return at ff_cold, and its 0.4 V would leave M1 in triode. The coil drops 21 mV in its 3.1 ohm of loss.
+* the 0.5 nH vss return at ff_cold, and its 0.4 V would leave M1 in triode. The coil drops 18 mV in its 3.1 ohm of loss.
 xlcm common vss coil l=2n
 
 * core, and the interstage and output networks of each half

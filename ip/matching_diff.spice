@@ -14,7 +14,7 @@ xbypass1a feed1 vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xbypass1b feed1 vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * interstage load of 118 ohm, two units of 237 ohm, raised from the single-ended 101 ohm
-* for the gain stage's 1.45 mA; its length centres Sdd21 over the corners
+* for the gain stage's 1.9 mA; its length centres Sdd21 over the corners
 xr1a r1ac d1 vss sky130_fd_pr__res_high_po w=5.73 l=2.9
 xr1b r1ac d1 vss sky130_fd_pr__res_high_po w=5.73 l=2.9
 
