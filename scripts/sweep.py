@@ -16,7 +16,7 @@ AMPLIFIERS = {
              "gain_stage": ["op1db_dbm", "gain_db", "i2_ma"]},
             Path("build/sweep")),
     "lna_diff": ("benches/diff/blocks.toml",
-                 {"sweep": ["ip1db_dbm", "stage1_ip1db_dbm"]},
+                 {"sweep": ["gain_db", "ip1db_dbm", "stage1_ip1db_dbm"]},
                  Path("build/sweep_diff")),
 }
 

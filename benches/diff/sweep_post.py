@@ -33,6 +33,8 @@ def gains(time, signal, scale):
         inside = time <= end * (1 + 1e-9)
         source_peak = EMF_PEAK_1MW * 10 ** ((START_DBM + level) / 20)
         amplitude = rf.tone_amplitude(time[inside], signal[inside], FREQUENCY, WINDOW)
+        if not amplitude > 0:
+            raise rf.OutputError(f"no tone at the output at {START_DBM + level} dBm")
         result.append(20 * math.log10(scale * amplitude / source_peak))
     return np.array(result)
 
@@ -48,6 +50,7 @@ def main():
     stage1 = gains(time, vectors["v(xlna.g2p)"] - vectors["v(xlna.g2n)"], 1)
     for level in range(LEVELS):
         print(f"# {power[level]:6.1f} dBm  gain {gain[level]:7.3f} dB  stage 1 {stage1[level]:7.3f} dB")
+    print(f"gain_db = {gain[0]:.3f}")
     print(f"ip1db_dbm = {compression_point(power, gain):.3f}")
     print(f"stage1_ip1db_dbm = {compression_point(power, stage1):.3f}")
 
