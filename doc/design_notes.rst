@@ -1108,18 +1108,297 @@ The third release was run once more at the same three crossings for rf, powerdow
 
 Every row of the specification and of the project holds at these crossings too, S22 included, apart from the rows set at tt alone. The block's threshold is 0.6145 V at ss_cold_lowrc, 0.9276 V at ff_hot_highrc and 0.7015 V at ff_hot_lowvdd, and its current with the pin at 0.35 vdd is 0.32, 1.34 and 0.54 uA there.
 
+Differential variant
+--------------------
+
+The differential variant (lna_diff) is built from the single-ended blocks for better coupling immunity. Each half is a copy of the single-ended signal path: an input network, an input cascode, an interstage network, a gain cascode and an output network. The stages (input_cascode and gain_cascode), the input network and the decoupling are reused unchanged. The halves share the beta multiplier (bias_ref), the enable buffer (power_down) and the replicas of a bias distribution of their own (bias_dist_diff), and each replica feeds the gate of each half through a feed resistor of its own, so the shared nodes carry only common-mode current. Both Ls meet at one node (common) that returns to vss through a 2 nH coil, Lcm, which the differential current never crosses. Each half has a matching cell of its own (matching_diff), which differs from the single-ended cell only in its interstage load. The core (ip/lna_diff_core.spice) is not drawn yet, so every figure of the variant comes from its schematic, with each port net of each half loaded by the extracted net capacitance of the single-ended core (g1 70 fF, s1 54 fF, d1 31 fF, g2 19 fF, d2 24 fF). The nets inside the stage subcircuits carry no wire load.
+
+Every testbench of the variant (benches/diff) places 0.5 nH and 0.05 ohm in the vss return, five times the single-ended allowance, and 0.5 ohm and 1 nH in the supply (benches/diff/board.spice). They are run as ``signoff sim signoff/lna_diff.toml BENCH --corner CORNER``. The rf testbench drives the four ports in one sp sweep, and ocarina/rf.py converts the result to mixed mode with scikit-rf (100 ohm differential and 25 ohm common-mode references). The differential-mode two-port carries the specification's figure names, so every locked row judges Sdd21, Sdd11, Sdd12, Sdd22 and the differential-mode K and Delta. For .noise, one source is the differential EMF, split by noiseless sources of plus and minus one half, each in series with its 50 ohm input port, and NF is referred to a 100 ohm source at 290 K. A pair of matched pads with a loss of exactly 4 reads 6.02 dB through this arrangement (tests/test_rf_diff.py).
+
+Common-mode return
+~~~~~~~~~~~~~~~~~~
+
+The common-mode K was run first, at ff_cold, before anything else was tuned. The runs below used scratch copies of the rf testbench with the first-cut bias (M1 replica's source resistor scaled with each return) and the single-ended interstage load of 101 ohm. K and abs(Delta) are the worst from 0.1 to 20 GHz of the common-mode two-port.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common-mode return
+     - Lowest K (frequency)
+     - Highest abs(Delta)
+   * - none, a plain split
+     - -0.976 (0.48 GHz)
+     - 1.168
+   * - 10 ohm
+     - -0.316 (0.49 GHz)
+     - 0.997
+   * - 20 ohm
+     - 0.445 (0.49 GHz)
+     - 0.997
+   * - 40 ohm
+     - 0.934 (2.21 GHz)
+     - 0.998
+   * - 60 ohm
+     - 1.026 (20 GHz), 1.23 below 15 GHz
+     - 0.998
+   * - 1 nH coil
+     - 1.025 (20 GHz), 1.12 below 15 GHz
+     - 0.996
+   * - 2 nH coil
+     - 1.025 (20 GHz), 1.76 below 15 GHz
+     - 0.996
+   * - 3 nH coil
+     - 1.025 (20 GHz), 2.26 below 15 GHz
+     - 0.996
+
+The plain split oscillates in common mode, as the plan expected. The vss return is the cause: with 10 ohm and the return made ideal (1 pH), the common-mode K rose to 43.7 and Scc12 at 2.44 GHz fell from -17 to -58 dB. A larger damping resistor in the decoupling (12 ohm instead of 4 ohm) gave 0.19, and the input MIMs' bottom plates moved to the board's ground gave 0.11, so neither is a cure. A resistor needs about 60 ohm (with the final 118 ohm interstage, 50 ohm gave 0.982 and 60 ohm gave 1.026), and 60 ohm drops 0.4 V, which leaves M1 with 17 mV of drain-source voltage at tt. The common mode therefore returns through a coil, a lumped model with a Q of 10 like the other coils, off the core. 2 nH was chosen over 1 and 1.5 nH for margin. Its 3.07 ohm of loss drops 18 mV at tt, and the M1 replica carries 35 times that resistance (107 ohm of res_generic_po) in its source, because both halves' M1 current crosses the coil. The replica follows the coil model's resistance, so a coil of another DC resistance moves M1's current.
+
+Near 20 GHz the common-mode K sits at 1.022 to 1.025 whatever the return. There the amplifier has no gain, and the two-port is a reciprocal, lossy coupling through the vss return and the wire loads (Scc21 = Scc12 = -13.5 dB), so K stays above 1, but with a thin margin that the drawn core must confirm.
+
+Bias point
+~~~~~~~~~~
+
+The variant is held to 11 mA at tt, so the halves run at a low-power point. The M1 replica (20 um, 1 to 17.5 of each M1) runs at 175 uA from 7 units of 25 uA, and the M2 replica (2.5 um, 1 to 20 of each M2) at 100 uA from 4 units. At 1.9 mA the gain stage of the single-ended interstage load gave too little gain, so matching_diff raises the interstage load from 101 to 118 ohm. M3's gate is biased from a branch of its own: one unit of 25 uA into a diode-connected replica of M3 (1.5 um) on a 20 kohm res_high_po level resistor, so vc1 is M3's Vgs plus a level that follows the reference current. The single-ended bias takes vc1 from the M2 replica's gate, which at the variant's lower M2 current sits too low. The bias draws 0.67 mA at tt.
+
+Stage currents (startup testbench) and headroom (an operating-point deck run through a scratch configuration that includes signoff/lna_diff.toml), schematic core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply (mA)
+     - M1 / M2 a half (mA)
+     - Common node (mV)
+     - M1 Vds (V)
+     - M2 Vds (V)
+     - M3 / M4 Vds (V)
+   * - tt
+     - 10.43
+     - 2.96 / 1.91
+     - 18
+     - 0.479
+     - 0.673
+     - 1.18 / 0.99
+   * - ss_cold
+     - 7.25
+     - 2.06 / 1.34
+     - 13
+     - 0.358
+     - 0.498
+     - 1.16 / 1.02
+   * - ss_hot
+     - 10.16
+     - 2.91 / 1.85
+     - 18
+     - 0.481
+     - 0.505
+     - 0.99 / 0.96
+   * - ff_cold
+     - 10.77
+     - 3.08 / 1.95
+     - 19
+     - 0.466
+     - 0.849
+     - 1.38 / 1.00
+   * - ff_hot
+     - 15.00
+     - 4.34 / 2.69
+     - 27
+     - 0.618
+     - 0.838
+     - 1.16 / 0.96
+
+Two bias points were recorded. The first put 3.37 mA in each M1 and 1.44 mA in each M2 at tt (8 and 3 replica units), which drew 10.31 mA. Its power sweep gave an input P1dB of -21.76 dBm at ss_cold, 0.24 dB from the specification's -22 dBm, because the gain stage then runs at 1.0 mA there and compresses first. The second moved one unit from stage 1 to stage 2 (3.0 and 1.9 mA at tt), which gave -20.71 dBm at ss_cold for 10.43 mA, and raised NF at ss_hot from 3.15 to 3.28 dB (``make sweep_diff`` and the rf testbench, schematic core). The second is the design.
+
+Over 20 seeds at tt the supply current spans 9.98 to 11.25 mA, with a sigma of 0.36 mA, and 2 of the 20 seeds are above 11 mA (startup testbench with mismatch, schematic core). The specification sets its 11 mA at the typical corner, which the variant meets with 0.57 mA to spare. The spread comes from the shared replicas and reference, because every stage current moves with them (a sigma of 4.2% on M1 and 5.8% on M2). The M2 replica has 0.375 um2 of gate, below the 2.5 um2 of the plan's mismatch budget, as in the single-ended IP.
+
+Results of the variant
+~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff sim signoff/lna_diff.toml rf tone startup powerdown threshold --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``, schematic core. Sdd11, Sdd12 and Sdd22 are the highest from 2.40 to 2.48 GHz. K is the lowest of the differential-mode two-port from 0.1 to 20 GHz, and K cm that of the common-mode two-port. abs(Delta) of both two-ports stays at or below 0.9977.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sdd21 (dB)
+     - NF (dB)
+     - Sdd11 (dB)
+     - Sdd12 (dB)
+     - Sdd22 (dB)
+     - K
+     - K cm
+     - Tone gain (dB)
+     - Start-up (mA)
+   * - tt
+     - 15.17
+     - 2.74
+     - -10.49
+     - -102.0
+     - -16.75
+     - 8225
+     - 1.023
+     - 15.09
+     - 10.42
+   * - ss_cold
+     - 14.39
+     - 2.42
+     - -10.10
+     - -105.6
+     - -11.36
+     - 13136
+     - 1.023
+     - 14.25
+     - 7.22
+   * - ss_hot
+     - 14.74
+     - 3.28
+     - -10.47
+     - -104.7
+     - -11.01
+     - 11229
+     - 1.023
+     - 14.66
+     - 10.07
+   * - ff_cold
+     - 15.81
+     - 2.02
+     - -11.20
+     - -103.6
+     - -11.52
+     - 8508
+     - 1.025
+     - 15.71
+     - 10.77
+   * - ff_hot
+     - 15.40
+     - 2.96
+     - -10.83
+     - -98.3
+     - -12.00
+     - 4952
+     - 1.025
+     - 15.35
+     - 15.00
+
+Sdd12 is near -100 dB and the differential-mode K is in the thousands, because the two halves are exactly alike in these runs and the return's coupling is common mode only. The same run over 20 seeds at each corner gave Sdd21 from 13.85 dB (ss_cold) to 16.33 dB (ff_cold), NF at most 3.41 dB (ss_hot), and the common mode's share of the differential output at least 45.7 dB under Sdd21 (ss_cold), against the project's 30 dB. Over the seeds the common-mode K moved by less than 0.001. The power-down rows hold at every corner as in the single-ended IP: 0.55 uA off at tt (1.09 uA at ff_hot), 0.66 uA with enable at 0.35 vdd (1.56 uA at ff_hot), and all four stage currents within 1.3% of their operating point 5 us after enable rises. The enable threshold leaves at least 44.2 mV to 0.35 vdd (ss_cold) and 60.5 mV to 0.5 vdd (ff_hot), and over 20 seeds at tt at least 120.2 and 137.0 mV.
+
+Compression of the variant
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sweep_diff`` steps a differential tone at 2.44 GHz from -37 dBm of available power in 1 dB steps (benches/diff/sweep.sp), schematic core. Stage 1 is read differentially at both g2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - Input P1dB (dBm)
+     - Stage 1 input P1dB (dBm)
+   * - tt
+     - 15.15
+     - -18.45
+     - -13.59
+   * - ss_cold
+     - 14.35
+     - -20.71
+     - -15.61
+   * - ss_hot
+     - 14.72
+     - -18.72
+     - -13.27
+   * - ff_cold
+     - 15.79
+     - -19.43
+     - -15.66
+
+The variant keeps 1.3 dB to the specification's -22 dBm at ss_cold. It is 1.7 to 2.3 dB below the single-ended IP at tt, ss_cold and ff_cold (``make sweep``, extracted core), because its gain stages run at 1.9 mA against 4.3 mA, which costs more than the 3 dB that splitting the input power gains. The locked ip1db row is taken from the model, which the variant does not have yet, so the row stands on signoff/pending with these figures.
+
+Crossings of the variant
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The variant's testbenches were run once at the single-ended IP's three crossings (benches/diff/crossings.toml, ``signoff sim benches/diff/crossings.toml BENCH --corner CROSSING --samples 0``), schematic core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Sdd21 (dB)
+     - NF (dB)
+     - Sdd11 (dB)
+     - K cm
+     - Tone gain (dB)
+     - Supply (mA)
+     - Input P1dB (dBm)
+     - Threshold margins (mV)
+   * - ss_cold_lowrc
+     - 14.28
+     - 2.31
+     - -11.32
+     - 1.025
+     - 14.19
+     - 9.98
+     - -19.10
+     - 43.7 / 194.0
+   * - ff_hot_highrc
+     - 15.58
+     - 3.08
+     - -9.69
+     - 1.023
+     - 15.50
+     - 10.89
+     - -18.27
+     - 231.8 / 60.6
+   * - ff_hot_lowvdd
+     - 14.18
+     - 3.20
+     - -10.39
+     - 1.025
+     - 14.13
+     - 13.75
+     - -16.52
+     - 130.8 / 107.2
+
+Every row of the specification and of the project holds at the crossings, apart from the rows set at tt alone, which a crossing does not judge. The power-down rows hold there too (at most 1.09 uA off, 1.55 uA at 0.35 vdd, wake-up within 0.55%).
+
+Design failures of the variant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plain split oscillated in common mode
+   With both Ls on vss the common-mode K was -0.98 at ff_cold (rf testbench, scratch copy). The common mode now returns through the 2 nH coil, as above.
+
+A resistor for Rcm left M1 in triode
+   A resistor needs about 60 ohm for common-mode K above 1, and its 0.4 V drop left M1 17 mV of Vds. The coil drops 18 mV.
+
+Gain with the single-ended interstage load
+   With the 101 ohm load of the single-ended cell and the gain stage at 1.45 mA, Sdd21 spanned 12.99 to 14.70 dB, under 1 dB from the lower limit at ss_cold. matching_diff raises the load to 118 ohm.
+
+M3's gate at a fixed share of vdd
+   The first cut biased M3 at 0.7 vdd from the divider, which left M1 0.21 V of Vds at ss_cold and 0.20 V at ss_hot. A level resistor inside the M1 replica's branch fixed the headroom but took the replica's PMOS copies short of Vsd, so M1 lost 6% of its current at ss_hot. M3 is now biased from a branch of its own.
+
+Negative numbers in compose
+   ngspice's compose read two neighbouring negative numbers as one subtraction ("-0.001 -0.001" became -0.002), in the first cut of the start-up testbench. Every value is now put in parentheses.
+
+The port order of se2gmm
+   scikit-rf pairs neighbouring single-ended ports into one mixed-mode port, not the first with the third, so a first reading of a pad pair gave Sdd21 of zero. rf.mixed_mode reorders the testbench's ports (rf_inp, rf_outp, rf_inn, rf_outn) before the conversion, and the pad tests fail on any other order.
+
+Input P1dB at the first bias point
+   The first bias point left 0.24 dB to the specification's -22 dBm at ss_cold, as above, and one replica unit was moved from stage 1 to the gain stages.
+
 Planted faults
 --------------
 
-Five slips are planted in copies of the project by signoff's fault check. The start-up device's gate tied to vss instead of kick (tests/faults/startup_gate.patch) is applied to the schematic and to the layout script alike, so the drawn core still matches and the startup row must catch it. With the core drawn, a slip in the schematic alone no longer reaches any testbench of the whole LNA, which simulates the extracted layout. The via1 array under the third degeneration unit of M2 left out of the layout script (tests/faults/degeneration_contact.patch) must fail LVS in signoff/lna_core.toml. In a copy, the first gave 0.005 mA at tt and ss_cold against the startup row's 2.75 mA, and the second gave 11 res_high_po in the layout against 10 in the schematic.
+Five slips of the single-ended IP and one of the differential variant are planted in copies of the project by signoff's fault check. The start-up device's gate tied to vss instead of kick (tests/faults/startup_gate.patch) is applied to the schematic and to the layout script alike, so the drawn core still matches and the startup row must catch it. With the core drawn, a slip in the schematic alone no longer reaches any testbench of the whole LNA, which simulates the extracted layout. The via1 array under the third degeneration unit of M2 left out of the layout script (tests/faults/degeneration_contact.patch) must fail LVS in signoff/lna_core.toml. In a copy, the first gave 0.005 mA at tt and ss_cold against the startup row's 2.75 mA, and the second gave 11 res_high_po in the layout against 10 in the schematic.
 
 The power-down circuit has its own slip. The gate of the switch that holds kick low is wired to en instead of enb (tests/faults/kick_gate.patch), in the schematic and the layout alike. The switch then holds kick low while the amplifier is on, so the start-up circuit cannot restart the reference when enable rises. In a copy the drawn core stayed clean in DRC and LVS, and in the fault check of ``signoff run signoff/lna.toml`` the wake row read 100% at every corner against its 10%.
 
 The fourth slip moved a figure of the model in the second release. Every supply decoupling MIM drawn 8 um wide instead of 80 um (tests/faults/decoupling_width.patch) leaves 5 pF of the 51 pF. While both coils hung on vdd, that let the supply couple the interstage and output networks, which meet only at their ports in the model, and the fault check read model_s21 at 1.38 to 2.89 dB over the five corners against its 1 dB. With the coil feeds of the third release the coils no longer share vdd at RF, and with this fault the model's S21 error reads 0.13 to 0.29 dB over the five corners (model testbench, extracted core, on a copy). The fault is kept, and stands on signoff/pending as a listed miss.
+
+The differential variant has a slip of its own. Its common-mode coil is entered as 2p instead of 2n (tests/faults/common_coil.patch), a unit slip that returns both Ls to vss almost directly, as a plain split would. On a copy the rf testbench of the variant read a common-mode K of -0.93 at ff_cold and -0.08 to -0.93 over the five corners, and the fault check of ``signoff run signoff/lna_diff.toml`` must find the row cm_k missed.
 
 The fifth slip moves a figure of the model in the third release. The interstage coil is fed from the output coil's supply node instead of its own (tests/faults/shared_feed.patch), so both coils return their RF current through one bypass, and the output current reaches d1 by a loop through the gain stage that no block deck of the model holds. On a copy the model testbench read model_s22 at 0.035 to 0.037 over the five corners against its 0.03. Two other slips in the coil feeds were tried on a copy and not kept, because neither parts the model by enough for a row: the bypass MIMs drawn 7 um wide instead of 70 um moved model_s21 by 0.10 dB at tt, and the bypass MIMs returned to vdd instead of vss gave a vector difference of S22 of 0.029 at tt. The slip that the plan named first, the gain stage's replica at 1 to 10 instead of 1 to 20, was tried on the schematic core of the first release and not kept: it moved the model's input P1dB at ss_cold from -15.2 to -17.5 dBm, because the replica also sets M3's gate and so M1's headroom, which still meets the ip1db row (model testbench with --schematic, scratch copy of bias_dist).
 
 What was not run
 ----------------
 
-The model's input P1dB was compared with the power sweep at tt, ss_cold, ss_hot and ff_cold, the corners that ``make sweep`` runs, and not at ff_hot. Resistance was not extracted, so the wiring of the drawn core adds no resistance in any figure here, and the gate resistances are the hand values above. The layout's antenna and density rules were not run, since signoff leaves them out for this cell. The noise breakdown per device is from the schematic core only. The wake-up was read only at 5 us after the edge in the committed testbench, so the time at which each stage current comes within 10% is not given. The enable threshold over 20 seeds was run at tt only. The rf testbench over 20 seeds was run at ss_hot and ff_cold once outside CI, and the crossings once, as recorded above.
+The model's input P1dB was compared with the power sweep at tt, ss_cold, ss_hot and ff_cold, the corners that ``make sweep`` runs, and not at ff_hot. Resistance was not extracted, so the wiring of the drawn core adds no resistance in any figure here, and the gate resistances are the hand values above. The layout's antenna and density rules were not run, since signoff leaves them out for this cell. The noise breakdown per device is from the schematic core only. The wake-up was read only at 5 us after the edge in the committed testbench, so the time at which each stage current comes within 10% is not given. The enable threshold over 20 seeds was run at tt only. The rf testbench over 20 seeds was run at ss_hot and ff_cold once outside CI, and the crossings once, as recorded above. The differential variant has no drawn core and no model, so none of its figures is from an extracted layout, and its ip1db and model_s21 rows stand on signoff/pending. Its power sweep was not run at ff_hot, its noise was not broken down by device, and its testbenches were run with 0.5 nH in the vss return only.

@@ -127,7 +127,7 @@ The third review read the landed circuit's netlists and the S-parameters of ever
 Fourth review
 -------------
 
-The fourth review read the second-release plan against the specification and the figures of the landed design, for faults in ordinary operation, at the limits, at changes of mode and against the budgets. Its first draft gave the single-ended IP a low-power pin and the differential variant a nominal mode of 22 mA. Cases 18, 19 and 21 belong to the differential variant, which is not built yet, so they are not covered yet.
+The fourth review read the second-release plan against the specification and the figures of the landed design, for faults in ordinary operation, at the limits, at changes of mode and against the budgets. Its first draft gave the single-ended IP a low-power pin and the differential variant a nominal mode of 22 mA. Cases 18, 19 and 21 belong to the differential variant, and are covered by its configuration, signoff/lna_diff.toml, whose core is still schematic.
 
 .. list-table::
    :header-rows: 1
@@ -147,12 +147,12 @@ The fourth review read the second-release plan against the specification and the
      - Common-mode stability of the differential variant. With both halves on one vss the common-mode half sees twice the pin's inductance, 1 nH for a 0.5 nH pin, with the full single-ended gain in the loop, so the common-mode two-port oscillates at ff_cold.
      - high
      - The two Ls meet at a node that returns to vss through Rcm or a tail device, which the differential current does not cross. Rcm is sized for common-mode K above 1 with 0.5 nH at ff_cold, and its DC drop is checked for headroom at ss_cold and 1.62 V.
-     - Not covered yet, because the differential variant is not built. It will be the common-mode K row of the variant at every corner, run first at ff_cold on the schematic core.
+     - The variant's rows cm_k and cm_delta (rf testbench, common-mode two-port from 0.1 to 20 GHz with 0.5 nH in the vss return) at every corner in CI. Run first at ff_cold, the plain split gave a common-mode K of -0.98. A resistor needed about 60 ohm, whose drop left M1 in triode, so the common mode returns through a 2 nH coil, and K is at least 1.023. The planted fault common_coil, which enters that coil as 2 pH, must fail cm_k.
    * - 19
      - Supply current of the differential variant. Two halves at the single-ended currents draw 2 x (3.4 + 4.2) + 0.8 = 16 mA at tt, and a 22 mA row would double the specification's 11 mA.
      - high
      - The variant is held to 11 mA at tt. Its halves run at a low-power bias point (gain stage near 1.5 to 2 mA, interstage load near 100 ohm), which the 3 dB of input P1dB gained by splitting the input power allows.
-     - Not covered yet, because the differential variant is not built. It will be the variant's supply current row at tt and its power sweep.
+     - The locked idd row of the variant at tt in CI (10.43 mA), and its power sweep (``make sweep_diff``, outside CI, recorded in the design notes). The halves run stage 1 at 3.0 mA and the gain stage at 1.9 mA at tt, with an interstage load of 118 ohm.
    * - 20
      - A low-power point of the single-ended IP. NF at ss_hot reaches 4.5 dB at a gain-stage current of 1.84 to 2.0 mA, where the supply is 6.25 to 6.35 mA and the input P1dB at ss_cold falls to about -21.5 to -22 dBm. No low-power point near 6 mA meets every limit.
      - high
@@ -162,7 +162,7 @@ The fourth review read the second-release plan against the specification and the
      - NF of the differential variant in ngspice. With the two inputs driven by plus and minus one volt, F - 1 reads four times too small, so a pair of 6.02 dB pads would print 2.43 dB.
      - medium
      - The input source is the differential EMF, split by noiseless sources of plus and minus one half behind noiseless 50 ohm resistors, and NF is referred to a 100 ohm source at 290 K.
-     - Not covered yet, because the differential variant is not built. It will be a known-answer test of the differential NF on a pair of matched pads with a loss of exactly 4 (6.02 dB).
+     - The known-answer tests of the differential NF in tests/test_rf_diff.py. A pair of matched pads with a loss of exactly 4 reads 6.02 dB at 290 K, the same pads driven by plus and minus one read 2.43 dB, and the variant's rf testbench draws its source as the first.
 
 Fifth review
 ------------
