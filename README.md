@@ -1,6 +1,6 @@
 # ocarina-lna
 
-ocarina-lna is a 2.4 GHz low-noise amplifier for the receive path of a SKY130 ISM-band radio. It is hard IP: a two-stage single-ended cascode with lumped matching and its own constant-gm bias, designed at transistor level in ngspice on the sky130A PDK, with its core drawn by a gdstk script. Its input device is sized by noise-matched sizing from the project's own gm/ID and noise tables, and source degeneration then brings the input resistance to 50 ohm. The coils are lumped models with a Q of 10 at 2.44 GHz and sit outside the core, as do the matching and decoupling MIM capacitors. Each drain coil is fed from vdd through a bypassed supply node of its own, so the stages do not couple through vdd.
+ocarina-lna is a 2.4 GHz low-noise amplifier for the receive path of a SKY130 ISM-band radio. It is hard IP: a two-stage single-ended cascode with lumped matching and its own constant-gm bias, designed at transistor level in ngspice on the sky130A PDK, with its core drawn by a gdstk script. Its input device is sized by noise-matched sizing from the project's own gm/ID and noise tables, and source degeneration then brings the input resistance to 50 ohm. The coils are lumped models with a Q of 10 at 2.44 GHz and sit outside the core, as do the matching and decoupling MIM capacitors. Each drain coil is fed from vdd through a bypassed supply node of its own, so the stages do not couple through vdd. A differential variant, lna_diff, is built from the same blocks (see below).
 
 ```
  rf_in ─ Lg ─ Cdc ─ Rg1 ─── g1 ┌──────────── lna_core ─────────────┐
@@ -74,6 +74,45 @@ Ls returns through vss_in, so the input loop closes on the board without crossin
 
 A weak pull-up (about 0.5 uA) holds an unconnected enable pin high, so you can leave the pin open if you do not need power-down. Drive it low from a 1.8 V CMOS output to power the amplifier down. The pin reads every level up to 0.35 vdd as low and every level from 0.5 vdd as high. Its threshold lies between 0.377 and 0.470 vdd over the five corners, rising and falling, at least 43 mV inside that window (threshold testbench, extracted core), so enable held at vdd/2 reads as on.
 
+## Differential variant
+
+lna_diff is the same amplifier as two halves driven in antiphase, for better immunity to coupling through the package. Only common-mode current flows in vss, so it tolerates 0.5 nH in the vss return. Each half reuses the single-ended stages and input network, and the halves share the bias reference, the enable buffer and the replicas. Both Ls return to vss through a 2 nH common-mode coil (Lcm), which the differential current never crosses and which keeps the common mode stable. The halves run at a low-power point (3.0 mA in each input stage and 1.9 mA in each gain stage at tt) so that the variant meets the same 11 mA. Its core is not drawn yet.
+
+```
+ rf_inp ─ Lg ─ Cdc ─ Rg1 ─ g1p ┌──────── lna_diff_core ────────┐ d1p ─ interstage ─ Rg2 ─ g2p   d2p ─ output ─ rf_outp
+ rf_inn ─ Lg ─ Cdc ─ Rg1 ─ g1n │ input_cascode x2              │ d1n ─ interstage ─ Rg2 ─ g2n   d2n ─ output ─ rf_outn
+               s1p ─ Ls ─┐     │ gain_cascode x2               │
+               s1n ─ Ls ─┴─ Lcm ─ vss  bias_ref, power_down    │ ◄── enable
+                               │ bias_dist_diff                │
+                               └───────────────────────────────┘
+```
+
+| port | direction | description |
+|---|---|---|
+| rf_inp, rf_inn | input | 100 ohm differential RF input, DC-blocked inside |
+| rf_outp, rf_outn | output | 100 ohm differential RF output, DC-blocked inside |
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | substrate, bias, both halves and Lcm, at most 0.5 nH to the RF ground of the board |
+| enable | input | as in the single-ended IP |
+
+Every figure below is from the schematic core with estimated wire loads, printed by `signoff sim signoff/lna_diff.toml rf tone startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, except the input P1dB, which is from the transistor power sweep `make sweep_diff`. Every testbench of the variant places 0.5 nH and 0.05 ohm in the vss return. The S-parameters are mixed-mode, referred to 100 ohm differential and 25 ohm common mode, and NF is referred to a 100 ohm differential source at 290 K.
+
+| figure | tt | worst corner | specification |
+|---|---|---|---|
+| Sdd21 at 2.44 GHz (rf) | 15.17 dB | 14.39 dB at ss_cold, 15.81 dB at ff_cold | 12 to 18 dB |
+| NF at 2.44 GHz (rf) | 2.74 dB | 3.28 dB at ss_hot | at most 4.5 dB |
+| Sdd11, 2.40 to 2.48 GHz (rf) | -10.49 dB | -10.10 dB at ss_cold | at most -7 dB |
+| Sdd12, 2.40 to 2.48 GHz (rf) | -102.0 dB | -98.3 dB at ff_hot | at most -30 dB |
+| Sdd22, 2.40 to 2.48 GHz (rf) | -16.75 dB | -11.01 dB at ss_hot | at most -10 dB (stretch) |
+| K of the differential mode, 0.1 to 20 GHz (rf) | 8225 | 4952 at ff_hot | above 1 |
+| K of the common mode, 0.1 to 20 GHz (rf) | 1.023 | 1.023 at ss_hot | above 1 (project row) |
+| transducer gain of a -30 dBm tone (tone) | 15.09 dB | 14.25 dB at ss_cold | 12 to 18 dB |
+| supply current (startup) | 10.43 mA | | at most 11 mA, at tt |
+| start-up current, lower of two ramps (startup) | 10.42 mA | 7.22 mA at ss_cold | at least 2.75 mA |
+| input P1dB at 2.44 GHz (`make sweep_diff`) | -18.4 dBm | -20.7 dBm at ss_cold | at least -22 dBm, from a model that the variant does not have yet |
+
+The datasheet gives the variant's power-down, threshold and mode-conversion figures, and the design notes its bias, its common-mode return, its crossings and its seeds. signoff/lna_diff.toml includes the same locked limits as signoff/lna.toml, so every row of the specification judges the variant under the same name. It ends in SIGNOFF OPEN while the variant has no model (its ip1db and model_s21 rows are on signoff/pending).
+
 ## Using it
 
 You need the machine's ngspice, Magic, netgen, KLayout and the sky130A PDK under `PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off tool. `make` and `make test` install the Python packages that the project imports (NumPy, scikit-rf, gdstk, pytest and matplotlib) from requirements.txt, at the pinned versions listed there. `make picture` also needs the klayout Python module ($PYTHON_EXE has it). The design is signed off only where the last line of `signoff run` reads SIGNOFF PASS. Until then it ends in SIGNOFF OPEN, with every open item on signoff/pending.
@@ -84,17 +123,17 @@ make layout # the drawn core, into build/layout
 make test   # the layout, the unit tests, then signoff run on every configuration in signoff/
 ```
 
-Other targets: `make views` writes a Touchstone file of the model with its noise parameters at each corner to build/views, and `make datasheet` runs every testbench at the corners of its rows and the integration cases, then redraws the datasheet's tables and plots in doc/ (run `make sweep` first, because the compression plot reads it). `make tables` writes the gm/ID, fT and noise-parameter tables of nfet_01v8 to build/tables, and `make sweep` runs the transistor-level power sweeps of the LNA, of the input stage and of the gain stage at tt, ss_cold, ss_hot and ff_cold. The block testbenches are in benches/blocks.toml, for `signoff sim benches/blocks.toml BENCH --corner CORNER`, and benches/crossings.toml adds three crossings of the ranges to the same testbenches.
+Other targets: `make views` writes a Touchstone file of the model with its noise parameters at each corner to build/views, and `make datasheet` runs every testbench at the corners of its rows and the integration cases, then redraws the datasheet's tables and plots in doc/ (run `make sweep` first, because the compression plot reads it). `make tables` writes the gm/ID, fT and noise-parameter tables of nfet_01v8 to build/tables, and `make sweep` runs the transistor-level power sweeps of the LNA, of the input stage and of the gain stage at tt, ss_cold, ss_hot and ff_cold. `make sweep_diff` runs the power sweep of the differential variant at the same corners, and benches/diff/crossings.toml holds the variant's crossings. The block testbenches are in benches/blocks.toml, for `signoff sim benches/blocks.toml BENCH --corner CORNER`, and benches/crossings.toml adds three crossings of the ranges to the same testbenches.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| ip/ | one SPICE subcircuit a block, and the top level lna.spice |
+| ip/ | one SPICE subcircuit a block, and the top levels lna.spice and lna_diff.spice |
 | layout/ | the gdstk scripts of the core and its three cells, and the PDK's devices they use |
-| benches/ | ngspice testbenches and the scripts that reduce their output; benches/model holds the model's block decks |
-| ocarina/ | the RF measurement code (S-parameters, K, Delta, NF, tone amplitude) and the scikit-rf model |
+| benches/ | ngspice testbenches and the scripts that reduce their output; benches/model holds the model's block decks and benches/diff the differential variant's testbenches |
+| ocarina/ | the RF measurement code (S-parameters, mixed-mode conversion, K, Delta, NF, tone amplitude) and the scikit-rf model |
 | scripts/ | sizing tables, power sweep, the results table, the layout picture, the integration cases and the datasheet's tables and plots |
-| signoff/ | the sign-off configurations of the LNA and of its core, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the LNA, of its core and of the differential variant, the locked limits and the pending list |
 | tests/ | unit tests, their cases, and the planted faults |
 | doc/ | the datasheet with its generated tables and plots, design notes, the design review and the picture of the core |
