@@ -26,7 +26,11 @@ def compression_point(power, gain):
     raise rf.OutputError(f"no 1 dB compression up to {power[-1]} dBm")
 
 
-def gains(time, signal, scale):
+# peak EMF of 1 mW available from 50 ohm
+EMF_PEAK_1MW = math.sqrt(8 * 50 * 1e-3)
+
+
+def gains(time, signal, scale, start_dbm=START_DBM, emf_peak_1mw=EMF_PEAK_1MW):
     """Gain of each level in dB, the fundamental at a node times scale over the source's peak EMF."""
     period = 1 / FREQUENCY
     if time[-1] < LEVELS * CYCLES * period * (1 - 1e-6):
@@ -35,8 +39,10 @@ def gains(time, signal, scale):
     for level in range(LEVELS):
         end = (level + 1) * CYCLES * period
         inside = time <= end * (1 + 1e-9)
-        source_peak = 0.63246 * 10 ** ((START_DBM + level) / 20)
+        source_peak = emf_peak_1mw * 10 ** ((start_dbm + level) / 20)
         amplitude = rf.tone_amplitude(time[inside], signal[inside], FREQUENCY, WINDOW)
+        if not amplitude > 0:
+            raise rf.OutputError(f"no tone at the output at {start_dbm + level} dBm")
         result.append(20 * math.log10(scale * amplitude / source_peak))
     return np.array(result)
 

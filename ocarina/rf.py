@@ -63,35 +63,29 @@ def read_wrdata(path, names):
     return scale, vectors
 
 
-def read_sparameters(path, start, stop, points):
-    """Read S_1_1 .. S_2_2 of an sp sweep and check that the sweep is whole."""
-    names = ["S_1_1", "S_2_1", "S_1_2", "S_2_2"]
+def read_ports(path, ports, start, stop, points):
+    """Read S_1_1 .. S_N_N of an sp sweep of N ports and check that the sweep is whole."""
+    names = [f"S_{row}_{column}" for row in range(1, ports + 1) for column in range(1, ports + 1)]
     frequency, vectors = read_wrdata(path, names)
     if len(frequency) != points:
         raise OutputError(f"{path}: {len(frequency)} frequencies where the sweep has {points}")
     if not (math.isclose(frequency[0], start, rel_tol=1e-6) and math.isclose(frequency[-1], stop, rel_tol=1e-6)):
         raise OutputError(f"{path}: sweep runs from {frequency[0]:g} to {frequency[-1]:g} Hz, not {start:g} to {stop:g} Hz")
-    s = np.empty((len(frequency), 2, 2), dtype=complex)
-    s[:, 0, 0] = vectors["S_1_1"]
-    s[:, 1, 0] = vectors["S_2_1"]
-    s[:, 0, 1] = vectors["S_1_2"]
-    s[:, 1, 1] = vectors["S_2_2"]
+    s = np.empty((len(frequency), ports, ports), dtype=complex)
+    for row in range(ports):
+        for column in range(ports):
+            s[:, row, column] = vectors[f"S_{row + 1}_{column + 1}"]
     return frequency, s
+
+
+def read_sparameters(path, start, stop, points):
+    """Read S_1_1 .. S_2_2 of a two-port sp sweep and check that the sweep is whole."""
+    return read_ports(path, 2, start, stop, points)
 
 
 def read_four_port(path, start, stop, points):
     """Read S_1_1 .. S_4_4 of a four-port sp sweep and check that the sweep is whole."""
-    names = [f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5)]
-    frequency, vectors = read_wrdata(path, names)
-    if len(frequency) != points:
-        raise OutputError(f"{path}: {len(frequency)} frequencies where the sweep has {points}")
-    if not (math.isclose(frequency[0], start, rel_tol=1e-6) and math.isclose(frequency[-1], stop, rel_tol=1e-6)):
-        raise OutputError(f"{path}: sweep runs from {frequency[0]:g} to {frequency[-1]:g} Hz, not {start:g} to {stop:g} Hz")
-    s = np.empty((len(frequency), 4, 4), dtype=complex)
-    for row in range(4):
-        for column in range(4):
-            s[:, row, column] = vectors[f"S_{row + 1}_{column + 1}"]
-    return frequency, s
+    return read_ports(path, 4, start, stop, points)
 
 
 def mixed_mode(frequency, s):

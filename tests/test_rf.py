@@ -1,8 +1,6 @@
 """RF code tests"""
 
 import math
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,25 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests"))
 from ocarina import rf  # noqa: E402
-from reduction import figures, run_post  # noqa: E402
+from reduction import figures, run_post, simulate  # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
 START, STOP, POINTS = 0.1e9, 20e9, 1991
 
-
-def simulate(case, folder, **values):
-    """Fill in a test deck, run ngspice on it in folder and return the folder."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    deck = (CASES / case).read_text()
-    for name, value in values.items():
-        deck = deck.replace("{" + name + "}", str(value))
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    print(f"running ngspice on {case} {values}")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder
 
 
 # pad at both ends of the temperature range and at room temperature

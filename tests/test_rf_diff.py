@@ -1,8 +1,6 @@
 """Differential RF code tests"""
 
 import math
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,9 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests"))
 from ocarina import rf  # noqa: E402
-from reduction import figures, run_post  # noqa: E402
+from reduction import figures, run_post, simulate  # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
 START, STOP, POINTS = 0.1e9, 20e9, 1991
 CENTRE = 2.44e9
 
@@ -29,21 +26,6 @@ REVERSED = {"rf_inp": "a2", "rf_outp": "a1", "rf_inn": "b2", "rf_outn": "b1"}
 CROSSED = {"rf_inp": "b1", "rf_outp": "b2", "rf_inn": "a1", "rf_outn": "a2"}
 OUTPUT_CROSSED = {"rf_inp": "a1", "rf_outp": "b2", "rf_inn": "b1", "rf_outn": "a2"}
 
-
-def simulate(case, folder, **values):
-    """Fill in a test deck, run ngspice on it in folder and return the folder."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    deck = (CASES / case).read_text()
-    for name, value in values.items():
-        deck = deck.replace("{" + name + "}", str(value))
-    assert "{" not in deck, f"{case}: a value is not filled in"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    print(f"running ngspice on {case} {values}")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder
 
 
 def pad_pair(folder, upper=PAD_6DB, lower=PAD_6DB, pins=STRAIGHT, celsius=27, half=0.5, driven=True):
