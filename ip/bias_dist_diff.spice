@@ -57,7 +57,7 @@ xrfeed2n filt2 g2n vss sky130_fd_pr__res_high_po w=0.35 l=12
 * vc1 is then M3's Vgs plus the level, which scales with the reference current as M1's current does
 * the level is not taken from the M1 replica's own copies, which would then lose their Vsd and current at ss_hot
 xmplev lev1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* 1 finger of 1.5 um, near M3's 17 uA/um, its source near M3's source voltage for the same body effect
+* 1 finger of 1.5 um, near M3's 15 uA/um, its source near M3's source voltage for the same body effect
 xmlev1 lev1 lev1 base1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * level of 20 kohm, 0.46 V at tt, which holds M1's Vds at 0.36 V at ss_cold and 0.62 V at ff_hot
 * its copy runs short of Vsd at ss_hot and gives 21 uA there, which trims the level where M1 has Vds to spare
