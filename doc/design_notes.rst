@@ -1281,7 +1281,7 @@ From ``signoff sim signoff/lna_diff.toml rf tone startup powerdown threshold --c
      - 15.35
      - 15.00
 
-Sdd12 is near -100 dB and the differential-mode K is in the thousands, because the two halves are exactly alike in these runs and the return's coupling is common mode only. The same run over 20 seeds at each corner gave Sdd21 from 13.85 dB (ss_cold) to 16.33 dB (ff_cold), NF at most 3.41 dB (ss_hot), and the common mode's share of the differential output at least 45.7 dB under Sdd21 (ss_cold), against the project's 30 dB. Over the seeds the common-mode K moved by less than 0.001. The power-down rows hold at every corner as in the single-ended IP: 0.55 uA off at tt (1.09 uA at ff_hot), 0.66 uA with enable at 0.35 vdd (1.56 uA at ff_hot), and all four stage currents within 1.3% of their operating point 5 us after enable rises. The enable threshold leaves at least 44.2 mV to 0.35 vdd (ss_cold) and 60.5 mV to 0.5 vdd (ff_hot), and over 20 seeds at tt at least 120.2 and 137.0 mV.
+Sdd12 is near -100 dB and the differential-mode K is in the thousands, because the two halves are exactly alike in these runs and the return's coupling is common mode only. The same run over 20 seeds at each corner gave Sdd21 from 13.85 dB (ss_cold) to 16.33 dB (ff_cold), 14.31 to 15.22 dB at ss_hot and 15.44 to 16.33 dB at ff_cold, so at least 1.67 dB remains to each limit. NF was at most 3.41 dB (ss_hot) over the seeds, and the common mode's share of the differential output at least 45.7 dB under Sdd21 (ss_cold), against the project's 30 dB. Over the seeds the common-mode K moved by less than 0.001. The power-down rows hold at every corner as in the single-ended IP: 0.55 uA off at tt (1.09 uA at ff_hot), 0.66 uA with enable at 0.35 vdd (1.56 uA at ff_hot), and all four stage currents within 1.3% of their operating point 5 us after enable rises. The enable threshold leaves at least 44.2 mV to 0.35 vdd (ss_cold) and 60.5 mV to 0.5 vdd (ff_hot), and over 20 seeds at tt at least 120.2 and 137.0 mV.
 
 Compression of the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
