@@ -28,11 +28,18 @@ OUTPUT_CROSSED = {"rf_inp": "a1", "rf_outp": "b2", "rf_inn": "b1", "rf_outn": "a
 
 
 
-def pad_pair(folder, upper=PAD_6DB, lower=PAD_6DB, pins=STRAIGHT, celsius=27, half=0.5, driven=True):
-    """Run the pad pair deck with a pad on each half and read its mixed-mode two-ports."""
+def pad_pair(folder, upper=PAD_6DB, lower=PAD_6DB, pins=STRAIGHT, celsius=27, half=0.5, driven=True,
+             winding=None):
+    """Run the pad pair deck with a pad on each half and read its mixed-mode two-ports.
+
+    winding gives the upper and lower pads of the deck's second sweep, by default the same pads.
+    """
     returns = {"return_p": "drive_p", "return_n": "drive_n"} if driven else {"return_p": 0, "return_n": 0}
+    winding_upper, winding_lower = winding or (upper, lower)
     simulate("pad_pair.sp", folder, temperature=celsius, half=half,
              series_a=upper["series"], shunt_a=upper["shunt"], series_b=lower["series"], shunt_b=lower["shunt"],
+             winding_series_a=winding_upper["series"], winding_shunt_a=winding_upper["shunt"],
+             winding_series_b=winding_lower["series"], winding_shunt_b=winding_lower["shunt"],
              **pins, **returns)
     frequency, s = rf.read_four_port(folder / "sparameters.txt", START, STOP, POINTS)
     return frequency, rf.mixed_mode(frequency, s)
@@ -176,7 +183,8 @@ def test_post_on_identical_pads(tmp_path):
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
     assert list(printed) == ["s21_db", "s11_db", "s12_db", "s22_db", "k_min", "delta_max", "k_wide_min",
-                             "delta_wide_max", "cm_k_min", "cm_delta_max", "conversion_db", "scc21_db", "nf_db"]
+                             "delta_wide_max", "nf_db", "cm_k_min", "cm_delta_max", "scc21_db", "conversion_db",
+                             "balance_db", "winding_s21_db"]
     assert printed["s21_db"] == pytest.approx(-6.0206, abs=0.002)
     assert printed["s12_db"] == pytest.approx(-6.0206, abs=0.002)
     assert printed["s11_db"] < -80
@@ -188,7 +196,9 @@ def test_post_on_identical_pads(tmp_path):
     assert printed["cm_k_min"] == pytest.approx(2.125, abs=1e-3)
     assert printed["cm_delta_max"] == pytest.approx(0.25, abs=1e-3)
     assert printed["conversion_db"] == 200.0
+    assert printed["balance_db"] == 200.0
     assert printed["scc21_db"] == pytest.approx(-6.0206, abs=0.002)
+    assert printed["winding_s21_db"] == pytest.approx(-6.0206, abs=0.002)
     assert printed["nf_db"] == pytest.approx(6.02, abs=0.005)
 
 
@@ -203,6 +213,7 @@ def test_post_on_unequal_pads(tmp_path):
     assert printed["s21_db"] == pytest.approx(rf.db(through), abs=0.002)
     assert printed["conversion_db"] == pytest.approx(rf.db(through / conversion), abs=0.01)
     assert printed["conversion_db"] == pytest.approx(15.31, abs=0.01)
+    assert printed["balance_db"] == pytest.approx(15.31, abs=0.01)
 
     # each pad puts k T (1 - S21^2) into its 50 ohm load, and the EMF reaches the loads as (S21p + S21n) / 4
     gain = (PAD_6DB["s21"] + PAD_3DB["s21"]) / 4
@@ -210,6 +221,53 @@ def test_post_on_unequal_pads(tmp_path):
     expected = 10 * math.log10(1 + output_noise / gain**2 / (4 * 100))
     assert expected == pytest.approx(4.339, abs=0.001)
     assert printed["nf_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_common_mode_from_winding_sweep(tmp_path):
+    print("checking that the common-mode, conversion and balance figures come from the second sweep alone")
+    pad_pair(tmp_path, PAD_6DB, PAD_6DB, celsius=16.85, winding=(PAD_3DB, PAD_6DB))
+    result = run_post("diff/rf_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    through = (PAD_3DB["s21"] + PAD_6DB["s21"]) / 2
+    conversion = (PAD_3DB["s21"] - PAD_6DB["s21"]) / 2
+
+    # identical pads in the first sweep, a 3 dB pad on p in the second
+    assert printed["s21_db"] == pytest.approx(-6.0206, abs=0.002)
+    assert printed["nf_db"] == pytest.approx(6.02, abs=0.005)
+    assert printed["winding_s21_db"] == pytest.approx(rf.db(through), abs=0.002)
+    assert printed["scc21_db"] == pytest.approx(rf.db(through), abs=0.002)
+    assert printed["conversion_db"] == pytest.approx(15.31, abs=0.01)
+    assert printed["balance_db"] == pytest.approx(rf.db(through / conversion), abs=0.01)
+
+
+def test_balance_and_conversion_apart(tmp_path):
+    print("checking Sdd21 over Scd21 and over Sdc21 on an amplifier whose four mixed-mode gains all differ")
+    simulate("balance_pair.sp", tmp_path)
+    frequency, s = rf.read_four_port(tmp_path / "sparameters.txt", START, STOP, POINTS)
+    sdd, scc, sdc, scd = rf.mixed_mode(frequency, s)
+    assert np.allclose(sdd[:, 1, 0], 1, atol=1e-3)
+    assert np.allclose(scd[:, 1, 0], 0.1, atol=1e-3)
+    assert np.allclose(sdc[:, 1, 0], 0.01, atol=1e-3)
+    assert np.allclose(scc[:, 1, 0], 0.2, atol=1e-3)
+
+    result = run_post("diff/rf_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["balance_db"] == pytest.approx(20.0, abs=0.02)
+    assert printed["conversion_db"] == pytest.approx(40.0, abs=0.2)
+    assert printed["scc21_db"] == pytest.approx(-13.98, abs=0.01)
+    assert printed["winding_s21_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_missing_winding_sweep_fails(tmp_path):
+    print("checking that a folder without the second sweep stops the reduction")
+    pad_pair(tmp_path)
+    (tmp_path / "sparameters_winding.txt").unlink()
+    result = run_post("diff/rf_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "sparameters_winding.txt" in result.stderr
+    assert result.stdout == ""
 
 
 def test_truncated_output_fails(tmp_path):

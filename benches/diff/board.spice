@@ -5,6 +5,8 @@
 rsupply supply supply_filtered 0.5
 lsupply supply_filtered vdd 1n
 
-* package return between the IP's vss and the ports' ground, 0.5 nH, five times the single-ended allowance
+* package returns between the IP's grounds and the ports' ground, 0.5 nH each, five times the single-ended allowance
 lreturn vss vreturn 0.5n
 rreturn vreturn 0 0.05
+lreturn_in vss_in vreturn_in 0.5n
+rreturn_in vreturn_in 0 0.05

@@ -3,6 +3,9 @@ Power-down testbench of the differential LNA
 .include $ROOT/ip/lna_diff_core.spice
 .include $ROOT/ip/lna_diff.spice
 
+* coupled pairs with the differential inductance at Q = 10
+.param pair_q=1
+
 * steady supply through the chip's supply network
 vsupply supply 0 dc {vdd}
 .include $ROOT/benches/diff/board.spice
@@ -18,13 +21,14 @@ rloadn rf_outn 0 50 noisy=0
 venable drive 0 dc {vdd} pwl(0 {base * vdd} {rise} {base * vdd} {rise + 10n} {level * vdd})
 rdrive drive enable 1k
 
-xlna rf_inp rf_inn rf_outp rf_outn vdd vss enable lna_diff
+xlna rf_inp rf_inn rf_outp rf_outn vdd vss vss_in enable lna_diff
 
 .control
 set num_threads=1
 
-* stage currents, M1 of each half through its Ls and M2 through its output coil
-set branches = ( l.xlna.xinputp.xls.lcoil#branch l.xlna.xinputn.xls.lcoil#branch l.xlna.xmatchingp.xl2.lcoil#branch l.xlna.xmatchingn.xl2.lcoil#branch )
+* stage currents, M1 of each half through its Ls and M2 through its winding of the output pair
+* the n winding is wound the other way, so its branch current is negated
+set branches = ( l.xlna.xinputp.xls.lcoil#branch l.xlna.xinputn.xls.lcoil#branch l.xlna.xmatching.xl2.lwinding1#branch l.xlna.xmatching.xl2.lwinding2#branch )
 
 * operating point with enable high
 op
@@ -34,9 +38,9 @@ let value = l.xlna.xinputp.xls.lcoil#branch
 set i1p_ref = "$&value"
 let value = l.xlna.xinputn.xls.lcoil#branch
 set i1n_ref = "$&value"
-let value = l.xlna.xmatchingp.xl2.lcoil#branch
+let value = l.xlna.xmatching.xl2.lwinding1#branch
 set i2p_ref = "$&value"
-let value = l.xlna.xmatchingn.xl2.lcoil#branch
+let value = -l.xlna.xmatching.xl2.lwinding2#branch
 set i2n_ref = "$&value"
 echo "op: idd $idd_ref A, i1p $i1p_ref A, i1n $i1n_ref A, i2p $i2p_ref A, i2n $i2n_ref A"
 
@@ -51,9 +55,9 @@ let value = l.xlna.xinputp.xls.lcoil#branch[1000]
 set i1p_wake = "$&value"
 let value = l.xlna.xinputn.xls.lcoil#branch[1000]
 set i1n_wake = "$&value"
-let value = l.xlna.xmatchingp.xl2.lcoil#branch[1000]
+let value = l.xlna.xmatching.xl2.lwinding1#branch[1000]
 set i2p_wake = "$&value"
-let value = l.xlna.xmatchingn.xl2.lcoil#branch[1000]
+let value = -l.xlna.xmatching.xl2.lwinding2#branch[1000]
 set i2n_wake = "$&value"
 
 * enable from low to vdd/2, read 5 us after the edge
@@ -68,9 +72,9 @@ let value = l.xlna.xinputp.xls.lcoil#branch[1000]
 set i1p_half = "$&value"
 let value = l.xlna.xinputn.xls.lcoil#branch[1000]
 set i1n_half = "$&value"
-let value = l.xlna.xmatchingp.xl2.lcoil#branch[1000]
+let value = l.xlna.xmatching.xl2.lwinding1#branch[1000]
 set i2p_half = "$&value"
-let value = l.xlna.xmatchingn.xl2.lcoil#branch[1000]
+let value = -l.xlna.xmatching.xl2.lwinding2#branch[1000]
 set i2n_half = "$&value"
 
 * enable held at a valid low of 0.35 vdd, where the input NMOS is already above its threshold

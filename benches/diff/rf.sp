@@ -3,6 +3,9 @@ RF testbench of the differential LNA
 .include $ROOT/ip/lna_diff_core.spice
 .include $ROOT/ip/lna_diff.spice
 
+* coupled pairs with the differential inductance at Q = 10 first, then each winding at Q = 10
+.param pair_q=1
+
 * supply through the chip's supply network
 vsupply supply 0 {vdd}
 .include $ROOT/benches/diff/board.spice
@@ -19,7 +22,7 @@ vport2 rf_outp 0 dc 0 ac 0 portnum 2 z0 50
 vport3 rf_inn drive_n dc 0 ac 0 portnum 3 z0 50
 vport4 rf_outn 0 dc 0 ac 0 portnum 4 z0 50
 
-xlna rf_inp rf_inn rf_outp rf_outn vdd vss enable lna_diff
+xlna rf_inp rf_inn rf_outp rf_outn vdd vss vss_in enable lna_diff
 
 .control
 set num_threads=1
@@ -34,5 +37,11 @@ wrdata sparameters.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3
 noise v(rf_outp, rf_outn) vemf lin 81 2.0g 2.8g
 setplot noise1
 wrdata noise.txt inoise_spectrum
+
+* the same sweep with each winding at Q = 10, which damps the common mode least
+alterparam pair_q=0
+reset
+sp lin 1991 0.1g 20g
+wrdata sparameters_winding.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 .endc
 .end

@@ -3,6 +3,9 @@ Start-up testbench of the differential LNA
 .include $ROOT/ip/lna_diff_core.spice
 .include $ROOT/ip/lna_diff.spice
 
+* coupled pairs with the differential inductance at Q = 10
+.param pair_q=1
+
 * supply ramp from 0 V through the chip's supply network, then a dip to 0.6 V for 2 us at 10 us
 .param ramp=100n dip=10u low=0.6
 vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd} {dip} {vdd} {dip + 100n} {low} {dip + 2.1u} {low} {dip + 2.2u} {vdd})
@@ -14,13 +17,14 @@ rsourcen rf_inn 0 50 noisy=0
 rloadp rf_outp 0 50 noisy=0
 rloadn rf_outn 0 50 noisy=0
 
-xlna rf_inp rf_inn rf_outp rf_outn vdd vss enable lna_diff
+xlna rf_inp rf_inn rf_outp rf_outn vdd vss vss_in enable lna_diff
 
 .control
 set num_threads=1
 
-* stage currents, M1 of each half through its Ls and M2 through its output coil
-set branches = ( l.xlna.xinputp.xls.lcoil#branch l.xlna.xinputn.xls.lcoil#branch l.xlna.xmatchingp.xl2.lcoil#branch l.xlna.xmatchingn.xl2.lcoil#branch )
+* stage currents, M1 of each half through its Ls and M2 through its winding of the output pair
+* the n winding is wound the other way, so its branch current is negated
+set branches = ( l.xlna.xinputp.xls.lcoil#branch l.xlna.xinputn.xls.lcoil#branch l.xlna.xmatching.xl2.lwinding1#branch l.xlna.xmatching.xl2.lwinding2#branch )
 
 * reference currents at the operating point
 op
@@ -28,9 +32,9 @@ let value = l.xlna.xinputp.xls.lcoil#branch
 set i1p_ref = "$&value"
 let value = l.xlna.xinputn.xls.lcoil#branch
 set i1n_ref = "$&value"
-let value = l.xlna.xmatchingp.xl2.lcoil#branch
+let value = l.xlna.xmatching.xl2.lwinding1#branch
 set i2p_ref = "$&value"
-let value = l.xlna.xmatchingn.xl2.lcoil#branch
+let value = -l.xlna.xmatching.xl2.lwinding2#branch
 set i2n_ref = "$&value"
 echo "op: i1p $i1p_ref A, i1n $i1n_ref A, i2p $i2p_ref A, i2n $i2n_ref A"
 
@@ -43,9 +47,9 @@ let value = l.xlna.xinputp.xls.lcoil#branch[last]
 set i1p_dip = "$&value"
 let value = l.xlna.xinputn.xls.lcoil#branch[last]
 set i1n_dip = "$&value"
-let value = l.xlna.xmatchingp.xl2.lcoil#branch[last]
+let value = l.xlna.xmatching.xl2.lwinding1#branch[last]
 set i2p_dip = "$&value"
-let value = l.xlna.xmatchingn.xl2.lcoil#branch[last]
+let value = -l.xlna.xmatching.xl2.lwinding2#branch[last]
 set i2n_dip = "$&value"
 linearize i(vsupply) $branches
 let value = -1000 * i(vsupply)[5100]
@@ -54,9 +58,9 @@ let value = l.xlna.xinputp.xls.lcoil#branch[5100]
 set i1p_fast = "$&value"
 let value = l.xlna.xinputn.xls.lcoil#branch[5100]
 set i1n_fast = "$&value"
-let value = l.xlna.xmatchingp.xl2.lcoil#branch[5100]
+let value = l.xlna.xmatching.xl2.lwinding1#branch[5100]
 set i2p_fast = "$&value"
-let value = l.xlna.xmatchingn.xl2.lcoil#branch[5100]
+let value = -l.xlna.xmatching.xl2.lwinding2#branch[5100]
 set i2n_fast = "$&value"
 
 * slow ramp with the dip moved past the end of the run, read 5 us after the ramp
@@ -72,9 +76,9 @@ let value = l.xlna.xinputp.xls.lcoil#branch[last]
 set i1p_slow = "$&value"
 let value = l.xlna.xinputn.xls.lcoil#branch[last]
 set i1n_slow = "$&value"
-let value = l.xlna.xmatchingp.xl2.lcoil#branch[last]
+let value = l.xlna.xmatching.xl2.lwinding1#branch[last]
 set i2p_slow = "$&value"
-let value = l.xlna.xmatchingn.xl2.lcoil#branch[last]
+let value = -l.xlna.xmatching.xl2.lwinding2#branch[last]
 set i2n_slow = "$&value"
 
 * gather the four stage currents of each run, each in parentheses so that a sign is not read as a subtraction

@@ -3,6 +3,9 @@ Enable threshold testbench of the differential LNA
 .include $ROOT/ip/lna_diff_core.spice
 .include $ROOT/ip/lna_diff.spice
 
+* coupled pairs with the differential inductance at Q = 10
+.param pair_q=1
+
 * steady supply through the chip's supply network
 vsupply supply 0 dc {vdd}
 .include $ROOT/benches/diff/board.spice
@@ -21,7 +24,7 @@ venable drive 0 dc {vdd} pwl(0 {low * vdd} {hold} {low * vdd} {hold + ramp} {hig
 + {2 * hold + ramp} {high * vdd} {2 * hold + 2 * ramp} {low * vdd} {3 * hold + 2 * ramp} {low * vdd})
 rdrive drive enable 1k
 
-xlna rf_inp rf_inn rf_outp rf_outn vdd vss enable lna_diff
+xlna rf_inp rf_inn rf_outp rf_outn vdd vss vss_in enable lna_diff
 
 .control
 set num_threads=1
@@ -30,7 +33,7 @@ set num_threads=1
 * the p half stands for both, because the halves share every bias line
 op
 let i1_op = l.xlna.xinputp.xls.lcoil#branch
-let i2_op = l.xlna.xmatchingp.xl2.lcoil#branch
+let i2_op = l.xlna.xmatching.xl2.lwinding1#branch
 let i1_op = i1_op / 2
 let i2_op = i2_op / 2
 set i1_half = "$&i1_op"
@@ -38,7 +41,7 @@ set i2_half = "$&i2_op"
 echo "op: half currents i1 $i1_half A, i2 $i2_half A"
 
 * ramp enable up and down, and split the run in the middle of the top hold, at 8.03 ms
-save v(supply) v(enable) l.xlna.xinputp.xls.lcoil#branch l.xlna.xmatchingp.xl2.lcoil#branch
+save v(supply) v(enable) l.xlna.xinputp.xls.lcoil#branch l.xlna.xmatching.xl2.lwinding1#branch
 tran 1.6u 16.06m
 
 * pin voltage at the last crossing of half the operating current by each stage, each way
@@ -48,9 +51,9 @@ let rise2 = -1
 let fall1 = -1
 let fall2 = -1
 meas tran rise1 find v(enable) when l.xlna.xinputp.xls.lcoil#branch=$i1_half cross=last to=8.03m
-meas tran rise2 find v(enable) when l.xlna.xmatchingp.xl2.lcoil#branch=$i2_half cross=last to=8.03m
+meas tran rise2 find v(enable) when l.xlna.xmatching.xl2.lwinding1#branch=$i2_half cross=last to=8.03m
 meas tran fall1 find v(enable) when l.xlna.xinputp.xls.lcoil#branch=$i1_half cross=last from=8.03m
-meas tran fall2 find v(enable) when l.xlna.xmatchingp.xl2.lcoil#branch=$i2_half cross=last from=8.03m
+meas tran fall2 find v(enable) when l.xlna.xmatching.xl2.lwinding1#branch=$i2_half cross=last from=8.03m
 
 * the later stage each way, and the lowest and highest of all four crossings
 let rise = rise1

@@ -3,6 +3,9 @@ Tone testbench of the differential LNA
 .include $ROOT/ip/lna_diff_core.spice
 .include $ROOT/ip/lna_diff.spice
 
+* coupled pairs with the differential inductance at Q = 10
+.param pair_q=1
+
 * supply through the chip's supply network
 vsupply supply 0 {vdd}
 .include $ROOT/benches/diff/board.spice
@@ -18,7 +21,7 @@ rsource_n drive_n rf_inn 50 noisy=0
 rload_p rf_outp 0 50 noisy=0
 rload_n rf_outn 0 50 noisy=0
 
-xlna rf_inp rf_inn rf_outp rf_outn vdd vss enable lna_diff
+xlna rf_inp rf_inn rf_outp rf_outn vdd vss vss_in enable lna_diff
 
 .control
 set num_threads=1

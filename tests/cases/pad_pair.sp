@@ -31,5 +31,15 @@ wrdata sparameters.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3
 noise v({rf_outp}, {rf_outn}) vemf lin 81 2.0g 2.8g
 setplot noise1
 wrdata noise.txt inoise_spectrum
+
+* second sweep for the reduction's common-mode figures, with pads of its own
+alter rseries_a1 {winding_series_a}
+alter rshunt_a {winding_shunt_a}
+alter rseries_a2 {winding_series_a}
+alter rseries_b1 {winding_series_b}
+alter rshunt_b {winding_shunt_b}
+alter rseries_b2 {winding_series_b}
+sp lin 1991 0.1g 20g
+wrdata sparameters_winding.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 .endc
 .end
