@@ -2,9 +2,9 @@
 .subckt matching_diff d1p d1n g2p g2n d2p d2n rf_outp rf_outn vdd vss
 
 * feed coils for d1p and d1n, one coupled pair
-* k = 0.6 puts the 12 nH that resonates d1 in the differential mode, and leaves 3 nH to the common mode,
-* which then sees about 46 ohm across the 118 ohm load instead of its full value
-xl1 d1p feed1p d1n feed1n coil_pair l=7.5n k=0.6
+* k = 0.5 puts the 12 nH that resonates d1 in the differential mode, and leaves 4 nH to the common mode,
+* which then sees about 61 ohm of reactance across the 118 ohm load; 0.5 is within what a drawn symmetric pair reaches
+xl1 d1p feed1p d1n feed1n coil_pair l=8n k=0.5
 
 * supplies of the feed coils
 * each winding has a supply node of its own, 20 ohm of poly from vdd and bypassed to vss by 20 pF, so that its
@@ -36,8 +36,8 @@ xc1p g2p d1p sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xc1n g2n d1n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * output shunt coils, one coupled pair, tuned with the core's 100 fF at d2 and the series MIM to the middle of the band
-* 8.4 nH in the differential mode, 2.1 nH in the common mode
-xl2 d2p feed2p d2n feed2n coil_pair l=5.25n k=0.6
+* 8.4 nH in the differential mode, 2.8 nH in the common mode
+xl2 d2p feed2p d2n feed2n coil_pair l=5.6n k=0.5
 
 * supplies of the output coils, sized as for the feed coils; each drops 110 mV at ff_hot and leaves M4 over 0.9 V
 xfeed2p vdd feed2p sky130_fd_pr__res_generic_po w=20 l=8.3
