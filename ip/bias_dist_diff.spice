@@ -1,8 +1,9 @@
 * Bias distribution to both halves
 .subckt bias_dist_diff vdd vss vbp g1p g1n g2p g2n vc1 vc2 enb
 
-* copy the reference into the M1 replica, 7 units of 25 uA for 175 uA
-* 3.0 mA in each M1 at tt, which leaves the gain stages enough current for compression at ss_cold
+* copy the reference into the M1 replica, 8 units of 25 uA for 200 uA
+* 2.75 mA in each M1 at tt, for a supply of 10.0 mA that keeps the mismatch spread under 11 mA
+* the cut is taken from stage 1, because the gain stage sets the input P1dB at ss_cold
 xmp1a rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmp1b rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmp1c rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -10,17 +11,20 @@ xmp1d rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=2
 xmp1e rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmp1f rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmp1g rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmp1h rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * stack the M1 replica under a replica of M3 and take its gate from the top
 * at L = 0.15 um M1 draws 70% more at 1.8 V of Vds than at 0.76 V, so the replica must see the Vds that M3 leaves M1
 * 2 fingers of 5 um, 1 to 20 of M3 (200 um)
+* 3 fingers would match the M1 replica's 1 to 14, and take another 0.05 mA from each M1
 xmcas1 rep1 vc1 tail1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* 4 fingers of 5 um, 1 to 17.5 of each M1
-xmrep1 tail1 rep1 srep1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* 5 fingers of 5 um, 1 to 14 of each M1
+* one unit and one finger more take about 8% off M1, where one unit less would take 14%
+xmrep1 tail1 rep1 srep1 vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
-* replica of the common-mode coil's 3.07 ohm of loss, 35 times over, 107 ohm
-* both halves' M1 current crosses the coil, and the replica lifts g1 by the same 18 mV
-xrsrep1 srep1 vss sky130_fd_pr__res_generic_po w=2 l=4.32
+* replica of the common-mode coil's 3.07 ohm of loss, 28 times over, 86 ohm
+* both halves' M1 current crosses the coil, and the replica lifts g1 by the same 17 mV
+xrsrep1 srep1 vss sky130_fd_pr__res_generic_po w=2 l=3.46
 
 * copy the reference into the M2 replica, 4 units of 25 uA for 100 uA
 * 1.9 mA in each M2 by ratio at tt, the low-power point of the halves
