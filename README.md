@@ -76,14 +76,15 @@ A weak pull-up (about 0.5 uA) holds an unconnected enable pin high, so you can l
 
 ## Differential variant
 
-lna_diff is the same amplifier as two halves driven in antiphase, for better immunity to coupling through the package. Only common-mode current flows in vss, so it tolerates 0.5 nH in the vss return. Each half reuses the single-ended stages and input network, and the halves share the bias reference, the enable buffer and the replicas. Both Ls return to vss through a 2 nH common-mode coil (Lcm), which the differential current never crosses and which keeps the common mode stable. The halves run at a low-power point (3.0 mA in each input stage and 1.9 mA in each gain stage at tt) so that the variant meets the same 11 mA. Its core is not drawn yet.
+lna_diff is the same amplifier as two halves driven in antiphase, for better immunity to coupling through the package. Only common-mode current flows in vss, so it tolerates 0.5 nH in each return. Each half reuses the single-ended stages and input network, and the halves share the bias reference, the enable buffer and the replicas. Both Ls meet at a common node that returns through a 2 nH common-mode coil (Lcm) to a pin of its own, vss_in, which the differential current never crosses. The feed coils at d1 and the output coils at d2 are coupled pairs (k = 0.5), wound so that the differential mode sees 12 and 8.4 nH and resonates in band, while the common mode sees a third of that and is not amplified. The halves run at a low-power point (2.75 mA in each input stage and 1.9 mA in each gain stage at tt) so that the variant meets the same 11 mA over mismatch. Its core is not drawn yet.
 
 ```
- rf_inp ─ Lg ─ Cdc ─ Rg1 ─ g1p ┌──────── lna_diff_core ────────┐ d1p ─ interstage ─ Rg2 ─ g2p   d2p ─ output ─ rf_outp
- rf_inn ─ Lg ─ Cdc ─ Rg1 ─ g1n │ input_cascode x2              │ d1n ─ interstage ─ Rg2 ─ g2n   d2n ─ output ─ rf_outn
+ rf_inp ─ Lg ─ Cdc ─ Rg1 ─ g1p ┌──────── lna_diff_core ────────┐ d1p ─┐ coupled ─ Rg2 ─ g2p   d2p ─┐ coupled ─ rf_outp
+ rf_inn ─ Lg ─ Cdc ─ Rg1 ─ g1n │ input_cascode x2              │ d1n ─┘ pair L1 ─ Rg2 ─ g2n   d2n ─┘ pair L2 ─ rf_outn
                s1p ─ Ls ─┐     │ gain_cascode x2               │
-               s1n ─ Ls ─┴─ Lcm ─ vss  bias_ref, power_down    │ ◄── enable
-                               │ bias_dist_diff                │
+               s1n ─ Ls ─┴─ Lcm ─ vss_in                       │ ◄── enable
+                               │ bias_ref, power_down          │
+                               │ bias_dist_diff                │ ── vss
                                └───────────────────────────────┘
 ```
 
@@ -92,26 +93,46 @@ lna_diff is the same amplifier as two halves driven in antiphase, for better imm
 | rf_inp, rf_inn | input | 100 ohm differential RF input, DC-blocked inside |
 | rf_outp, rf_outn | output | 100 ohm differential RF output, DC-blocked inside |
 | vdd | supply | 1.62 to 1.98 V |
-| vss | ground | substrate, bias, both halves and Lcm, at most 0.5 nH to the RF ground of the board |
+| vss | ground | substrate, bias, both halves' gain stages and the decoupling, at most 0.5 nH to the RF ground of the board |
+| vss_in | ground | return of Lcm alone, at most 0.5 nH to the RF ground of the board |
 | enable | input | as in the single-ended IP |
 
-Every figure below is from the schematic core with estimated wire loads, printed by `signoff sim signoff/lna_diff.toml rf tone startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, except the input P1dB, which is from the transistor power sweep `make sweep_diff`. Every testbench of the variant places 0.5 nH and 0.05 ohm in the vss return. The S-parameters are mixed-mode, referred to 100 ohm differential and 25 ohm common mode, and NF is referred to a 100 ohm differential source at 290 K.
+Every figure below is from the schematic core with estimated wire loads, printed by `signoff sim signoff/lna_diff.toml rf tone startup package immunity --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, and by the same command at tt alone for the rows over 20 mismatch seeds, except the input P1dB, which is from the transistor power sweep `make sweep_diff`. Every testbench of the variant places 0.5 nH and 0.05 ohm in the vss and vss_in returns, except the package testbench, which places 1 nH in each. The S-parameters are mixed-mode, referred to 100 ohm differential and 25 ohm common mode, and NF is referred to a 100 ohm differential source at 290 K. The coils are lumped models with a Q of 10, and each coupled pair is modelled twice. The differential-mode rows and the immunity take the differential inductance at a Q of 10, and the common-mode, conversion and balance rows take each winding at a Q of 10, which damps the common mode less.
 
 | figure | tt | worst corner | specification |
 |---|---|---|---|
-| Sdd21 at 2.44 GHz (rf) | 15.17 dB | 14.39 dB at ss_cold, 15.81 dB at ff_cold | 12 to 18 dB |
-| NF at 2.44 GHz (rf) | 2.74 dB | 3.28 dB at ss_hot | at most 4.5 dB |
-| Sdd11, 2.40 to 2.48 GHz (rf) | -10.49 dB | -10.10 dB at ss_cold | at most -7 dB |
-| Sdd12, 2.40 to 2.48 GHz (rf) | -102.0 dB | -98.3 dB at ff_hot | at most -30 dB |
+| Sdd21 at 2.44 GHz (rf) | 14.78 dB | 13.95 dB at ss_cold, 15.54 dB at ff_cold | 12 to 18 dB |
+| NF at 2.44 GHz (rf) | 2.83 dB | 3.40 dB at ss_hot | at most 4.5 dB |
+| Sdd11, 2.40 to 2.48 GHz (rf) | -10.30 dB | -9.93 dB at ss_cold | at most -7 dB |
+| Sdd12, 2.40 to 2.48 GHz (rf) | -102.1 dB | -98.4 dB at ff_hot | at most -30 dB |
 | Sdd22, 2.40 to 2.48 GHz (rf) | -16.75 dB | -11.01 dB at ss_hot | at most -10 dB (stretch) |
-| K of the differential mode, 0.1 to 20 GHz (rf) | 8225 | 4952 at ff_hot | above 1 |
-| K of the common mode, 0.1 to 20 GHz (rf) | 1.023 | 1.023 at ss_hot | above 1 (project row) |
-| transducer gain of a -30 dBm tone (tone) | 15.09 dB | 14.25 dB at ss_cold | 12 to 18 dB |
-| supply current (startup) | 10.43 mA | | at most 11 mA, at tt |
-| start-up current, lower of two ramps (startup) | 10.42 mA | 7.22 mA at ss_cold | at least 2.75 mA |
-| input P1dB at 2.44 GHz (`make sweep_diff`) | -18.4 dBm | -20.7 dBm at ss_cold | at least -22 dBm, from a model that the variant does not have yet |
+| K of the differential mode, 0.1 to 20 GHz (rf) | 8632 | 5193 at ff_hot | above 1 |
+| Scc21 at 2.44 GHz (rf) | -21.5 dB | -19.4 dB at ss_hot | at most 0 dB, goal -6 dB (project rows) |
+| K of the common mode, 0.1 to 20 GHz (rf) | 1.044 | 1.042 at ss_hot | above 1 (project row) |
+| K of the common mode with 1 nH in each return (package) | 1.023 | 1.023 at ss_hot | above 1 (project row) |
+| transducer gain of a -30 dBm tone (tone) | 14.71 dB | 13.82 dB at ss_cold | 12 to 18 dB |
+| supply current (startup) | 10.02 mA | | at most 11 mA, at tt |
+| start-up current, lower of two ramps (startup) | 10.01 mA | 6.92 mA at ss_cold | at least 2.75 mA |
+| input P1dB at 2.44 GHz (`make sweep_diff`) | -18.2 dBm | -20.4 dBm at ss_cold | at least -22 dBm, from a model that the variant does not have yet |
 
-The datasheet gives the variant's power-down, threshold and mode-conversion figures, and the design notes its bias, its common-mode return, its crossings and its seeds. signoff/lna_diff.toml includes the same locked limits as signoff/lna.toml, so every row of the specification judges the variant under the same name. It ends in SIGNOFF OPEN while the variant has no model (its ip1db and model_s21 rows are on signoff/pending).
+| figure, worst of 20 mismatch seeds at tt | variant | project row |
+|---|---|---|
+| supply current (startup) | 10.77 mA | at most 11 mA |
+| Sdd21 over Scd21 at 2.44 GHz, the output balance (rf) | 49.0 dB | at least 30 dB |
+| Sdd21 over Sdc21 at 2.44 GHz, the mode conversion (rf) | 52.3 dB | at least 30 dB |
+| bounce rejection (immunity) | 52.2 dB | at least 30 dB, goal 40 dB |
+| supply rejection (immunity) | 57.5 dB | at least 30 dB, goal 40 dB |
+
+The immunity testbench runs three AC sweeps from 2.40 to 2.48 GHz with one mismatch seed. The first drives the input EMF alone, the second a source in series with the vss return at the board, and the third a source at the board supply, ahead of the chip's 0.5 ohm and 1 nH. A rejection is the gain from the input EMF to the output over the gain from the disturbance, the lowest in band, with the differential output for the variant. The single-ended IP carries no row on it, and its figures (`signoff sim benches/blocks.toml immunity --corner CORNER`, extracted core, without mismatch) show what the variant is for:
+
+| rejection, lowest in band | single-ended, tt | single-ended, worst corner | variant, worst of 20 seeds at tt |
+|---|---|---|---|
+| bounce on the vss return | 3.66 dB | 3.28 dB at ff_cold | 52.2 dB |
+| ripple on the board supply | 23.40 dB | 22.90 dB at ff_cold | 57.5 dB |
+
+A bounce on the single-ended IP's vss is almost as strong at its output as a signal at rf_in. The variant turns the same bounce into a common-mode disturbance, which reaches the differential output only through the mismatch of the halves.
+
+The datasheet gives the variant's power-down and threshold figures, and the design notes its bias, its common mode, its crossings and its seeds. signoff/lna_diff.toml includes the same locked limits as signoff/lna.toml, so every row of the specification judges the variant under the same name. It ends in SIGNOFF OPEN while the variant has no model (its ip1db and model_s21 rows are on signoff/pending).
 
 ## Using it
 
