@@ -1111,9 +1111,9 @@ Every row of the specification and of the project holds at these crossings too, 
 Differential variant
 --------------------
 
-The differential variant (lna_diff) is built from the single-ended blocks for better coupling immunity. Each half is a copy of the single-ended signal path: an input network, an input cascode, an interstage network, a gain cascode and an output network. The stages (input_cascode and gain_cascode), the input network and the decoupling are reused unchanged. The halves share the beta multiplier (bias_ref), the enable buffer (power_down) and the replicas of a bias distribution of their own (bias_dist_diff), and each replica feeds the gate of each half through a feed resistor of its own, so the shared nodes carry only common-mode current. Both Ls meet at one node (common) that returns to vss through a 2 nH coil, Lcm, which the differential current never crosses. Each half has a matching cell of its own (matching_diff), which differs from the single-ended cell only in its interstage load. The core (ip/lna_diff_core.spice) is not drawn yet, so every figure of the variant comes from its schematic, with each port net of each half loaded by the extracted net capacitance of the single-ended core (g1 70 fF, s1 54 fF, d1 31 fF, g2 19 fF, d2 24 fF). The nets inside the stage subcircuits carry no wire load.
+The differential variant (lna_diff) is built from the single-ended blocks for better coupling immunity. Each half is a copy of the single-ended signal path: an input network, an input cascode, an interstage network, a gain cascode and an output network. The stages (input_cascode and gain_cascode), the input network and the decoupling are reused unchanged. The halves share the beta multiplier (bias_ref), the enable buffer (power_down) and the replicas of a bias distribution of their own (bias_dist_diff), and each replica feeds the gate of each half through a feed resistor of its own, so the shared nodes carry only common-mode current. Both Ls meet at one node (common) that returns through a 2 nH coil, Lcm, to a pin of its own (vss_in), and the differential current never crosses that coil. One matching cell (matching_diff) holds the interstage and output networks of both halves. It differs from the single-ended cell in its interstage load and in its coils, which are coupled pairs (ip/coil_pair.spice), one across d1p and d1n and one across d2p and d2n. The core (ip/lna_diff_core.spice) is not drawn yet, so every figure of the variant comes from its schematic, with each port net of each half loaded by the extracted net capacitance of the single-ended core (g1 70 fF, s1 54 fF, d1 31 fF, g2 19 fF, d2 24 fF). The nets inside the stage subcircuits carry no wire load.
 
-Every testbench of the variant (benches/diff) places 0.5 nH and 0.05 ohm in the vss return, five times the single-ended allowance, and 0.5 ohm and 1 nH in the supply (benches/diff/board.spice). They are run as ``signoff sim signoff/lna_diff.toml BENCH --corner CORNER``. The rf testbench drives the four ports in one sp sweep, and ocarina/rf.py converts the result to mixed mode with scikit-rf (100 ohm differential and 25 ohm common-mode references). The differential-mode two-port carries the specification's figure names, so every locked row judges Sdd21, Sdd11, Sdd12, Sdd22 and the differential-mode K and Delta. For .noise, one source is the differential EMF, split by noiseless sources of plus and minus one half, each in series with its 50 ohm input port, and NF is referred to a 100 ohm source at 290 K. A pair of matched pads with a loss of exactly 4 reads 6.02 dB through this arrangement (tests/test_rf_diff.py).
+Every testbench of the variant (benches/diff) places 0.5 nH and 0.05 ohm in the vss and vss_in returns, five times the single-ended allowance, and 0.5 ohm and 1 nH in the supply (benches/diff/board.spice). The package testbench places 1 nH in each return. They are run as ``signoff sim signoff/lna_diff.toml BENCH --corner CORNER``. The rf testbench drives the four ports in one sp sweep, and ocarina/rf.py converts the result to mixed mode with scikit-rf (100 ohm differential and 25 ohm common-mode references). The differential-mode two-port carries the specification's figure names, so every locked row judges Sdd21, Sdd11, Sdd12, Sdd22 and the differential-mode K and Delta. For .noise, one source is the differential EMF, split by noiseless sources of plus and minus one half, each in series with its 50 ohm input port, and NF is referred to a 100 ohm source at 290 K. A pair of matched pads with a loss of exactly 4 reads 6.02 dB through this arrangement (tests/test_rf_diff.py).
 
 Common-mode return
 ~~~~~~~~~~~~~~~~~~
@@ -1155,12 +1155,86 @@ The plain split oscillates in common mode, as the plan expected. The vss return 
 
 Near 20 GHz the common-mode K sits at 1.022 to 1.025 whatever the return. There the amplifier has no gain, and the two-port is a reciprocal, lossy coupling through the vss return and the wire loads (Scc21 = Scc12 = -13.5 dB), so K stays above 1, but with a thin margin that the drawn core must confirm.
 
+The runs above returned Lcm to vss. The fourth release moves it to vss_in, as described below.
+
+Common mode of the fourth release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The landed variant amplified the common mode almost as much as the differential signal (Scc21 of +5.6 to +8.7 dB over the corners), and with 1 nH in the vss return its common-mode K fell to 0.68 at ff_cold. The interstage and output coils of the two halves are now coupled pairs. Each pair is wound so that a differential current adds the flux of its windings and a common-mode current cancels it, so the differential mode sees L (1 + k) and the common mode L (1 - k). With k = 0.5 the windings are 8 and 5.6 nH, the differential mode sees the 12 and 8.4 nH of the single-ended networks and resonates d1 and d2 in band as before, and the common mode sees 4 and 2.8 nH. At d1 the common mode then finds about 61 ohm of reactance across the 118 ohm load, and at d2 about 43 ohm across the 600 ohm and the output, so neither stage has a load for it. A k of 0.5 is well within what a drawn symmetric pair reaches (about 0.7).
+
+A pair is modelled two ways, because the loss of a drawn pair lies between them. ``pair_q`` is a parameter of every testbench of the variant. With pair_q = 1 each winding carries R = 2 pi (2.44 GHz) L (1 + k) / 10, so the differential inductance has a Q of 10 and the differential mode is exactly the single-ended network of the earlier release. With pair_q = 0 each winding carries R = 2 pi (2.44 GHz) L / 10, its own Q of 10, which leaves the common mode less damped (Q of 3.3 against 5.0 for k = 0.5). Each row is held on the model that is worse for it. The rf testbench sweeps both in one deck, with the same mismatch seed. Sdd21, NF, Sdd11, Sdd12, Sdd22 and the differential-mode K come from the first sweep, and Scc21, the common-mode K and Delta, the conversion and the balance from the second. The package testbench runs the second model alone. The immunity testbench takes the first, because it lowers the signal's gain by more than the second lets the disturbance through (54.6 against 54.9 dB of bounce rejection and 60.0 against 60.2 dB of supply rejection, worst of 20 seeds at tt, with k = 0.6 on the first return pin). The second model gives 0.65 dB more Sdd21 (16.67 dB at most over 20 seeds at ff_cold), which is inside 18 dB.
+
+Four candidates were weighed for the common-mode K with 1 nH in the vss return, each run on the package testbench of the variant at ff_cold with the bias of the earlier release. The first three returned Lcm to vss and used pairs with k = 0.6. K is the lowest of the common-mode two-port from 0.1 to 20 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - 1 nH
+     - 1.5 nH
+     - 2 nH
+     - 3 nH
+   * - plain 2 nH Lcm, single coils (landed)
+     - 0.68
+     -
+     - -1.25
+     -
+   * - coupled pairs, Lcm on vss
+     - 1.018 (20 GHz), 2.35 at 0.41 GHz
+     - 0.30 (0.36 GHz)
+     - -0.73 (0.33 GHz)
+     -
+   * - coupled pairs, 30 ohm across Lcm
+     - 0.90 (5.2 GHz)
+     - -0.19 (0.37 GHz)
+     - -1.07 (0.34 GHz)
+     -
+   * - coupled pairs, Lcm on vss_in with the same inductance in each return
+     - 1.027 (20 GHz), 2.69 at 3.85 GHz
+     -
+     - 1.017 (20 GHz), 1.86 at 3.91 GHz
+     - 1.014 (20 GHz)
+
+The pairs alone meet the row at 1 nH, but their margin ends between 1 and 1.5 nH. Near 0.36 GHz both common-mode ports reflect almost fully, so a loop gain of -100 dB through the return (Scc21 times Scc12) is enough to turn K below 1. That loop closes in the one inductance shared by the input loop through Lcm and the supply decoupling. A resistor across Lcm makes it worse, as the plan expected, because it takes the common-mode degeneration away at 5 GHz. A return pin of its own for Lcm opens the loop, and with it the common-mode K stays above 1 at every corner with 1, 2 and 3 nH in each return. The variant therefore has a sixth pin, vss_in, which returns Lcm alone, as the single-ended IP's vss_in returns Ls alone. On the final circuit the package testbench gives at least 1.023 at 1 nH (ss_hot), and a scratch copy of it gives at least 1.017, 1.014 and 1.012 at 1.5, 2 and 3 nH in each return, lowest at 20 GHz at every corner. The same scratch copy with Lcm put back on vss gave 0.21 at 0.36 GHz at ff_cold and 0.66 at ff_hot with 1.5 nH, and 1.015 with 1 nH.
+
+The coupling factor was then chosen with the return pin in place (rf and package testbenches, bias of the earlier release):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pairs
+     - Scc21, tt / ss_hot / ff_cold (dB)
+     - Common-mode K, 0.5 nH
+     - Common-mode K, 1 nH
+   * - k = 0.5 in both networks
+     - -21.3 / -19.2 / -22.4
+     - 1.042
+     - 1.022
+   * - k = 0.6 in both networks
+     - -17.5 / -15.7 / -19.5
+     - 1.047
+     - 1.025
+   * - k = 0.7 in both networks
+     - -15.3 / -14.1 / -16.6
+     - 1.059
+     - 1.032
+   * - k = 0.6 at d1 only, single coils at d2
+     - -7.9 / -10.0 / -6.2
+     - 1.033
+     - 1.018
+   * - k = 0.6 at d2 only, single coils at d1
+     - -19.1 / -19.2 / -19.5
+     - 1.047
+     - 1.025
+
+On the testbenches' 0.5 nH returns Scc21 does not fall as k rises. With both returns made ideal (1 pH, scratch copy of the rf testbench) it does, to -11.8 dB at tt for k = 0.5 and -24.5 dB for k = 0.7, at -11.6 to -12.0 dB over tt, ss_hot and ff_cold for k = 0.5. The return inductance is therefore part of the common-mode path, and with 0.5 nH it cancels part of what the pairs let through at k = 0.5. That path was not split further. The output pair does most of the work. Both pairs are kept at k = 0.5, the lowest coupling of the three and the lowest Scc21. The differential mode is the same network as before in all of them, so Sdd21, NF and Sdd22 did not move.
+
 Bias point
 ~~~~~~~~~~
 
-The variant is held to 11 mA at tt, so the halves run at a low-power point. The M1 replica (20 um, 1 to 17.5 of each M1) runs at 175 uA from 7 units of 25 uA, and the M2 replica (2.5 um, 1 to 20 of each M2) at 100 uA from 4 units. At 1.9 mA the gain stage of the single-ended interstage load gave too little gain, so matching_diff raises the interstage load from 101 to 118 ohm. M3's gate is biased from a branch of its own: one unit of 25 uA into a diode-connected replica of M3 (1.5 um) on a 20 kohm res_high_po level resistor, so vc1 is M3's Vgs plus a level that follows the reference current. The single-ended bias takes vc1 from the M2 replica's gate, which at the variant's lower M2 current sits too low. The bias draws 0.67 mA at tt.
+The variant is held to 11 mA at tt, and to 11 mA over 20 mismatch seeds there, so the halves run at a low-power point. The M1 replica (25 um in 5 fingers, 1 to 14 of each M1) runs at 200 uA from 8 units of 25 uA, and the M2 replica (2.5 um, 1 to 20 of each M2) at 100 uA from 4 units. At 1.9 mA the gain stage of the single-ended interstage load gave too little gain, so matching_diff raises the interstage load from 101 to 118 ohm. M3's gate is biased from a branch of its own: one unit of 25 uA into a diode-connected replica of M3 (1.5 um) on a 20 kohm res_high_po level resistor, so vc1 is M3's Vgs plus a level that follows the reference current. The single-ended bias takes vc1 from the M2 replica's gate, which at the variant's lower M2 current sits too low. The M1 replica's source carries 28 times the 3.07 ohm of Lcm (86 ohm of res_generic_po), because both halves' M1 current crosses that coil. The bias draws 0.69 mA at tt.
 
-Stage currents (startup testbench) and headroom (an operating-point deck run through a scratch configuration that includes signoff/lna_diff.toml), schematic core:
+Stage currents (startup testbench) and headroom (an operating-point deck run through a scratch configuration that includes signoff/lna_diff.toml), schematic core, final circuit:
 
 .. list-table::
    :header-rows: 1
@@ -1173,49 +1247,87 @@ Stage currents (startup testbench) and headroom (an operating-point deck run thr
      - M2 Vds (V)
      - M3 / M4 Vds (V)
    * - tt
-     - 10.43
-     - 2.96 / 1.91
-     - 18
-     - 0.479
-     - 0.673
+     - 10.02
+     - 2.75 / 1.92
+     - 17
+     - 0.487
+     - 0.679
      - 1.18 / 0.99
    * - ss_cold
-     - 7.25
-     - 2.06 / 1.34
-     - 13
-     - 0.358
-     - 0.498
+     - 6.95
+     - 1.89 / 1.34
+     - 12
+     - 0.364
+     - 0.502
      - 1.16 / 1.02
    * - ss_hot
-     - 10.16
-     - 2.91 / 1.85
-     - 18
-     - 0.481
-     - 0.505
+     - 9.71
+     - 2.67 / 1.85
+     - 16
+     - 0.490
+     - 0.510
      - 0.99 / 0.96
    * - ff_cold
-     - 10.77
-     - 3.08 / 1.95
-     - 19
-     - 0.466
-     - 0.849
-     - 1.38 / 1.00
+     - 10.40
+     - 2.89 / 1.95
+     - 18
+     - 0.472
+     - 0.855
+     - 1.38 / 1.01
    * - ff_hot
-     - 15.00
-     - 4.34 / 2.69
-     - 27
-     - 0.618
-     - 0.838
-     - 1.16 / 0.96
+     - 14.49
+     - 4.06 / 2.69
+     - 25
+     - 0.628
+     - 0.846
+     - 1.17 / 0.96
 
-Two bias points were recorded. The first put 3.37 mA in each M1 and 1.44 mA in each M2 at tt (8 and 3 replica units), which drew 10.31 mA. Its power sweep gave an input P1dB of -21.76 dBm at ss_cold, 0.24 dB from the specification's -22 dBm, because the gain stage then runs at 1.0 mA there and compresses first. The second moved one unit from stage 1 to stage 2 (3.0 and 1.9 mA at tt), which gave -20.71 dBm at ss_cold for 10.43 mA, and raised NF at ss_hot from 3.15 to 3.28 dB (``make sweep_diff`` and the rf testbench, schematic core). The second is the design.
+Three bias points were recorded before the fourth release. The first put 3.37 mA in each M1 and 1.44 mA in each M2 at tt (8 and 3 replica units), which drew 10.31 mA. Its power sweep gave an input P1dB of -21.76 dBm at ss_cold, 0.24 dB from the specification's -22 dBm, because the gain stage then runs at 1.0 mA there and compresses first. The second moved one unit from stage 1 to stage 2 (3.0 and 1.9 mA at tt), which gave -20.71 dBm at ss_cold for 10.43 mA, and raised NF at ss_hot from 3.15 to 3.28 dB (``make sweep_diff`` and the rf testbench, schematic core).
 
-Over 20 seeds at tt the supply current spans 9.98 to 11.25 mA, with a sigma of 0.36 mA, and 2 of the 20 seeds are above 11 mA (startup testbench with mismatch, schematic core). The specification sets its 11 mA at the typical corner, which the variant meets with 0.57 mA to spare. The spread comes from the shared replicas and reference, because every stage current moves with them (a sigma of 4.2% on M1 and 5.8% on M2). The M2 replica has 0.375 um2 of gate, below the 2.5 um2 of the plan's mismatch budget, as in the single-ended IP.
+Over 20 seeds at tt that second point drew 9.98 to 11.25 mA, with a sigma of 0.36 mA, and 2 of the 20 seeds were above 11 mA (startup testbench with mismatch, schematic core). The spread comes from the shared replicas and reference, because every stage current moves with them (a sigma of 4.2% on M1 and 5.8% on M2). The worst seed sat 0.82 mA above the nominal, so the nominal must be at most 10.1 mA for every seed to stay under 11 mA. A larger M2 replica would cut the spread, but at the plan's 2.5 um2 and L = 0.15 um it draws 0.54 mA more than the margin it buys, so the replicas keep their size class and the nominal moves. Each attempt below was run as ``signoff sim signoff/lna_diff.toml startup --corner tt`` (20 seeds), the rf testbench at the five corners with ``--samples 0``, and ``make sweep_diff``, on the networks of the earlier release:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Nominal (mA)
+     - Worst of 20 seeds (mA)
+     - Sdd21 at ss_hot (dB)
+     - NF at ss_hot (dB)
+     - Input P1dB at ss_cold (dBm)
+   * - second point, 7 units into the M1 replica at 1 to 17.5
+     - 10.43
+     - 11.25
+     - 14.74
+     - 3.28
+     - -20.71
+   * - 8 units into the M1 replica at 1 to 14, M3 replica at 3 fingers
+     - 9.92
+     - 10.66
+     - 14.21
+     - 3.42
+     - -20.49
+   * - 8 units into the M1 replica at 1 to 14, M3 replica at 2 fingers
+     - 10.02
+     - 10.77
+     - 14.28
+     - 3.40
+     - -20.53
+   * - M1 as the second point, M2 replica at 1 to 10 from 7 units
+     - 10.16
+     - 10.87
+     -
+     -
+     - -21.02
+
+The third row is the design. One more unit into a replica one finger wider takes about 8% off M1 (2.96 to 2.75 mA a half at tt) with whole units only, where one unit fewer into the old replica would take 14%. The cut comes from stage 1, because the gain stage sets the input P1dB at ss_cold, and less gain in stage 1 drives the gain stage less, so the input P1dB even rises by 0.18 dB there. It costs 0.12 dB of NF at ss_hot and 0.46 dB of Sdd21. The M3 replica at 3 fingers would match the new 1 to 14 ratio, but it takes another 0.05 mA from each M1 and 0.02 dB more NF, and lands further below the 10.0 mA aimed at. The last attempt cut M2 instead: it missed the 10.1 mA nominal and lost 0.31 dB of input P1dB at ss_cold, about 1.8 dB per mA of M2 a half, although its larger M2 replica (0.75 um2) cut the M2 sigma from 0.11 to 0.066 mA.
+
+On the final circuit the supply spans 9.24 to 10.77 mA over the 20 seeds at tt (sigma 0.39 mA), with 0.23 mA to the project's row idd_mismatch. The seeds differ from those of the earlier point because an added device reassigns the mismatch draws. The M2 replica still has 0.375 um2 of gate, below the 2.5 um2 of the plan's mismatch budget, as in the single-ended IP.
 
 Results of the variant
 ~~~~~~~~~~~~~~~~~~~~~~
 
-From ``signoff sim signoff/lna_diff.toml rf tone startup powerdown threshold --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``, schematic core. Sdd11, Sdd12 and Sdd22 are the highest from 2.40 to 2.48 GHz. K is the lowest of the differential-mode two-port from 0.1 to 20 GHz, and K cm that of the common-mode two-port. abs(Delta) of both two-ports stays at or below 0.9977.
+From ``signoff sim signoff/lna_diff.toml rf tone startup package powerdown threshold immunity --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``, schematic core, final circuit. Sdd11, Sdd12 and Sdd22 are the highest from 2.40 to 2.48 GHz. K cm is the lowest K of the common-mode two-port from 0.1 to 20 GHz, on the rf testbench (0.5 nH in each return) and on the package testbench (1 nH in each). Both are lowest at 20 GHz. Sdd12 stays at or below -98.4 dB (ff_hot), the differential-mode K at or above 5193 (ff_hot), and abs(Delta) of both two-ports at or below 0.9977.
 
 .. list-table::
    :header-rows: 1
@@ -1224,69 +1336,110 @@ From ``signoff sim signoff/lna_diff.toml rf tone startup powerdown threshold --c
      - Sdd21 (dB)
      - NF (dB)
      - Sdd11 (dB)
-     - Sdd12 (dB)
      - Sdd22 (dB)
-     - K
+     - Scc21 (dB)
      - K cm
+     - K cm, 1 nH
      - Tone gain (dB)
      - Start-up (mA)
    * - tt
-     - 15.17
-     - 2.74
-     - -10.49
-     - -102.0
+     - 14.78
+     - 2.83
+     - -10.30
      - -16.75
-     - 8225
+     - -21.50
+     - 1.044
      - 1.023
-     - 15.09
-     - 10.42
+     - 14.71
+     - 10.01
    * - ss_cold
-     - 14.39
-     - 2.42
-     - -10.10
-     - -105.6
+     - 13.95
+     - 2.52
+     - -9.93
      - -11.36
-     - 13136
+     - -20.66
+     - 1.042
      - 1.023
-     - 14.25
-     - 7.22
+     - 13.82
+     - 6.92
    * - ss_hot
-     - 14.74
-     - 3.28
-     - -10.47
-     - -104.7
+     - 14.28
+     - 3.40
+     - -10.27
      - -11.01
-     - 11229
+     - -19.42
+     - 1.042
      - 1.023
-     - 14.66
-     - 10.07
+     - 14.20
+     - 9.64
    * - ff_cold
-     - 15.81
-     - 2.02
-     - -11.20
-     - -103.6
+     - 15.54
+     - 2.07
+     - -11.01
      - -11.52
-     - 8508
-     - 1.025
-     - 15.71
-     - 10.77
+     - -22.53
+     - 1.046
+     - 1.024
+     - 15.44
+     - 10.40
    * - ff_hot
-     - 15.40
-     - 2.96
-     - -10.83
-     - -98.3
+     - 15.14
+     - 3.02
+     - -10.69
      - -12.00
-     - 4952
-     - 1.025
-     - 15.35
-     - 15.00
+     - -22.54
+     - 1.045
+     - 1.024
+     - 15.09
+     - 14.49
 
-Sdd12 is near -100 dB and the differential-mode K is in the thousands, because the two halves are exactly alike in these runs and the return's coupling is common mode only. The same run over 20 seeds at each corner gave Sdd21 from 13.85 dB (ss_cold) to 16.33 dB (ff_cold), 14.31 to 15.22 dB at ss_hot and 15.44 to 16.33 dB at ff_cold, so at least 1.67 dB remains to each limit. NF was at most 3.41 dB (ss_hot) over the seeds, and the common mode's share of the differential output at least 45.7 dB under Sdd21 (ss_cold), against the project's 30 dB. Over the seeds the common-mode K moved by less than 0.001. The power-down rows hold at every corner as in the single-ended IP: 0.55 uA off at tt (1.09 uA at ff_hot), 0.66 uA with enable at 0.35 vdd (1.56 uA at ff_hot), and all four stage currents within 1.3% of their operating point 5 us after enable rises. The enable threshold leaves at least 44.2 mV to 0.35 vdd (ss_cold) and 60.5 mV to 0.5 vdd (ff_hot), and over 20 seeds at tt at least 120.2 and 137.0 mV.
+Sdd12 is near -100 dB and the differential-mode K is in the thousands, because the two halves are exactly alike in these runs and the return's coupling is common mode only. The rows over 20 seeds at tt (``signoff sim signoff/lna_diff.toml rf startup immunity --corner tt``) gave Sdd21 from 14.22 to 15.21 dB, NF at most 2.94 dB, the supply from 9.24 to 10.77 mA, the output balance at least 48.99 dB, the mode conversion at least 52.28 dB, the bounce rejection at least 52.23 dB and the supply rejection at least 57.54 dB. Every worst seed of the last four is seed 17.
+
+Outside CI, the rf and immunity testbenches were run over 20 seeds at ss_hot and ff_cold (``signoff sim signoff/lna_diff.toml rf immunity --corner ss_hot,ff_cold --samples 20``). Sdd21 spans 13.78 to 14.67 dB at ss_hot and 14.90 to 16.02 dB at ff_cold, so at least 1.78 dB remains to 12 dB and 1.98 dB to 18 dB, against the plan's 0.3 dB. With each winding at a Q of 10 Sdd21 reaches 16.67 dB at ff_cold. NF is at most 3.53 dB (ss_hot). The balance is at least 48.91 and 48.80 dB, the conversion at least 53.21 and 52.41 dB, the bounce rejection at least 53.54 and 51.46 dB, and the supply rejection at least 58.97 and 56.70 dB, at ss_hot and ff_cold. Scc21 stays at or below -19.24 dB over the seeds. The power-down rows hold at every corner as in the single-ended IP: 0.55 uA off at tt (1.09 uA at ff_hot), 0.66 uA with enable at 0.35 vdd (1.56 uA at ff_hot), and all four stage currents within 1.2% of their operating point 5 us after enable rises. The enable threshold leaves at least 44.2 mV to 0.35 vdd (ss_cold) and 60.5 mV to 0.5 vdd (ff_hot).
+
+Immunity
+~~~~~~~~
+
+The immunity testbench (benches/immunity.sp and benches/diff/immunity.sp, reduced by benches/immunity_post.py) runs three AC sweeps from 2.40 to 2.48 GHz in one deck, so all three see the same mismatch seed. The first drives the input EMF alone, the second a source in series with the vss return at the board, between its 0.05 ohm and the board's ground, and the third a source at the board supply, ahead of the chip's 0.5 ohm and 1 nH. The ports are noiseless 50 ohm. Each rejection is the gain from the EMF to the output over the gain from the disturbance, the lowest in band, and the output of the variant is the differential voltage. The reduction checks that each file holds its own source at 1 V and the others at 0 V. Its known-answer test is a resistive network whose rejections are 12.04 dB and, through a 0.1 pF path from the supply, 16.15 dB at the top of the band (tests/test_immunity.py).
+
+The single-ended IP on its extracted core (``signoff sim benches/blocks.toml immunity --corner CORNER``), against the variant over 20 seeds at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bounce rejection (dB)
+     - Supply rejection (dB)
+   * - tt, single-ended
+     - 3.66
+     - 23.40
+   * - ss_cold, single-ended
+     - 3.61
+     - 23.44
+   * - ss_hot, single-ended
+     - 3.71
+     - 23.59
+   * - ff_cold, single-ended
+     - 3.28
+     - 22.90
+   * - ff_hot, single-ended
+     - 3.36
+     - 23.02
+   * - tt, variant, worst of 20 seeds
+     - 52.23
+     - 57.54
+
+The single-ended figures are taken at their worst in band. At 2.44 GHz they read 4.0 and 23.7 dB at tt, the figures that the plan quotes. A bounce on the single-ended vss is almost as strong at the output as the signal, because M2's source and the decoupling return through it. In the variant the same bounce is a common-mode disturbance, which reaches the differential output only through the mismatch of the halves. With exact halves both rejections are above 270 dB and the reduction prints its cap of 200 dB. On the networks and bias of the earlier release the variant gave 44.1 and 50.1 dB (worst of 20 seeds at tt). The coupled pairs, the return pin and the new bias point together raise them by 8.1 and 7.4 dB.
+
+Output balance
+~~~~~~~~~~~~~~
+
+The project's row balance holds Sdd21 over Scd21 at 2.44 GHz, the common mode at the output for a differential input, to at least 30 dB over 20 seeds at tt, and the row conversion holds Sdd21 over Sdc21 to the same. Both are taken with each winding at a Q of 10. Scd21 is Sdd21 times half the gain difference of the halves when the halves are apart, but the output pair also shorts the common mode at d2, so a slip ahead of d2 is divided by that as well. One half's interstage load at the single-ended 101 ohm instead of 118 ohm, the slip that the plan worked through, reads a balance of 45.2 dB on a copy (rf testbench at tt with k = 0.6, no seeds), against the 22.7 dB that the plan expected for single coils. A slip in one output network reaches the output directly, and the planted fault output_block (below) is one. Two other one-sided slips in the output network were tried on copies with k = 0.6 and not kept, because neither crosses 30 dB: one half's 600 ohm load at 300 ohm gave 33.8 dB, and its 4 pF block at 40 fF gave 30.05 dB. The known-answer test of the reduction is an amplifier of controlled sources whose Sdd21, Scd21, Sdc21 and Scc21 are 1, 0.1, 0.01 and 0.2, so a balance of 20 dB and a conversion of 40 dB, which tells Scd21 from Sdc21 (tests/test_rf_diff.py).
 
 Compression of the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make sweep_diff`` steps a differential tone at 2.44 GHz from -37 dBm of available power in 1 dB steps (benches/diff/sweep.sp), schematic core. Stage 1 is read differentially at both g2.
+``make sweep_diff`` steps a differential tone at 2.44 GHz from -37 dBm of available power in 1 dB steps (benches/diff/sweep.sp), schematic core, final circuit. Stage 1 is read differentially at both g2. It runs tt, ss_cold, ss_hot and ff_cold, and ff_hot was run once more by hand (``signoff sim benches/diff/blocks.toml sweep --corner ff_hot --samples 0``).
 
 .. list-table::
    :header-rows: 1
@@ -1296,28 +1449,32 @@ Compression of the variant
      - Input P1dB (dBm)
      - Stage 1 input P1dB (dBm)
    * - tt
-     - 15.15
-     - -18.45
-     - -13.59
+     - 14.76
+     - -18.16
+     - -13.38
    * - ss_cold
-     - 14.35
-     - -20.71
-     - -15.61
+     - 13.91
+     - -20.37
+     - -15.19
    * - ss_hot
-     - 14.72
-     - -18.72
-     - -13.27
+     - 14.26
+     - -18.36
+     - -12.84
    * - ff_cold
-     - 15.79
-     - -19.43
-     - -15.66
+     - 15.52
+     - -19.31
+     - -15.75
+   * - ff_hot
+     - 15.13
+     - -16.42
+     - -12.37
 
-The variant keeps 1.3 dB to the specification's -22 dBm at ss_cold. It is 1.7 to 2.3 dB below the single-ended IP at tt, ss_cold and ff_cold (``make sweep``, extracted core), because its gain stages run at 1.9 mA against 4.3 mA, which costs more than the 3 dB that splitting the input power gains. The locked ip1db row is taken from the model, which the variant does not have yet, so the row stands on signoff/pending with these figures.
+The variant keeps 1.6 dB to the specification's -22 dBm at ss_cold, and 0.6 dB to the plan's goal of -21 dBm. The earlier bias point gave -18.45, -20.71, -18.72 and -19.43 dBm at tt, ss_cold, ss_hot and ff_cold, so the lower stage-1 current of the fourth release gains 0.1 to 0.4 dB, because the gain stage, which compresses first, is driven less. The variant is 1.4 to 2.2 dB below the single-ended IP at tt, ss_cold and ff_cold and 0.4 dB above it at ss_hot (``make sweep``, extracted core), because its gain stages run at 1.9 mA against 4.3 mA, which costs more than the 3 dB that splitting the input power gains. The locked ip1db row is taken from the model, which the variant does not have yet, so the row stands on signoff/pending with these figures.
 
 Crossings of the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The variant's testbenches were run once at the single-ended IP's three crossings (benches/diff/crossings.toml, ``signoff sim benches/diff/crossings.toml BENCH --corner CROSSING --samples 0``), schematic core:
+The variant's testbenches, the package and immunity testbenches among them, were run once on the final circuit at the single-ended IP's three crossings (benches/diff/crossings.toml, ``signoff sim benches/diff/crossings.toml BENCH --corner CROSSING --samples 0``, and ``--samples 20`` for the immunity testbench), schematic core:
 
 .. list-table::
    :header-rows: 1
@@ -1326,40 +1483,48 @@ The variant's testbenches were run once at the single-ended IP's three crossings
      - Sdd21 (dB)
      - NF (dB)
      - Sdd11 (dB)
-     - K cm
+     - Scc21 (dB)
+     - K cm, 0.5 / 1 nH
      - Tone gain (dB)
      - Supply (mA)
      - Input P1dB (dBm)
      - Threshold margins (mV)
+     - Rejections, worst of 20 seeds (dB)
    * - ss_cold_lowrc
-     - 14.28
-     - 2.31
-     - -11.32
-     - 1.025
-     - 14.19
-     - 9.98
-     - -19.10
-     - 43.7 / 194.0
+     - 13.91
+     - 2.39
+     - -11.08
+     - -25.0
+     - 1.046 / 1.024
+     - 13.82
+     - 9.59
+     - -18.89
+     - 43.6 / 194.0
+     - 52.5 / 57.6
    * - ff_hot_highrc
-     - 15.58
-     - 3.08
-     - -9.69
-     - 1.023
-     - 15.50
-     - 10.89
-     - -18.27
+     - 15.25
+     - 3.15
+     - -9.58
+     - -18.5
+     - 1.042 / 1.023
+     - 15.18
+     - 10.48
+     - -18.05
      - 231.8 / 60.6
+     - 51.5 / 57.0
    * - ff_hot_lowvdd
-     - 14.18
-     - 3.20
-     - -10.39
-     - 1.025
-     - 14.13
-     - 13.75
-     - -16.52
+     - 13.92
+     - 3.27
+     - -10.27
+     - -23.8
+     - 1.046 / 1.024
+     - 13.87
+     - 13.29
+     - -16.38
      - 130.8 / 107.2
+     - 52.4 / 57.6
 
-Every row of the specification and of the project holds at the crossings, apart from the rows set at tt alone, which a crossing does not judge. The power-down rows hold there too (at most 1.09 uA off, 1.55 uA at 0.35 vdd, wake-up within 0.55%).
+Every row of the specification and of the project holds at the crossings, apart from the rows set at tt alone, which a crossing does not judge. The power-down rows hold there too (at most 1.09 uA off, 1.55 uA at 0.35 vdd, wake-up within 0.44%), and Sdd22 is at most -11.72 dB.
 
 Design failures of the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1385,20 +1550,40 @@ The port order of se2gmm
 Input P1dB at the first bias point
    The first bias point left 0.24 dB to the specification's -22 dBm at ss_cold, as above, and one replica unit was moved from stage 1 to the gain stages.
 
+The common mode amplified as much as the signal
+   With single coils in each half, Scc21 read +5.6 to +8.7 dB over the corners, and the common-mode K fell to 0.68 at ff_cold with 1 nH in the vss return. The interstage and output coils are now coupled pairs, as above.
+
+A coupled pair entered the wrong way round
+   The first cut connected the n winding of each pair with its ends exchanged, so the differential mode saw L (1 - k) and the common mode L (1 + k). Sdd21 read -7.21 dB at tt, and Scc21 read +6.67 dB, exactly the figure of the single coils, which the common mode then saw again (rf testbench, tt). The pair's ports are now end1, tap1, end2 and tap2, with both windings named the same way, and the n winding's current is negated where the testbenches read M2's current through it.
+
+Lcm on the shared vss return
+   With the coupled pairs and Lcm on vss, the common-mode K was 0.30 at 0.36 GHz with 1.5 nH in the return at ff_cold, and -0.73 with 2 nH. Lcm now returns through a pin of its own, vss_in.
+
+A resistor across Lcm
+   30 ohm across Lcm gave a common-mode K of 0.90 at 5.2 GHz with 1 nH in the vss return at ff_cold, lower than without it, because it takes away the common-mode degeneration. It was not kept.
+
+The supply over mismatch
+   Two of 20 seeds at tt drew more than 11 mA at the earlier bias point. The M1 replica now takes one unit more into one finger more, as above.
+
+A one-sided slip that the output pair hides
+   One half's interstage load at 101 ohm instead of 118 ohm gave a balance of 45.2 dB, because the output pair shorts the common mode at d2 that the slip makes at g2. The planted fault of the balance row therefore sits in the output network.
+
 Planted faults
 --------------
 
-Five slips of the single-ended IP and one of the differential variant are planted in copies of the project by signoff's fault check. The start-up device's gate tied to vss instead of kick (tests/faults/startup_gate.patch) is applied to the schematic and to the layout script alike, so the drawn core still matches and the startup row must catch it. With the core drawn, a slip in the schematic alone no longer reaches any testbench of the whole LNA, which simulates the extracted layout. The via1 array under the third degeneration unit of M2 left out of the layout script (tests/faults/degeneration_contact.patch) must fail LVS in signoff/lna_core.toml. In a copy, the first gave 0.005 mA at tt and ss_cold against the startup row's 2.75 mA, and the second gave 11 res_high_po in the layout against 10 in the schematic.
+Five slips of the single-ended IP and two of the differential variant are planted in copies of the project by signoff's fault check. The start-up device's gate tied to vss instead of kick (tests/faults/startup_gate.patch) is applied to the schematic and to the layout script alike, so the drawn core still matches and the startup row must catch it. With the core drawn, a slip in the schematic alone no longer reaches any testbench of the whole LNA, which simulates the extracted layout. The via1 array under the third degeneration unit of M2 left out of the layout script (tests/faults/degeneration_contact.patch) must fail LVS in signoff/lna_core.toml. In a copy, the first gave 0.005 mA at tt and ss_cold against the startup row's 2.75 mA, and the second gave 11 res_high_po in the layout against 10 in the schematic.
 
 The power-down circuit has its own slip. The gate of the switch that holds kick low is wired to en instead of enb (tests/faults/kick_gate.patch), in the schematic and the layout alike. The switch then holds kick low while the amplifier is on, so the start-up circuit cannot restart the reference when enable rises. In a copy the drawn core stayed clean in DRC and LVS, and in the fault check of ``signoff run signoff/lna.toml`` the wake row read 100% at every corner against its 10%.
 
 The fourth slip moved a figure of the model in the second release. Every supply decoupling MIM drawn 8 um wide instead of 80 um (tests/faults/decoupling_width.patch) leaves 5 pF of the 51 pF. While both coils hung on vdd, that let the supply couple the interstage and output networks, which meet only at their ports in the model, and the fault check read model_s21 at 1.38 to 2.89 dB over the five corners against its 1 dB. With the coil feeds of the third release the coils no longer share vdd at RF, and with this fault the model's S21 error reads 0.13 to 0.29 dB over the five corners (model testbench, extracted core, on a copy). The fault is kept, and stands on signoff/pending as a listed miss.
 
-The differential variant has a slip of its own. Its common-mode coil is entered as 2p instead of 2n (tests/faults/common_coil.patch), a unit slip that returns both Ls to vss almost directly, as a plain split would. On a copy the rf testbench of the variant read a common-mode K of -0.93 at ff_cold and -0.08 to -0.93 over the five corners, and the fault check of ``signoff run signoff/lna_diff.toml`` must find the row cm_k missed.
+The differential variant has two slips of its own. Its common-mode coil is entered as 2p instead of 2n (tests/faults/common_coil.patch), a unit slip that returns both Ls to their return almost directly, as a plain split would. When it was planted, the rf testbench of the variant read a common-mode K of -0.93 at ff_cold and -0.08 to -0.93 over the five corners. With the coupled pairs and Lcm on vss_in of the fourth release the common mode no longer needs that coil to stay stable, and on a copy the fault reads a common-mode K of 1.118 to 1.122 over the five corners, so the row cm_k no longer catches it. The fault is kept and stands on signoff/pending as a listed miss. With it the supply current at tt reads 11.72 mA, because the M1 replica still carries a copy of the missing coil's loss.
+
+The second slip is one-sided. The n half's output series MIM is drawn at the size of the interstage DC block, 15.8 um square instead of 15.25 um (tests/faults/output_block.patch), so the two output networks differ by 7% in that capacitance. On a copy the rf testbench read a balance of 26.73 to 27.16 dB over 20 seeds at tt against the row's 30 dB, while every other row of the rf, package, tone and immunity testbenches held at the five corners. The bounce rejection fell to 38.5 dB and the supply rejection to 44.7 dB over the same seeds, both still above their 30 dB, and the fault check of ``signoff run signoff/lna_diff.toml`` must find the row balance missed.
 
 The fifth slip moves a figure of the model in the third release. The interstage coil is fed from the output coil's supply node instead of its own (tests/faults/shared_feed.patch), so both coils return their RF current through one bypass, and the output current reaches d1 by a loop through the gain stage that no block deck of the model holds. On a copy the model testbench read model_s22 at 0.035 to 0.037 over the five corners against its 0.03. Two other slips in the coil feeds were tried on a copy and not kept, because neither parts the model by enough for a row: the bypass MIMs drawn 7 um wide instead of 70 um moved model_s21 by 0.10 dB at tt, and the bypass MIMs returned to vdd instead of vss gave a vector difference of S22 of 0.029 at tt. The slip that the plan named first, the gain stage's replica at 1 to 10 instead of 1 to 20, was tried on the schematic core of the first release and not kept: it moved the model's input P1dB at ss_cold from -15.2 to -17.5 dBm, because the replica also sets M3's gate and so M1's headroom, which still meets the ip1db row (model testbench with --schematic, scratch copy of bias_dist).
 
 What was not run
 ----------------
 
-The model's input P1dB was compared with the power sweep at tt, ss_cold, ss_hot and ff_cold, the corners that ``make sweep`` runs, and not at ff_hot. Resistance was not extracted, so the wiring of the drawn core adds no resistance in any figure here, and the gate resistances are the hand values above. The layout's antenna and density rules were not run, since signoff leaves them out for this cell. The noise breakdown per device is from the schematic core only. The wake-up was read only at 5 us after the edge in the committed testbench, so the time at which each stage current comes within 10% is not given. The enable threshold over 20 seeds was run at tt only. The rf testbench over 20 seeds was run at ss_hot and ff_cold once outside CI, and the crossings once, as recorded above. The differential variant has no drawn core and no model, so none of its figures is from an extracted layout, and its ip1db and model_s21 rows stand on signoff/pending. Its power sweep was not run at ff_hot, its noise was not broken down by device, and its testbenches were run with 0.5 nH in the vss return only.
+The model's input P1dB was compared with the power sweep at tt, ss_cold, ss_hot and ff_cold, the corners that ``make sweep`` runs, and not at ff_hot. Resistance was not extracted, so the wiring of the drawn core adds no resistance in any figure here, and the gate resistances are the hand values above. The layout's antenna and density rules were not run, since signoff leaves them out for this cell. The noise breakdown per device is from the schematic core only. The wake-up was read only at 5 us after the edge in the committed testbench, so the time at which each stage current comes within 10% is not given. The enable threshold over 20 seeds was run at tt only. The rf testbench over 20 seeds was run at ss_hot and ff_cold once outside CI, and the crossings once, as recorded above. The differential variant has no drawn core and no model, so none of its figures is from an extracted layout, and its ip1db and model_s21 rows stand on signoff/pending. Its power sweep was run at ff_hot once by hand, not by ``make sweep_diff``. Its noise was not broken down by device. Its testbenches were run with 0.5 nH in each return, the package testbench with 1 nH, and scratch copies of the package testbench with 1.5, 2 and 3 nH. The coupled pairs are lumped models at two loss settings, and no drawn pair was simulated, so the common-mode figures stand on the model that damps the common mode least. The bounce source of the immunity testbench sits in the vss return only, not in vss_in.
