@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice against the requirements alone, by reading and hand calculation, before any circuit was simulated, and the landed circuit was reviewed once more before the core was drawn. The plan of the second release (a return pin for Ls, power-down and the differential variant) was reviewed a fourth time against the requirements and the landed figures, and the plan of the third release (the enable input at CMOS levels, the model's reflections and S22) a fifth time. Each fault below was shown with a failing case, and the plan was fixed without easing a limit. The last column names the test or run that covers the fault and whether it has been run.
+The plan was reviewed twice against the requirements alone, by reading and hand calculation, before any circuit was simulated, and the landed circuit was reviewed once more before the core was drawn. The plan of the second release (a return pin for Ls, power-down and the differential variant) was reviewed a fourth time against the requirements and the landed figures, the plan of the third release (the enable input at CMOS levels, the model's reflections and S22) a fifth time, and the plan of the fourth release (the differential variant's immunity, common mode, balance and current over mismatch) a sixth time. Each fault below was shown with a failing case, and the plan was fixed without easing a limit. The last column names the test or run that covers the fault and whether it has been run.
 
 First review
 ------------
@@ -147,7 +147,7 @@ The fourth review read the second-release plan against the specification and the
      - Common-mode stability of the differential variant. With both halves on one vss the common-mode half sees twice the pin's inductance, 1 nH for a 0.5 nH pin, with the full single-ended gain in the loop, so the common-mode two-port oscillates at ff_cold.
      - high
      - The two Ls meet at a node that returns to vss through Rcm or a tail device, which the differential current does not cross. Rcm is sized for common-mode K above 1 with 0.5 nH at ff_cold, and its DC drop is checked for headroom at ss_cold and 1.62 V.
-     - The variant's rows cm_k and cm_delta (rf testbench, common-mode two-port from 0.1 to 20 GHz with 0.5 nH in the vss return) at every corner in CI. Run first at ff_cold, the plain split gave a common-mode K of -0.98. A resistor needed about 60 ohm, whose drop left M1 in triode, so the common mode returns through a 2 nH coil, and K is at least 1.023. The planted fault common_coil, which enters that coil as 2 pH, must fail cm_k.
+     - The variant's rows cm_k and cm_delta (rf testbench, common-mode two-port from 0.1 to 20 GHz with 0.5 nH in the vss return) at every corner in CI. Run first at ff_cold, the plain split gave a common-mode K of -0.98. A resistor needed about 60 ohm, whose drop left M1 in triode, so the common mode returns through a 2 nH coil, and K is at least 1.023. The planted fault common_coil, which enters that coil as 2 pH, failed cm_k until the fourth release, whose coupled pairs and return pin keep the common mode stable without the coil, and it now stands on signoff/pending as a listed miss.
    * - 19
      - Supply current of the differential variant. Two halves at the single-ended currents draw 2 x (3.4 + 4.2) + 0.8 = 16 mA at tt, and a 22 mA row would double the specification's 11 mA.
      - high
@@ -198,3 +198,44 @@ The fifth review read the plan of the third release (the enable input at CMOS le
      - medium
      - Each coil's supply end is decoupled apart inside the matching cell, so that no loop between the stages passes through vdd, and the model is compared with the transistors on all four S-parameters.
      - The project's rows model_s11 and model_s22 (model testbench, vector difference in band at most 0.03) and the locked model_s21 at every corner in CI. The planted fault shared_feed, which feeds both coils from one bypassed node, must fail model_s22.
+
+Sixth review
+------------
+
+The sixth review read the plan of the fourth release against the specification, the landed netlists of the differential variant and its design notes, by reading and hand calculation. Its first draft gave the variant a switched low-power mode with rows of its own, a larger M2 replica for the current over mismatch, and three common-mode candidates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - Low-power rows under the locked limits. A mode at 8 dB of Sdd21 and 5.5 dB of NF fails the locked s21 and nf rows at every corner, which make no exception for a mode. By hand, 4 of 7 M1 units and 2 of 4 M2 units give about 5.8 mA at tt and take 5 to 6 dB off Sdd21. Held to every locked row, a mode could shed only about 1 mA.
+     - high
+     - No switched low-power mode. The variant's bias point is the low-power point, within 11 mA at tt and over mismatch, under every locked row.
+     - The locked idd row and every locked row of signoff/lna_diff.toml at every corner in CI. The variant has no mode pin, so there is no mode to test.
+   * - 27
+     - Current over mismatch. The worst of 20 seeds at tt was 0.82 mA above the 10.43 mA nominal, and 2 seeds were above 11 mA. The M2 replica at the plan's 2.5 um2 and L = 0.15 um would draw 0.54 mA more, and every seed above the mean would fail.
+     - high
+     - The replicas keep their size class and the nominal moves. The M1 replica takes 8 units into 5 fingers (1 to 14) instead of 7 into 4 (1 to 17.5), which brings the nominal to 10.02 mA at tt. The cost was recorded: 0.12 dB of NF at ss_hot (3.40 dB), 0.46 dB of Sdd21 there, and a gain of 0.18 dB of input P1dB at ss_cold (-20.53 dBm, ``make sweep_diff`` on the networks of the earlier release).
+     - The project's row idd_mismatch (startup testbench, every one of 20 seeds at tt at most 11 mA, 9.24 to 10.77 mA on the schematic core) and the locked idd row in CI. The power sweep at ss_cold (``make sweep_diff``, outside CI) reads -20.37 dBm on the final circuit, recorded in the design notes with the three attempts.
+   * - 28
+     - Common-mode candidates. A resistor pair across the outputs with a load at its midpoint shows the common mode R + 2 Zmid, never less than the differential R. A resistor across Lcm lowers the common-mode degeneration and raises Scc21.
+     - medium
+     - No midpoint load. Coupled coil pairs (k = 0.5) in the interstage and output networks lower Scc21. Of the three candidates for the common-mode K with 1 nH of return, the resistor across Lcm lowered K to 0.90 at ff_cold, the pairs alone met 1 nH but fell to 0.30 at 1.5 nH, and a return pin of its own for Lcm (vss_in) holds K above 1 to 3 nH in each return at every corner, so the variant has that pin.
+     - The project's rows scc21 (at most 0 dB, goal -6 dB as a stretch row), cm_k and cm_delta (rf testbench, 0.5 nH in each return) and cm_k_package and cm_delta_package (package testbench, 1 nH in each return) at every corner in CI. The candidates were run on the package testbench at ff_cold and are recorded in the design notes.
+   * - 29
+     - Coupled-pair loss. Setting the differential Q of a pair with k = 0.5 to 10 gives 12.9 ohm a winding, where a winding of Q 10 has 8.6 ohm, so the common mode sees Q 3.3 instead of 5.0, and Scc21 and the common-mode K would read better than a drawn pair gives.
+     - medium
+     - ip/coil_pair.spice takes a parameter of every testbench, pair_q, for the two models. The rf testbench sweeps both with one seed, and every row takes the model that is worse for it: each winding at Q 10 for Scc21, the common-mode K and Delta, the conversion and the balance, and the differential inductance at Q 10 for Sdd21, NF, Sdd11, Sdd22, the differential-mode K and the immunity. The coupling factor is 0.5.
+     - The rows named in the fix, at every corner in CI (the seed rows at tt), each on its model. The winding model's Sdd21 is printed beside (winding_s21_db), 16.67 dB at most over 20 seeds at ff_cold outside CI.
+   * - 30
+     - A one-sided slip escapes once Scc21 falls. Sdc21 is Scc21 times half the gain difference of the halves, so the conversion row loses a slip as Scc21 falls.
+     - medium
+     - A row on the output balance, Sdd21 over Scd21, at least 30 dB over 20 seeds at tt, with a planted one-sided slip. The output pair also divides a slip ahead of d2 (one half's interstage load at 101 ohm reads 45.2 dB), so the planted slip sits in the output network.
+     - The project's row balance (rf testbench, 20 seeds at tt, at least 48.99 dB on the schematic core) in CI, and the planted fault output_block, the n half's output series MIM at the DC block's size, which reads 26.73 to 27.16 dB on a copy and must fail balance in the fault check.
+
