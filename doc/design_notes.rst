@@ -1282,7 +1282,7 @@ Stage currents (startup testbench) and headroom (an operating-point deck run thr
      - 0.846
      - 1.17 / 0.96
 
-Three bias points were recorded before the fourth release. The first put 3.37 mA in each M1 and 1.44 mA in each M2 at tt (8 and 3 replica units), which drew 10.31 mA. Its power sweep gave an input P1dB of -21.76 dBm at ss_cold, 0.24 dB from the specification's -22 dBm, because the gain stage then runs at 1.0 mA there and compresses first. The second moved one unit from stage 1 to stage 2 (3.0 and 1.9 mA at tt), which gave -20.71 dBm at ss_cold for 10.43 mA, and raised NF at ss_hot from 3.15 to 3.28 dB (``make sweep_diff`` and the rf testbench, schematic core).
+Two bias points were recorded before the fourth release. The first put 3.37 mA in each M1 and 1.44 mA in each M2 at tt (8 and 3 replica units), which drew 10.31 mA. Its power sweep gave an input P1dB of -21.76 dBm at ss_cold, 0.24 dB from the specification's -22 dBm, because the gain stage then runs at 1.0 mA there and compresses first. The second moved one unit from stage 1 to stage 2 (3.0 and 1.9 mA at tt), which gave -20.71 dBm at ss_cold for 10.43 mA, and raised NF at ss_hot from 3.15 to 3.28 dB (``make sweep_diff`` and the rf testbench, schematic core).
 
 Over 20 seeds at tt that second point drew 9.98 to 11.25 mA, with a sigma of 0.36 mA, and 2 of the 20 seeds were above 11 mA (startup testbench with mismatch, schematic core). The spread comes from the shared replicas and reference, because every stage current moves with them (a sigma of 4.2% on M1 and 5.8% on M2). The worst seed sat 0.82 mA above the nominal, so the nominal must be at most 10.1 mA for every seed to stay under 11 mA. A larger M2 replica would cut the spread, but at the plan's 2.5 um2 and L = 0.15 um it draws 0.54 mA more than the margin it buys, so the replicas keep their size class and the nominal moves. Each attempt below was run as ``signoff sim signoff/lna_diff.toml startup --corner tt`` (20 seeds), the rf testbench at the five corners with ``--samples 0``, and ``make sweep_diff``, on the networks of the earlier release:
 

@@ -147,12 +147,12 @@ The fourth review read the second-release plan against the specification and the
      - Common-mode stability of the differential variant. With both halves on one vss the common-mode half sees twice the pin's inductance, 1 nH for a 0.5 nH pin, with the full single-ended gain in the loop, so the common-mode two-port oscillates at ff_cold.
      - high
      - The two Ls meet at a node that returns to vss through Rcm or a tail device, which the differential current does not cross. Rcm is sized for common-mode K above 1 with 0.5 nH at ff_cold, and its DC drop is checked for headroom at ss_cold and 1.62 V.
-     - The variant's rows cm_k and cm_delta (rf testbench, common-mode two-port from 0.1 to 20 GHz with 0.5 nH in the vss return) at every corner in CI. Run first at ff_cold, the plain split gave a common-mode K of -0.98. A resistor needed about 60 ohm, whose drop left M1 in triode, so the common mode returns through a 2 nH coil, and K is at least 1.023. The planted fault common_coil, which enters that coil as 2 pH, failed cm_k until the fourth release, whose coupled pairs and return pin keep the common mode stable without the coil, and it now stands on signoff/pending as a listed miss.
+     - The variant's rows cm_k and cm_delta (rf testbench, common-mode two-port from 0.1 to 20 GHz with 0.5 nH in the vss return, and in vss_in too since the fourth release) at every corner in CI. Run first at ff_cold, the plain split gave a common-mode K of -0.98. A resistor needed about 60 ohm, whose drop left M1 in triode, so the common mode returns through a 2 nH coil, and K is at least 1.023. The planted fault common_coil, which enters that coil as 2 pH, failed cm_k until the fourth release, whose coupled pairs and return pin keep the common mode stable without the coil, and it now stands on signoff/pending as a listed miss.
    * - 19
      - Supply current of the differential variant. Two halves at the single-ended currents draw 2 x (3.4 + 4.2) + 0.8 = 16 mA at tt, and a 22 mA row would double the specification's 11 mA.
      - high
      - The variant is held to 11 mA at tt. Its halves run at a low-power bias point (gain stage near 1.5 to 2 mA, interstage load near 100 ohm), which the 3 dB of input P1dB gained by splitting the input power allows.
-     - The locked idd row of the variant at tt in CI (10.43 mA), and its power sweep (``make sweep_diff``, outside CI, recorded in the design notes). The halves run stage 1 at 3.0 mA and the gain stage at 1.9 mA at tt, with an interstage load of 118 ohm.
+     - The locked idd row of the variant at tt in CI (10.43 mA, and 10.02 mA since the fourth release), and its power sweep (``make sweep_diff``, outside CI, recorded in the design notes). The halves ran stage 1 at 3.0 mA (2.75 mA since the fourth release) and the gain stage at 1.9 mA at tt, with an interstage load of 118 ohm.
    * - 20
      - A low-power point of the single-ended IP. NF at ss_hot reaches 4.5 dB at a gain-stage current of 1.84 to 2.0 mA, where the supply is 6.25 to 6.35 mA and the input P1dB at ss_cold falls to about -21.5 to -22 dBm. No low-power point near 6 mA meets every limit.
      - high
