@@ -55,12 +55,8 @@ def main():
         "supply_rejection_db": rejection_db(frequency, signal, supply),
         "signal_gain_db": rf.db(rf.at_frequency(frequency, signal, CENTRE)),
     }
-    for name, value in figures.items():
-        print(f"{name} = {float(value):.4f}")
+    rf.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except rf.OutputError as error:
-        sys.exit(f"immunity_post: {error}")
+    rf.run_reduction("immunity_post", main)

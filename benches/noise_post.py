@@ -65,7 +65,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except rf.OutputError as error:
-        sys.exit(f"noise_post: {error}")
+    rf.run_reduction("noise_post", main)

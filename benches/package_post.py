@@ -23,12 +23,8 @@ def main():
         "s21_db": rf.db(rf.at_frequency(frequency, s[:, 1, 0], CENTRE)),
         "s12_db": rf.in_band(frequency, rf.db(s[:, 0, 1]), *BAND, max),
     }
-    for name, value in figures.items():
-        print(f"{name} = {float(value):.4f}")
+    rf.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except rf.OutputError as error:
-        sys.exit(f"package_post: {error}")
+    rf.run_reduction("package_post", main)

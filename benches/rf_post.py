@@ -33,12 +33,8 @@ def main():
         "mu_min": rf.in_band(frequency, mu, START, STOP, min),
         "nf_db": rf.noise_figure_db(noise),
     }
-    for name, value in figures.items():
-        print(f"{name} = {float(value):.4f}")
+    rf.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except rf.OutputError as error:
-        sys.exit(f"rf_post: {error}")
+    rf.run_reduction("rf_post", main)

@@ -25,7 +25,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except rf.OutputError as error:
-        sys.exit(f"tone_post: {error}")
+    rf.run_reduction("tone_post", main)

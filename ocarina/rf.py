@@ -1,6 +1,7 @@
 """RF figures from ngspice output"""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -194,3 +195,17 @@ def tone_amplitude(time, signal, frequency, cycles):
     samples = np.interp(grid, time, signal)
     phase = 2 * np.pi * frequency * grid
     return float(2 * np.abs(np.sum(samples * np.exp(-1j * phase))) / points)
+
+
+def print_figures(figures):
+    """Print each figure as "name = value", the form that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.4f}")
+
+
+def run_reduction(name, main):
+    """Run a testbench reduction, and stop with its name where an ngspice output is unreadable."""
+    try:
+        main()
+    except OutputError as error:
+        sys.exit(f"{name}: {error}")

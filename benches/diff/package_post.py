@@ -23,12 +23,8 @@ def main():
         "cm_delta_max": rf.in_band(frequency, cm_delta, START, STOP, max),
         "cm_k_frequency_ghz": frequency[int(cm_k.argmin())] / 1e9,
     }
-    for name, value in figures.items():
-        print(f"{name} = {float(value):.4f}")
+    rf.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except rf.OutputError as error:
-        sys.exit(f"package_post: {error}")
+    rf.run_reduction("package_post", main)

@@ -63,12 +63,8 @@ def common_figures(folder):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     figures = {**differential_figures(folder), **common_figures(folder)}
-    for name, value in figures.items():
-        print(f"{name} = {float(value):.4f}")
+    rf.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except rf.OutputError as error:
-        sys.exit(f"rf_post: {error}")
+    rf.run_reduction("rf_post", main)

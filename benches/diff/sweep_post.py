@@ -37,7 +37,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except rf.OutputError as error:
-        sys.exit(f"sweep_post: {error}")
+    rf.run_reduction("sweep_post", main)
