@@ -9,7 +9,7 @@ xl1 d1p feed1p d1n feed1n coil_pair l=8n k=0.5
 * supplies of the feed coils
 * each winding has a supply node of its own, 20 ohm of poly from vdd and bypassed to vss by 20 pF, so that its
 * RF current returns to vss beside the pair instead of through vdd, where it reached the other pair
-* 20 ohm drops 68 mV at tt, which leaves M3 over 1 V of drain-source voltage at ss_hot; 20 um wide for the current at ff_hot
+* 20 ohm drops 55 mV at tt and leaves M3 0.99 V of drain-source voltage at ss_hot; 20 um wide for the current at ff_hot
 xfeed1p vdd feed1p sky130_fd_pr__res_generic_po w=20 l=8.3
 xbypass1pa feed1p vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xbypass1pb feed1p vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
@@ -39,7 +39,7 @@ xc1n g2n d1n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * 8.4 nH in the differential mode, 2.8 nH in the common mode
 xl2 d2p feed2p d2n feed2n coil_pair l=5.6n k=0.5
 
-* supplies of the output coils, sized as for the feed coils; each drops 110 mV at ff_hot and leaves M4 over 0.9 V
+* supplies of the output coils, sized as for the feed coils; each drops 54 mV at ff_hot and leaves M4 over 0.95 V
 xfeed2p vdd feed2p sky130_fd_pr__res_generic_po w=20 l=8.3
 xbypass2pa feed2p vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xbypass2pb feed2p vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
