@@ -9,7 +9,7 @@ BENCHES := rf tone startup output package powerdown threshold model
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CORNER ?= tt
 
-.PHONY: all results test layout picture tables sweep sweep_diff views datasheet clean
+.PHONY: all results test layout picture tables sweep sweep_diff seeds_diff views datasheet clean
 
 all: results
 
@@ -28,13 +28,19 @@ results: layout
 	done
 	@$(PYTHON) scripts/results.py $(CORNER) $(BENCHES)
 
-# drawn core, built into build/layout
+# drawn cores and their LEF abstracts, built into build/layout
+CORES := lna_core
 layout: $(REQUIREMENTS)
-	$(PYTHON) layout/lna_core.py
+	@for core in $(CORES); do \
+	  $(PYTHON) layout/$$core.py || exit 1; \
+	  $(PYTHON) scripts/lef.py build/layout/$$core.gds $$core build/layout/$$core.lef || exit 1; \
+	done
 
-# picture of the drawn core for the README, committed with its generator
+# pictures of the drawn cores for the README, committed with their generator
 picture: layout
-	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/lna_core.gds doc/lna_core.png
+	@for core in $(CORES); do \
+	  $${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/$$core.gds doc/$$core.png || exit 1; \
+	done
 
 # unit tests, then the whole sign-off of every configuration
 test: layout
@@ -53,6 +59,12 @@ sweep: $(REQUIREMENTS)
 # power sweep of the differential variant, whose core is still schematic
 sweep_diff: $(REQUIREMENTS)
 	$(PYTHON) scripts/sweep.py lna_diff
+
+# supply current of the differential variant over 100 mismatch seeds at tt: mean, sigma, mean plus 3 sigma, highest
+seeds_diff: layout
+	@mkdir -p build/seeds_diff
+	signoff sim benches/diff/seeds.toml startup --corner tt --samples 100 -j 5 --out build/seeds_diff/run \
+	  | tee build/seeds_diff/run.txt | grep '^row idd'
 
 # Touchstone files of the model at every corner, with noise parameters, for integrators
 views: layout

@@ -2,7 +2,8 @@
 .subckt coil_pair end1 tap1 end2 tap2 l=1n k=0.5
 
 * windings, dotted so that a differential current adds their flux
-* a differential current from end1 to tap1 and from end2 to tap2 sees l (1 + k), a common-mode one l (1 - k)
+* currents from end1 to tap1 and from end2 to tap2, the common mode, see l (1 - k)
+* currents from end1 to tap1 and from tap2 to end2, the differential mode of matching_diff, see l (1 + k)
 lwinding1 mid1 end1 {l}
 lwinding2 end2 mid2 {l}
 kpair lwinding1 lwinding2 {k}
