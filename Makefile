@@ -29,7 +29,7 @@ results: layout
 	@$(PYTHON) scripts/results.py $(CORNER) $(BENCHES)
 
 # drawn cores and their LEF abstracts, built into build/layout
-CORES := lna_core
+CORES := lna_core lna_diff_core
 layout: $(REQUIREMENTS)
 	@for core in $(CORES); do \
 	  $(PYTHON) layout/$$core.py || exit 1; \

@@ -1111,7 +1111,7 @@ Every row of the specification and of the project holds at these crossings too, 
 Differential variant
 --------------------
 
-The differential variant (lna_diff) is built from the single-ended blocks for better coupling immunity. Each half is a copy of the single-ended signal path: an input network, an input cascode, an interstage network, a gain cascode and an output network. The stages (input_cascode and gain_cascode), the input network and the decoupling are reused unchanged. The halves share the beta multiplier (bias_ref), the enable buffer (power_down) and the replicas of a bias distribution of their own (bias_dist_diff), and each replica feeds the gate of each half through a feed resistor of its own, so the shared nodes carry only common-mode current. Both Ls meet at one node (common) that returns through a 2 nH coil, Lcm, to a pin of its own (vss_in), and the differential current never crosses that coil. One matching cell (matching_diff) holds the interstage and output networks of both halves. It differs from the single-ended cell in its interstage load and in its coils, which are coupled pairs (ip/coil_pair.spice), one across d1p and d1n and one across d2p and d2n. The core (ip/lna_diff_core.spice) is not drawn yet, so every figure of the variant comes from its schematic, with each port net of each half loaded by the extracted net capacitance of the single-ended core (g1 70 fF, s1 54 fF, d1 31 fF, g2 19 fF, d2 24 fF). The nets inside the stage subcircuits carry no wire load.
+The differential variant (lna_diff) is built from the single-ended blocks for better coupling immunity. Each half is a copy of the single-ended signal path: an input network, an input cascode, an interstage network, a gain cascode and an output network. The stages (input_cascode and gain_cascode), the input network and the decoupling are reused unchanged. The halves share the beta multiplier (bias_ref), the enable buffer (power_down) and the replicas of a bias distribution of their own (bias_dist_diff), and each replica feeds the gate of each half through a feed resistor of its own, so the shared nodes carry only common-mode current. Both Ls meet at one node (common) that returns through a 2 nH coil, Lcm, to a pin of its own (vss_in), and the differential current never crosses that coil. One matching cell (matching_diff) holds the interstage and output networks of both halves. It differs from the single-ended cell in its interstage load and in its coils, which are coupled pairs (ip/coil_pair.spice), one across d1p and d1n and one across d2p and d2n. The core (ip/lna_diff_core.spice) is drawn (see the drawn core below), and every testbench of the variant simulates it from its extracted layout, capacitance only, with the networks around it as schematic. signoff's table still says "met on the schematic" for these rows, because it says so whenever any cell that a testbench simulates is schematic; build/signoff/lna_diff/netlists/lna_diff_core.spice shows the extracted netlist that the testbenches take.
 
 Every testbench of the variant (benches/diff) places 0.5 nH and 0.05 ohm in the vss and vss_in returns, five times the single-ended allowance, and 0.5 ohm and 1 nH in the supply (benches/diff/board.spice). The package testbench places 1 nH in each return. They are run as ``signoff sim signoff/lna_diff.toml BENCH --corner CORNER``. The rf testbench drives the four ports in one sp sweep, and ocarina/rf.py converts the result to mixed mode with scikit-rf (100 ohm differential and 25 ohm common-mode references). The differential-mode two-port carries the specification's figure names, so every locked row judges Sdd21, Sdd11, Sdd12, Sdd22 and the differential-mode K and Delta. For .noise, one source is the differential EMF, split by noiseless sources of plus and minus one half, each in series with its 50 ohm input port, and NF is referred to a 100 ohm source at 290 K. A pair of matched pads with a loss of exactly 4 reads 6.02 dB through this arrangement (tests/test_rf_diff.py).
 
@@ -1232,9 +1232,9 @@ On the testbenches' 0.5 nH returns Scc21 does not fall as k rises. With both ret
 Bias point
 ~~~~~~~~~~
 
-The variant is held to 11 mA at tt, and to 11 mA over 20 mismatch seeds there, so the halves run at a low-power point. The M1 replica (25 um in 5 fingers, 1 to 14 of each M1) runs at 200 uA from 8 units of 25 uA, and the M2 replica (2.5 um, 1 to 20 of each M2) at 100 uA from 4 units. At 1.9 mA the gain stage of the single-ended interstage load gave too little gain, so matching_diff raises the interstage load from 101 to 118 ohm. M3's gate is biased from a branch of its own: one unit of 25 uA into a diode-connected replica of M3 (1.5 um) on a 20 kohm res_high_po level resistor, so vc1 is M3's Vgs plus a level that follows the reference current. The single-ended bias takes vc1 from the M2 replica's gate, which at the variant's lower M2 current sits too low. The M1 replica's source carries 28 times the 3.07 ohm of Lcm (86 ohm of res_generic_po), because both halves' M1 current crosses that coil. The bias draws 0.69 mA at tt.
+The variant is held to 11 mA at tt, to 11 mA over 20 mismatch seeds there, and to a mean plus 3 sigma of 11 mA over 100 seeds there, so the halves run at a low-power point. The M1 and M2 replicas are the ones drawn in each half's input and gain cascode cells, and both halves' replicas are joined. The two M1 replicas (4 fingers of 5 um each, 1 to 17.5 of both M1) run at 300 uA from 12 units of 25 uA, and the two M2 replicas (2.5 um each, 1 to 20 of its own M2, with 20 times its degeneration) at 200 uA from 8 units. At 1.9 mA the gain stage of the single-ended interstage load gave too little gain, so matching_diff raises the interstage load from 101 to 118 ohm. M3's gate is biased from a branch of its own: one unit of 25 uA into a diode-connected replica of M3 (1.5 um) on a 20 kohm res_high_po level resistor, so vc1 is M3's Vgs plus a level that follows the reference current. The single-ended bias takes vc1 from the M2 replica's gate, which at the variant's lower M2 current sits too low. Both halves' M1 current crosses Lcm, whose 3.07 ohm lifts the sources by about 16 mV. The drawn input cascode ties its replica's source to the guard ring, so the copy of that drop sits in the replicas' gate feed instead: two res_high_po units of 145 ohm in parallel between the copies and the replicas' gates lift g1 by 22 mV at tt, which also sets M1 between the 25 uA steps of the copies. The bias draws 0.89 mA at tt.
 
-Stage currents (startup testbench) and headroom (an operating-point deck run through a scratch configuration that includes signoff/lna_diff.toml), schematic core, final circuit:
+Stage currents (startup testbench, extracted core, from ``signoff run signoff/lna_diff.toml --only spec``):
 
 .. list-table::
    :header-rows: 1
@@ -1242,45 +1242,23 @@ Stage currents (startup testbench) and headroom (an operating-point deck run thr
    * - Corner
      - Supply (mA)
      - M1 / M2 a half (mA)
-     - Common node (mV)
-     - M1 Vds (V)
-     - M2 Vds (V)
-     - M3 / M4 Vds (V)
    * - tt
-     - 10.02
-     - 2.75 / 1.92
-     - 17
-     - 0.487
-     - 0.679
-     - 1.18 / 0.99
+     - 9.94
+     - 2.61 / 1.91
    * - ss_cold
-     - 6.95
-     - 1.89 / 1.34
-     - 12
-     - 0.364
-     - 0.502
-     - 1.16 / 1.02
+     - 6.78
+     - 1.79 / 1.30
    * - ss_hot
-     - 9.71
-     - 2.67 / 1.85
-     - 16
-     - 0.490
-     - 0.510
-     - 0.99 / 0.96
+     - 9.46
+     - 2.50 / 1.81
    * - ff_cold
-     - 10.40
-     - 2.89 / 1.95
-     - 18
-     - 0.472
-     - 0.855
-     - 1.38 / 1.01
+     - 10.46
+     - 2.76 / 2.01
    * - ff_hot
-     - 14.49
-     - 4.06 / 2.69
-     - 25
-     - 0.628
-     - 0.846
-     - 1.17 / 0.96
+     - 14.41
+     - 3.83 / 2.75
+
+M1's and M2's drain-source voltages were taken at the earlier point below (operating-point deck through a scratch configuration, schematic core), where M1 ran 5% higher: at least 0.364 V for M1 and 0.502 V for M2, both at ss_cold, and at least 0.96 V for M3 and M4. They were not taken again at this point.
 
 Two bias points were recorded before the fourth release. The first put 3.37 mA in each M1 and 1.44 mA in each M2 at tt (8 and 3 replica units), which drew 10.31 mA. Its power sweep gave an input P1dB of -21.76 dBm at ss_cold, 0.24 dB from the specification's -22 dBm, because the gain stage then runs at 1.0 mA there and compresses first. The second moved one unit from stage 1 to stage 2 (3.0 and 1.9 mA at tt), which gave -20.71 dBm at ss_cold for 10.43 mA, and raised NF at ss_hot from 3.15 to 3.28 dB (``make sweep_diff`` and the rf testbench, schematic core).
 
@@ -1320,14 +1298,181 @@ Over 20 seeds at tt that second point drew 9.98 to 11.25 mA, with a sigma of 0.3
      -
      - -21.02
 
-The third row is the design. One more unit into a replica one finger wider takes about 8% off M1 (2.96 to 2.75 mA a half at tt) with whole units only, where one unit fewer into the old replica would take 14%. The cut comes from stage 1, because the gain stage sets the input P1dB at ss_cold, and less gain in stage 1 drives the gain stage less, so the input P1dB even rises by 0.18 dB there. It costs 0.12 dB of NF at ss_hot and 0.46 dB of Sdd21. The M3 replica at 3 fingers would match the new 1 to 14 ratio, but it takes another 0.05 mA from each M1 and 0.02 dB more NF, and lands further below the 10.0 mA aimed at. The last attempt cut M2 instead: it missed the 10.1 mA nominal and lost 0.31 dB of input P1dB at ss_cold, about 1.8 dB per mA of M2 a half, although its larger M2 replica (0.75 um2) cut the M2 sigma from 0.11 to 0.066 mA.
+The third row was the design of part A. One more unit into a replica one finger wider takes about 8% off M1 (2.96 to 2.75 mA a half at tt) with whole units only, where one unit fewer into the old replica would take 14%. The cut comes from stage 1, because the gain stage sets the input P1dB at ss_cold, and less gain in stage 1 drives the gain stage less, so the input P1dB even rises by 0.18 dB there. It costs 0.12 dB of NF at ss_hot and 0.46 dB of Sdd21. The M3 replica at 3 fingers would match the new 1 to 14 ratio, but it takes another 0.05 mA from each M1 and 0.02 dB more NF, and lands further below the 10.0 mA aimed at. The last attempt cut M2 instead: it missed the 10.1 mA nominal and lost 0.31 dB of input P1dB at ss_cold, about 1.8 dB per mA of M2 a half, although its larger M2 replica (0.75 um2) cut the M2 sigma from 0.11 to 0.066 mA.
 
-On the final circuit the supply spans 9.24 to 10.77 mA over the 20 seeds at tt (sigma 0.39 mA), with 0.23 mA to the project's row idd_mismatch. The seeds differ from those of the earlier point because an added device reassigns the mismatch draws. The M2 replica still has 0.375 um2 of gate, below the 2.5 um2 of the plan's mismatch budget, as in the single-ended IP.
+At that point the supply spanned 9.24 to 10.77 mA over the 20 seeds at tt (sigma 0.39 mA, schematic core), with 0.23 mA to the project's row idd_mismatch. The seeds differ from those of the earlier point because an added device reassigns the mismatch draws.
+
+The drawn core changed the replicas. The single-ended input and gain cascode cells, which the variant reuses unchanged, each hold their own replicas, so the variant's replicas became the two halves' replicas in parallel: 40 um of M1 replica instead of 25 um, and 5 um of M2 replica with two degeneration replicas instead of 2.5 um with one. The same currents then need 1.5 times the copies into the M1 replicas and twice those into the M2 replicas. The drawn input cascode also ties its replica's source to the guard ring, so the copy of Lcm's drop moved from the replica's source into its gate feed. Each attempt below was run as ``signoff sim signoff/lna_diff.toml startup --corner tt --samples 0`` on the schematic core, with 8 copies into the M2 replicas throughout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copies into the M1 replicas, lift resistor
+     - M1 a half (mA)
+     - Supply (mA)
+   * - 12 units, one 5.73 by 0.9 um unit (about 125 ohm)
+     - 3.04
+     - 10.79
+   * - 12 units, two 101 ohm units in parallel (51 ohm)
+     - 2.44
+     - 9.59
+   * - 12 units, one 101 ohm unit
+     - 2.85
+     - 10.42
+   * - 11 units, one 101 ohm unit
+     - 2.61
+     - 9.91
+   * - 12 units, two 145 ohm units in parallel (72 ohm)
+     - 2.61
+     - 9.94
+
+The last row is the design. The 11-unit point gives the same currents, but an odd count of copies has no place in a point-symmetric array. M1's current follows the lift by about 27 uA a mV, so the lift also trims M1 between the 25 uA steps of the copies. M2 keeps its 1.9 mA. The two M2 replicas together have 0.75 um2 of gate, still below the 2.5 um2 of the plan's mismatch budget.
+
+Over 100 seeds at tt (``make seeds_diff``, which runs ``signoff sim benches/diff/seeds.toml startup --corner tt --samples 100``) the supply current reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Mean (mA)
+     - Sigma (mA)
+     - Mean plus 3 sigma (mA)
+     - Highest seed (mA)
+   * - schematic, landed point of part A (10.02 mA nominal)
+     - 10.05
+     - 0.32
+     - 11.00
+     - 10.84
+   * - schematic, final point
+     - 9.98
+     - 0.29
+     - 10.85
+     - 11.03 (seed 88)
+   * - extracted, final point
+     - 9.98
+     - 0.31
+     - 10.90
+     - 10.66 (seed 40)
+
+The mean plus 3 sigma is 10.90 mA on the extracted core, 0.10 mA inside 11 mA, and the 20 seeds of the row idd_mismatch span 9.36 to 10.51 mA there. Seed 88 of the schematic draw lies 3.6 sigma above its mean, and the extracted draw has no such seed, because the extracted netlist draws its mismatch on other instances. The larger replicas cut the sigma from 0.32 to 0.29 mA on the schematic, and the nominal came down by 0.08 mA. The cost, against the landed point of part A on the schematic core with estimated loads, is 0.34 dB of Sdd21 at ss_hot (14.28 to 13.94 dB) and 0.09 dB of NF there (3.40 to 3.49 dB), from M1's 5% lower current. The input P1dB at ss_cold moves from -20.37 dBm (schematic core of part A) to -20.02 dBm (``make sweep_diff``, extracted core), because the lower stage-1 gain drives the gain stage less.
+
+Drawn core of the variant
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make layout`` also runs layout/lna_diff_core.py, which writes build/layout/lna_diff_core.gds, and scripts/lef.py then writes a LEF abstract of each core beside its GDS. ``make picture`` draws doc/lna_diff_core.png.
+
+.. image:: lna_diff_core.png
+   :width: 100%
+
+The core is 293.6 by 150.2 um (0.044 mm2). One half (the cell lna_diff_half) holds the drawn input_cascode and gain_cascode cells, unchanged, with the routes from the bias down to them and out to the edges. The n half is the same cell reflected about the vertical axis, so every route of one half is the mirror image of the other's and DRC holds by symmetry. Each input cascode sits at its outer edge, where g1 and s1 leave. d1, g2 and d2 leave at the bottom of the half, d2 in met4 beside its gain cascode, and a vss strap on the axis runs between d2p and d2n from the bias to the guard ring.
+
+The shared bias (layout/bias_diff.py) sits above both halves, centred on the axis. It reuses the single-ended bias's beta multiplier with its start-up, the enable buffer and the mirror array (``draw_reference`` and ``draw_buffer`` in layout/bias.py, drawn once into a cell of their own and moved), so those devices keep the layout that was signed off in lna_core. The mirror array has 3 rows of 14 units in one n-well, point-symmetric about its middle, with the 8 and 8 units of the reference, the 12 copies for the M1 replicas and the 8 for the M2 replicas, and a dummy at each end of every row. The beta multiplier's NMOS row is the single-ended one. The four gate feeds lie along the bottom edge of the bias in mirror image, each head straight over the pin that it feeds, and under the met3 buses that carry the bias nets across, so that g1 and g2 cross none of them. The filters, the level branch with its switches, the lift resistors and the M4 gate divider sit to the right of the mirror, and the five 54 um MIMs run along the top as in the single-ended core.
+
+The replicas are the ones drawn in each half's stage cells, next to their RF devices. Each input cascode holds an M1 replica under an M3 replica and each gain cascode an M2 replica with its degeneration under an M4 replica, and both halves' replicas are joined, so each replica pair is common-centroid about the axis (see the bias point above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Edge
+   * - g1p, s1p
+     - met3, met2
+     - left
+   * - g1n, s1n
+     - met3, met2
+     - right
+   * - d1p, g2p, d2p, d2n, g2n, d1n
+     - met3, met3, met4, met4, met3, met3
+     - bottom, in this order from the left
+   * - vdd
+     - met3
+     - top
+   * - enable
+     - met3
+     - left
+   * - vss
+     - met1
+     - bottom, the guard ring
+
+``signoff run signoff/lna_diff_core.toml`` finds zero DRC errors in Magic's full rules and in the PDK's KLayout deck, an LVS match of 111 devices and 13 ports, a LEF abstract true of its layout, and a start-up current of at least 6.78 mA (ss_cold) on the extracted core alone against the locked 3.5 mA. Its extraction puts these capacitances on the port nets of each half, which the schematic estimated from the single-ended core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - p half (fF)
+     - n half (fF)
+     - Estimate (fF)
+   * - g1
+     - 67.71
+     - 67.68
+     - 70
+   * - s1
+     - 53.92
+     - 53.92
+     - 54
+   * - d1
+     - 30.75
+     - 30.75
+     - 31
+   * - g2
+     - 17.67
+     - 17.67
+     - 19
+   * - d2
+     - 23.87
+     - 23.87
+     - 24
+
+The two halves differ by at most 0.03 fF on any port net. vc1 and vc2 carry 369 and 355 fF, most of it their bypass MIMs' top-plate wiring.
+
+Each core has a LEF abstract, build/layout/lna_core.lef and build/layout/lna_diff_core.lef. Each port is a PIN, a stub 1 um deep on its labelled metal at the edge where the net leaves the core, and one obstruction covers the whole outline on li1, met1, met2, met3, met4 and met5 but the stubs, so that a router crosses no RF node. signoff's lef check judges both in their configurations, and tests/test_lef.py checks each layer's cover and each pin's edge and must refuse a LEF with a hole in its met5 obstruction and one whose pin stops short of the edge (tests/cases/).
+
+Against the schematic with the estimated wire loads, the extracted core loses 0.15 dB of Sdd21 at tt and 0.26 dB at ss_cold, and adds 0.01 dB of NF at tt and 0.05 dB at ss_hot (rf testbench, ``--samples 0``; the schematic run is a scratch copy with the estimates put back, run with ``--schematic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sdd21, schematic (dB)
+     - Sdd21, extracted (dB)
+     - NF, schematic (dB)
+     - NF, extracted (dB)
+   * - tt
+     - 14.52
+     - 14.37
+     - 2.89
+     - 2.90
+   * - ss_cold
+     - 13.69
+     - 13.43
+     - 2.58
+     - 2.61
+   * - ss_hot
+     - 13.94
+     - 13.74
+     - 3.49
+     - 3.53
+   * - ff_cold
+     - 15.30
+     - 15.26
+     - 2.11
+     - 2.08
+   * - ff_hot
+     - 14.87
+     - 14.74
+     - 3.09
+     - 3.08
+
+The common-mode K falls from 1.042 to 1.015 at ss_hot with 0.5 nH in each return, and from 1.023 to 1.009 with 1 nH, because the extracted nets couple to each other rather than to vss alone. Both stay above 1 at every corner.
+
+One corner of the variant's rf testbench takes 11 s on the extracted core (``signoff sim signoff/lna_diff.toml rf --corner tt --samples 0``, one job on an idle machine), against 2.1 s on the schematic. ``signoff run signoff/lna_diff.toml --only spec`` took 382 s on 8 cores.
 
 Results of the variant
 ~~~~~~~~~~~~~~~~~~~~~~
 
-From ``signoff sim signoff/lna_diff.toml rf tone startup package powerdown threshold immunity --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``, schematic core, final circuit. Sdd11, Sdd12 and Sdd22 are the highest from 2.40 to 2.48 GHz. K cm is the lowest K of the common-mode two-port from 0.1 to 20 GHz, on the rf testbench (0.5 nH in each return) and on the package testbench (1 nH in each). Both are lowest at 20 GHz. Sdd12 stays at or below -98.4 dB (ff_hot), the differential-mode K at or above 5193 (ff_hot), and abs(Delta) of both two-ports at or below 0.9977.
+From ``signoff run signoff/lna_diff.toml --only spec``, extracted core, final circuit. Sdd11, Sdd12 and Sdd22 are the highest from 2.40 to 2.48 GHz. K cm is the lowest K of the common-mode two-port from 0.1 to 20 GHz, on the rf testbench (0.5 nH in each return) and on the package testbench (1 nH in each). Sdd12 stays at or below -95.1 dB (ff_hot), the differential-mode K at or above 3421 (ff_hot), and abs(Delta) of both two-ports at or below 0.9977.
 
 .. list-table::
    :header-rows: 1
@@ -1343,59 +1488,61 @@ From ``signoff sim signoff/lna_diff.toml rf tone startup package powerdown thres
      - Tone gain (dB)
      - Start-up (mA)
    * - tt
-     - 14.78
-     - 2.83
-     - -10.30
-     - -16.75
-     - -21.50
-     - 1.044
-     - 1.023
-     - 14.71
-     - 10.01
+     - 14.37
+     - 2.90
+     - -10.37
+     - -19.03
+     - -23.24
+     - 1.020
+     - 1.011
+     - 14.31
+     - 9.94
    * - ss_cold
-     - 13.95
-     - 2.52
-     - -9.93
-     - -11.36
-     - -20.66
-     - 1.042
-     - 1.023
-     - 13.82
-     - 6.92
+     - 13.43
+     - 2.61
+     - -10.04
+     - -12.05
+     - -23.78
+     - 1.016
+     - 1.009
+     - 13.31
+     - 6.75
    * - ss_hot
-     - 14.28
-     - 3.40
-     - -10.27
-     - -11.01
-     - -19.42
-     - 1.042
-     - 1.023
-     - 14.20
-     - 9.64
+     - 13.74
+     - 3.53
+     - -10.36
+     - -11.64
+     - -22.35
+     - 1.015
+     - 1.009
+     - 13.67
+     - 9.38
    * - ff_cold
-     - 15.54
-     - 2.07
-     - -11.01
-     - -11.52
-     - -22.53
-     - 1.046
-     - 1.024
-     - 15.44
-     - 10.40
+     - 15.26
+     - 2.08
+     - -11.11
+     - -11.14
+     - -22.15
+     - 1.028
+     - 1.015
+     - 15.18
+     - 10.46
    * - ff_hot
-     - 15.14
-     - 3.02
-     - -10.69
-     - -12.00
-     - -22.54
-     - 1.045
-     - 1.024
-     - 15.09
-     - 14.49
+     - 14.74
+     - 3.08
+     - -10.71
+     - -11.57
+     - -22.69
+     - 1.027
+     - 1.015
+     - 14.70
+     - 14.41
 
-Sdd12 is near -100 dB and the differential-mode K is in the thousands, because the two halves are exactly alike in these runs and the return's coupling is common mode only. The rows over 20 seeds at tt (``signoff sim signoff/lna_diff.toml rf startup immunity --corner tt``) gave Sdd21 from 14.22 to 15.21 dB, NF at most 2.94 dB, the supply from 9.24 to 10.77 mA, the output balance at least 48.99 dB, the mode conversion at least 52.28 dB, the bounce rejection at least 52.23 dB and the supply rejection at least 57.54 dB. Every worst seed of the last four is seed 17.
+Sdd12 is near -100 dB and the differential-mode K is in the thousands, because the two halves are alike in these runs and the return's coupling is common mode only. The rows over 20 seeds at tt gave Sdd21 from 13.75 to 14.79 dB, NF at most 3.04 dB, the supply from 9.36 to 10.51 mA, the output balance at least 50.29 dB (seed 1), the mode conversion at least 51.20 dB, the bounce rejection at least 52.16 dB and the supply rejection at least 57.69 dB (seed 12 for the last three).
 
-Outside CI, the rf and immunity testbenches were run over 20 seeds at ss_hot and ff_cold (``signoff sim signoff/lna_diff.toml rf immunity --corner ss_hot,ff_cold --samples 20``). Sdd21 spans 13.78 to 14.67 dB at ss_hot and 14.90 to 16.02 dB at ff_cold, so at least 1.78 dB remains to 12 dB and 1.98 dB to 18 dB, against the plan's 0.3 dB. With each winding at a Q of 10 Sdd21 reaches 16.67 dB at ff_cold. NF is at most 3.53 dB (ss_hot). The balance is at least 48.91 and 48.80 dB, the conversion at least 53.21 and 52.41 dB, the bounce rejection at least 53.54 and 51.46 dB, and the supply rejection at least 58.97 and 56.70 dB, at ss_hot and ff_cold. Scc21 stays at or below -19.24 dB over the seeds. The power-down rows hold at every corner as in the single-ended IP: 0.55 uA off at tt (1.09 uA at ff_hot), 0.66 uA with enable at 0.35 vdd (1.56 uA at ff_hot), and all four stage currents within 1.2% of their operating point 5 us after enable rises. The enable threshold leaves at least 44.2 mV to 0.35 vdd (ss_cold) and 60.5 mV to 0.5 vdd (ff_hot).
+Outside CI, the rf testbench was run over 20 seeds at ss_hot and ff_cold on the extracted core (``signoff sim signoff/lna_diff.toml rf --corner ss_hot,ff_cold --samples 20``). Sdd21 spans 13.11 to 14.13 dB at ss_hot and 14.64 to 15.68 dB at ff_cold, so at least 1.11 dB remains to 12 dB and 2.32 dB to 18 dB, against the plan's 0.3 dB. With each winding at a Q of 10 Sdd21 reaches 16.33 dB at ff_cold. NF is at most 3.70 dB (ss_hot, seed 16). The balance is at least 50.72 and 49.53 dB and the conversion at least 51.22 and 52.24 dB, at ss_hot and ff_cold, and Scc21 stays at or below -21.46 dB over the seeds. The immunity testbench was not run over seeds at those corners on the extracted core. The power-down rows hold at every corner as in the single-ended IP: 0.55 uA off at tt (1.10 uA at ff_hot), 0.66 uA with enable at 0.35 vdd (1.57 uA at ff_hot), and all four stage currents within 1.24% of their operating point 5 us after enable rises. The enable threshold leaves at least 43.2 mV to 0.35 vdd (ss_cold) and 60.7 mV to 0.5 vdd (ff_hot).
+
+The schematic figures of part A, with the estimated wire loads and the earlier bias point, were Sdd21 of 13.95 to 15.54 dB, NF at most 3.40 dB and a common-mode K of at least 1.042 and 1.023.
 
 Immunity
 ~~~~~~~~
@@ -1439,7 +1586,7 @@ The project's row balance holds Sdd21 over Scd21 at 2.44 GHz, the common mode at
 Compression of the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make sweep_diff`` steps a differential tone at 2.44 GHz from -37 dBm of available power in 1 dB steps (benches/diff/sweep.sp), schematic core, final circuit. Stage 1 is read differentially at both g2. It runs tt, ss_cold, ss_hot and ff_cold, and ff_hot was run once more by hand (``signoff sim benches/diff/blocks.toml sweep --corner ff_hot --samples 0``).
+``make sweep_diff`` steps a differential tone at 2.44 GHz from -37 dBm of available power in 1 dB steps (benches/diff/sweep.sp), extracted core, final circuit. Stage 1 is read differentially at both g2. It runs tt, ss_cold, ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -1449,32 +1596,28 @@ Compression of the variant
      - Input P1dB (dBm)
      - Stage 1 input P1dB (dBm)
    * - tt
-     - 14.76
-     - -18.16
-     - -13.38
+     - 14.36
+     - -17.71
+     - -12.91
    * - ss_cold
-     - 13.91
-     - -20.37
-     - -15.19
+     - 13.40
+     - -20.02
+     - -14.42
    * - ss_hot
-     - 14.26
-     - -18.36
-     - -12.84
+     - 13.72
+     - -17.90
+     - -12.05
    * - ff_cold
-     - 15.52
-     - -19.31
-     - -15.75
-   * - ff_hot
-     - 15.13
-     - -16.42
-     - -12.37
+     - 15.24
+     - -18.87
+     - -15.62
 
-The variant keeps 1.6 dB to the specification's -22 dBm at ss_cold, and 0.6 dB to the plan's goal of -21 dBm. The earlier bias point gave -18.45, -20.71, -18.72 and -19.43 dBm at tt, ss_cold, ss_hot and ff_cold, so the lower stage-1 current of the fourth release gains 0.1 to 0.4 dB, because the gain stage, which compresses first, is driven less. The variant is 1.4 to 2.2 dB below the single-ended IP at tt, ss_cold and ff_cold and 0.4 dB above it at ss_hot (``make sweep``, extracted core), because its gain stages run at 1.9 mA against 4.3 mA, which costs more than the 3 dB that splitting the input power gains. The locked ip1db row is taken from the model, which the variant does not have yet, so the row stands on signoff/pending with these figures.
+The variant keeps 2.0 dB to the specification's -22 dBm at ss_cold, and 1.0 dB to the plan's goal of -21 dBm. The schematic core of part A gave -18.16, -20.37, -18.36 and -19.31 dBm at the same corners (and -16.42 dBm at ff_hot, run once by hand), and the bias point of the third release -18.45, -20.71, -18.72 and -19.43 dBm. Each step down in stage-1 current gained input P1dB, because the gain stage, which compresses first, is driven less. The variant is 1.0 to 1.8 dB below the single-ended IP at tt, ss_cold and ff_cold and 0.9 dB above it at ss_hot (``make sweep``, extracted core), because its gain stages run at 1.9 mA against 4.3 mA, which costs more than the 3 dB that splitting the input power gains. ff_hot was not swept on the extracted core. The locked ip1db row is taken from the model, which the variant does not have yet, so the row stands on signoff/pending with these figures.
 
 Crossings of the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The variant's testbenches, the package and immunity testbenches among them, were run once on the final circuit at the single-ended IP's three crossings (benches/diff/crossings.toml, ``signoff sim benches/diff/crossings.toml BENCH --corner CROSSING --samples 0``, and ``--samples 20`` for the immunity testbench), schematic core:
+The variant's testbenches were run once on the final circuit at the single-ended IP's three crossings, extracted core (benches/diff/crossings.toml, ``signoff sim benches/diff/crossings.toml rf tone startup package powerdown threshold --corner ss_cold_lowrc,ff_hot_highrc,ff_hot_lowvdd --samples 0``):
 
 .. list-table::
    :header-rows: 1
@@ -1487,44 +1630,36 @@ The variant's testbenches, the package and immunity testbenches among them, were
      - K cm, 0.5 / 1 nH
      - Tone gain (dB)
      - Supply (mA)
-     - Input P1dB (dBm)
      - Threshold margins (mV)
-     - Rejections, worst of 20 seeds (dB)
    * - ss_cold_lowrc
-     - 13.91
-     - 2.39
-     - -11.08
-     - -25.0
-     - 1.046 / 1.024
-     - 13.82
-     - 9.59
-     - -18.89
-     - 43.6 / 194.0
-     - 52.5 / 57.6
+     - 13.42
+     - 2.46
+     - -11.19
+     - -28.9
+     - 1.021 / 1.012
+     - 13.35
+     - 9.41
+     - 42.7 / 192.8
    * - ff_hot_highrc
-     - 15.25
-     - 3.15
-     - -9.58
-     - -18.5
-     - 1.042 / 1.023
-     - 15.18
-     - 10.48
-     - -18.05
+     - 14.88
+     - 3.23
+     - -9.60
+     - -19.1
+     - 1.021 / 1.012
+     - 14.82
+     - 10.40
      - 231.8 / 60.6
-     - 51.5 / 57.0
    * - ff_hot_lowvdd
-     - 13.92
-     - 3.27
-     - -10.27
-     - -23.8
-     - 1.046 / 1.024
-     - 13.87
-     - 13.29
-     - -16.38
-     - 130.8 / 107.2
-     - 52.4 / 57.6
+     - 13.50
+     - 3.35
+     - -10.32
+     - -24.5
+     - 1.026 / 1.014
+     - 13.47
+     - 13.20
+     - 130.5 / 107.1
 
-Every row of the specification and of the project holds at the crossings, apart from the rows set at tt alone, which a crossing does not judge. The power-down rows hold there too (at most 1.09 uA off, 1.55 uA at 0.35 vdd, wake-up within 0.44%), and Sdd22 is at most -11.72 dB.
+Every row of the specification and of the project holds at the crossings, apart from the rows set at tt alone, which a crossing does not judge. The power-down rows hold there too (at most 1.09 uA off, 1.56 uA at 0.35 vdd, wake-up within 0.43%), and Sdd22 is at most -11.60 dB. The power sweep and the immunity testbench over 20 seeds were run at the crossings on the schematic core of part A only, where the input P1dB was at least -18.89 dBm (ss_cold_lowrc) and the rejections at least 51.5 and 57.0 dB (ff_hot_highrc), and not again on the extracted core.
 
 Design failures of the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1568,22 +1703,33 @@ The supply over mismatch
 A one-sided slip that the output pair hides
    One half's interstage load at 101 ohm instead of 118 ohm gave a balance of 45.2 dB, because the output pair shorts the common mode at d2 that the slip makes at g2. The planted fault of the balance row therefore sits in the output network.
 
+The first drawn gate feeds
+   The first drawing kept the g1 feed at its single-ended place in the moved reference, 36 um above the bias's bottom edge, so g1 ran the height of the bias's buses and extracted at 72.1 and 72.2 fF against its 70 fF. g2n crossed more buses than g2p and read 19.4 fF against 18.9 fF. All four feeds now lie along the bottom edge under the buses, with each head over its pin, and g1 reads 67.7 fF and g2 17.7 fF in both halves.
+
+s1 and d1 at their estimates
+   With the single-ended core's 1 um from the blocks to the guard ring and from the ring to the edge, s1 read 54.3 fF and d1 31.2 fF, over the 54 and 31 fF that the schematic carried. The ring now sits 0.5 um from the blocks and 0.3 um from the edge, d1 leaves in a 1.2 um wide stub instead of 2 um, and g1 runs 0.5 um wide where it crosses s1, which gives 53.92 and 30.75 fF.
+
+The shared replica had no drawn place
+   Part A's schematic fed both halves from one M1 replica of 5 fingers with Lcm's loss copied into its source, and from one M2 replica. The drawn input and gain cascodes, reused unchanged, each hold a replica with its source on the guard ring, so the replicas became the two halves' in parallel, and the copy of Lcm's drop moved into the gate feed (see the bias point).
+
 Planted faults
 --------------
 
-Five slips of the single-ended IP and two of the differential variant are planted in copies of the project by signoff's fault check. The start-up device's gate tied to vss instead of kick (tests/faults/startup_gate.patch) is applied to the schematic and to the layout script alike, so the drawn core still matches and the startup row must catch it. With the core drawn, a slip in the schematic alone no longer reaches any testbench of the whole LNA, which simulates the extracted layout. The via1 array under the third degeneration unit of M2 left out of the layout script (tests/faults/degeneration_contact.patch) must fail LVS in signoff/lna_core.toml. In a copy, the first gave 0.005 mA at tt and ss_cold against the startup row's 2.75 mA, and the second gave 11 res_high_po in the layout against 10 in the schematic.
+Five slips of the single-ended IP and three of the differential variant are planted in copies of the project by signoff's fault check. The start-up device's gate tied to vss instead of kick (tests/faults/startup_gate.patch) is applied to the schematic and to the layout script alike, so the drawn core still matches and the startup row must catch it. With the core drawn, a slip in the schematic alone no longer reaches any testbench of the whole LNA, which simulates the extracted layout. The via1 array under the third degeneration unit of M2 left out of the layout script (tests/faults/degeneration_contact.patch) must fail LVS in signoff/lna_core.toml. In a copy, the first gave 0.005 mA at tt and ss_cold against the startup row's 2.75 mA, and the second gave 11 res_high_po in the layout against 10 in the schematic.
 
 The power-down circuit has its own slip. The gate of the switch that holds kick low is wired to en instead of enb (tests/faults/kick_gate.patch), in the schematic and the layout alike. The switch then holds kick low while the amplifier is on, so the start-up circuit cannot restart the reference when enable rises. In a copy the drawn core stayed clean in DRC and LVS, and in the fault check of ``signoff run signoff/lna.toml`` the wake row read 100% at every corner against its 10%.
 
 The fourth slip moved a figure of the model in the second release. Every supply decoupling MIM drawn 8 um wide instead of 80 um (tests/faults/decoupling_width.patch) leaves 5 pF of the 51 pF. While both coils hung on vdd, that let the supply couple the interstage and output networks, which meet only at their ports in the model, and the fault check read model_s21 at 1.38 to 2.89 dB over the five corners against its 1 dB. With the coil feeds of the third release the coils no longer share vdd at RF, and with this fault the model's S21 error reads 0.13 to 0.29 dB over the five corners (model testbench, extracted core, on a copy). The fault is kept, and stands on signoff/pending as a listed miss.
 
-The differential variant has two slips of its own. Its common-mode coil is entered as 2p instead of 2n (tests/faults/common_coil.patch), a unit slip that returns both Ls to their return almost directly, as a plain split would. When it was planted, the rf testbench of the variant read a common-mode K of -0.93 at ff_cold and -0.08 to -0.93 over the five corners. With the coupled pairs and Lcm on vss_in of the fourth release the common mode no longer needs that coil to stay stable, and on a copy the fault reads a common-mode K of 1.118 to 1.122 over the five corners, so the row cm_k no longer catches it. The fault is kept and stands on signoff/pending as a listed miss. With it the supply current at tt reads 11.72 mA, because the M1 replica still carries a copy of the missing coil's loss.
+The differential variant has two slips of its own. Its common-mode coil is entered as 2p instead of 2n (tests/faults/common_coil.patch), a unit slip that returns both Ls to their return almost directly, as a plain split would. When it was planted, the rf testbench of the variant read a common-mode K of -0.93 at ff_cold and -0.08 to -0.93 over the five corners. With the coupled pairs and Lcm on vss_in of the fourth release the common mode no longer needs that coil to stay stable, and on a copy of the drawn core's release the fault reads a common-mode K of 1.042 to 1.074 over the five corners (rf testbench, extracted core), so the row cm_k no longer catches it. The fault is kept and stands on signoff/pending as a listed miss. With it the supply current at tt reads 11.50 mA, because the lift in the M1 replicas' feed still copies the missing coil's drop.
 
-The second slip is one-sided. The n half's output series MIM is drawn at the size of the interstage DC block, 15.8 um square instead of 15.25 um (tests/faults/output_block.patch), so the two output networks differ by 7% in that capacitance. On a copy the rf testbench read a balance of 26.73 to 27.16 dB over 20 seeds at tt against the row's 30 dB, while every other row of the rf, package, tone and immunity testbenches held at the five corners. The bounce rejection fell to 38.5 dB and the supply rejection to 44.7 dB over the same seeds, both still above their 30 dB, and the fault check of ``signoff run signoff/lna_diff.toml`` must find the row balance missed.
+The second slip is one-sided. The n half's output series MIM is drawn at the size of the interstage DC block, 15.8 um square instead of 15.25 um (tests/faults/output_block.patch), so the two output networks differ by 7% in that capacitance. On a copy the rf testbench read a balance of 26.73 to 27.16 dB over 20 seeds at tt against the row's 30 dB (26.73 to 27.17 dB on the extracted core), while every other row of the rf, package, tone and immunity testbenches held at the five corners. The bounce rejection fell to 38.5 dB and the supply rejection to 44.7 dB over the same seeds, both still above their 30 dB, and the fault check of ``signoff run signoff/lna_diff.toml`` must find the row balance missed.
+
+The variant's drawn core has a slip of its own, a contact left out of one half. The via stack that joins g2's met3 route to the gain cascode's g2 pin is drawn at the top level for the p half only, instead of in the half cell (tests/faults/half_contact.patch), so the n half's M2 gate is cut off from its feed and its port while the p half is whole. signoff/lna_diff_core.toml must find an LVS mismatch, and its fault check reads port g2n lacking one nfet_01v8 gate, with 42 nets in the layout against 41 in the schematic.
 
 The fifth slip moves a figure of the model in the third release. The interstage coil is fed from the output coil's supply node instead of its own (tests/faults/shared_feed.patch), so both coils return their RF current through one bypass, and the output current reaches d1 by a loop through the gain stage that no block deck of the model holds. On a copy the model testbench read model_s22 at 0.035 to 0.037 over the five corners against its 0.03. Two other slips in the coil feeds were tried on a copy and not kept, because neither parts the model by enough for a row: the bypass MIMs drawn 7 um wide instead of 70 um moved model_s21 by 0.10 dB at tt, and the bypass MIMs returned to vdd instead of vss gave a vector difference of S22 of 0.029 at tt. The slip that the plan named first, the gain stage's replica at 1 to 10 instead of 1 to 20, was tried on the schematic core of the first release and not kept: it moved the model's input P1dB at ss_cold from -15.2 to -17.5 dBm, because the replica also sets M3's gate and so M1's headroom, which still meets the ip1db row (model testbench with --schematic, scratch copy of bias_dist).
 
 What was not run
 ----------------
 
-The model's input P1dB was compared with the power sweep at tt, ss_cold, ss_hot and ff_cold, the corners that ``make sweep`` runs, and not at ff_hot. Resistance was not extracted, so the wiring of the drawn core adds no resistance in any figure here, and the gate resistances are the hand values above. The layout's antenna and density rules were not run, since signoff leaves them out for this cell. The noise breakdown per device is from the schematic core only. The wake-up was read only at 5 us after the edge in the committed testbench, so the time at which each stage current comes within 10% is not given. The enable threshold over 20 seeds was run at tt only. The rf testbench over 20 seeds was run at ss_hot and ff_cold once outside CI, and the crossings once, as recorded above. The differential variant has no drawn core and no model, so none of its figures is from an extracted layout, and its ip1db and model_s21 rows stand on signoff/pending. Its power sweep was run at ff_hot once by hand, not by ``make sweep_diff``. Its noise was not broken down by device. Its testbenches were run with 0.5 nH in each return, the package testbench with 1 nH, and scratch copies of the package testbench with 1.5, 2 and 3 nH. The coupled pairs are lumped models at two loss settings, and no drawn pair was simulated, so the common-mode figures stand on the model that damps the common mode least. The bounce source of the immunity testbench sits in the vss return only, not in vss_in.
+The model's input P1dB was compared with the power sweep at tt, ss_cold, ss_hot and ff_cold, the corners that ``make sweep`` runs, and not at ff_hot. Resistance was not extracted, so the wiring of the drawn core adds no resistance in any figure here, and the gate resistances are the hand values above. The layout's antenna and density rules were not run, since signoff leaves them out for this cell. The noise breakdown per device is from the schematic core only. The wake-up was read only at 5 us after the edge in the committed testbench, so the time at which each stage current comes within 10% is not given. The enable threshold over 20 seeds was run at tt only. The rf testbench over 20 seeds was run at ss_hot and ff_cold once outside CI, and the crossings once, as recorded above. The differential variant has no model, so its ip1db and model_s21 rows stand on signoff/pending. Its power sweep on the extracted core was run at tt, ss_cold, ss_hot and ff_cold by ``make sweep_diff``, and not at ff_hot. Its operating-point headroom, its power sweep and its immunity over seeds at the crossings, and its immunity over seeds at ss_hot and ff_cold, were run on the schematic core of part A only. Its core was signed off alone and extracted with capacitance only, so no wire resistance of the drawn core enters its figures. Its noise was not broken down by device. Its testbenches were run with 0.5 nH in each return, the package testbench with 1 nH, and scratch copies of the package testbench with 1.5, 2 and 3 nH. The coupled pairs are lumped models at two loss settings, and no drawn pair was simulated, so the common-mode figures stand on the model that damps the common mode least. The bounce source of the immunity testbench sits in the vss return only, not in vss_in.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice against the requirements alone, by reading and hand calculation, before any circuit was simulated, and the landed circuit was reviewed once more before the core was drawn. The plan of the second release (a return pin for Ls, power-down and the differential variant) was reviewed a fourth time against the requirements and the landed figures, the plan of the third release (the enable input at CMOS levels, the model's reflections and S22) a fifth time, and the plan of the fourth release (the differential variant's immunity, common mode, balance and current over mismatch) a sixth time. Each fault below was shown with a failing case, and the plan was fixed without easing a limit. The last column names the test or run that covers the fault and whether it has been run.
+The plan was reviewed twice against the requirements alone, by reading and hand calculation, before any circuit was simulated, and the landed circuit was reviewed once more before the core was drawn. The plan of the second release (a return pin for Ls, power-down and the differential variant) was reviewed a fourth time against the requirements and the landed figures, the plan of the third release (the enable input at CMOS levels, the model's reflections and S22) a fifth time, the plan of the fourth release (the differential variant's immunity, common mode, balance and current over mismatch) a sixth time, and its parts B and C (the variant's drawn core with the LEF abstracts, and its model, views and datasheet) a seventh time. Each fault below was shown with a failing case, and the plan was fixed without easing a limit. The last column names the test or run that covers the fault and whether it has been run.
 
 First review
 ------------
@@ -222,7 +222,7 @@ The sixth review read the plan of the fourth release against the specification, 
      - Current over mismatch. The worst of 20 seeds at tt was 0.82 mA above the 10.43 mA nominal, and 2 seeds were above 11 mA. The M2 replica at the plan's 2.5 um2 and L = 0.15 um would draw 0.54 mA more, and every seed above the mean would fail.
      - high
      - The replicas keep their size class and the nominal moves. The M1 replica takes 8 units into 5 fingers (1 to 14) instead of 7 into 4 (1 to 17.5), which brings the nominal to 10.02 mA at tt. The cost was recorded: 0.12 dB of NF at ss_hot (3.40 dB), 0.46 dB of Sdd21 there, and a gain of 0.18 dB of input P1dB at ss_cold (-20.53 dBm, ``make sweep_diff`` on the networks of the earlier release).
-     - The project's row idd_mismatch (startup testbench, every one of 20 seeds at tt at most 11 mA, 9.24 to 10.77 mA on the schematic core) and the locked idd row in CI. The power sweep at ss_cold (``make sweep_diff``, outside CI) reads -20.37 dBm on the final circuit, recorded in the design notes with the three attempts.
+     - The project's row idd_mismatch (startup testbench, every one of 20 seeds at tt at most 11 mA, 9.24 to 10.77 mA on the schematic core and 9.36 to 10.51 mA on the extracted core of part B) and the locked idd row in CI. The power sweep at ss_cold (``make sweep_diff``, outside CI) reads -20.37 dBm on the final circuit, recorded in the design notes with the three attempts.
    * - 28
      - Common-mode candidates. A resistor pair across the outputs with a load at its midpoint shows the common mode R + 2 Zmid, never less than the differential R. A resistor across Lcm lowers the common-mode degeneration and raises Scc21.
      - medium
@@ -237,5 +237,29 @@ The sixth review read the plan of the fourth release against the specification, 
      - A one-sided slip escapes once Scc21 falls. Sdc21 is Scc21 times half the gain difference of the halves, so the conversion row loses a slip as Scc21 falls.
      - medium
      - A row on the output balance, Sdd21 over Scd21, at least 30 dB over 20 seeds at tt, with a planted one-sided slip. The output pair also divides a slip ahead of d2 (one half's interstage load at 101 ohm reads 45.2 dB), so the planted slip sits in the output network.
-     - The project's row balance (rf testbench, 20 seeds at tt, at least 48.99 dB on the schematic core) in CI, and the planted fault output_block, the n half's output series MIM at the DC block's size, which reads 26.73 to 27.16 dB on a copy and must fail balance in the fault check.
+     - The project's row balance (rf testbench, 20 seeds at tt, at least 48.99 dB on the schematic core and 50.29 dB on the extracted core of part B) in CI, and the planted fault output_block, the n half's output series MIM at the DC block's size, which reads 26.73 to 27.16 dB on a copy and must fail balance in the fault check.
 
+Seventh review
+--------------
+
+The seventh review read parts B and C of the fourth release (the variant's drawn core with the LEF abstracts of both cores, and the variant's model, views and datasheet) against the specification and the plan alone, by reading and hand calculation. The cases below are those of part B, which is built. Cases 32 to 34 belong to part C and are added with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - Extraction redraws the current seeds. The extracted netlist holds other instances than the schematic (each finger a device of its own), so the fixed seeds give a new sample, and every redrawn layout takes that chance again. Over 100 seeds at tt the schematic core gave a mean of 10.05 mA and a sigma of 0.32 mA, so the mean plus 3 sigma was 11.00 mA, and a fresh draw of 20 seeds exceeded 11 mA about 3% of the time.
+     - medium
+     - The supply is designed for a mean plus 3 sigma of at most 11 mA over 100 seeds at tt on the extracted core. The drawn core joins both halves' replicas, which raises the M1 replica's gate area by 60% and doubles the M2 replica's, and the copies into the M1 replicas (12 units) with the lift resistor set M1 at 2.61 mA a half, for 9.94 mA at tt. The cost is recorded in the design notes.
+     - The project's row idd_mismatch (startup testbench, every one of 20 seeds at tt at most 11 mA) on the extracted core in CI, and ``make seeds_diff`` (100 seeds at tt, outside CI), which prints the mean, the sigma, the mean plus 3 sigma and the highest seed: a mean of 9.98 mA, a sigma of 0.31 mA, a mean plus 3 sigma of 10.90 mA and a highest seed of 10.66 mA on the extracted core, recorded in the design notes.
+   * - 35
+     - LEF abstracts open to routing. An obstruction on drawn metal only leaves met5 and every gap on li1 to met4 free for a router, and a digital net on met5 over one half's g1 couples about 0.3 fF into about 0.4 pF, a 1.4 mV step on one input only.
+     - medium
+     - scripts/lef.py writes each core's abstract from its GDS with one obstruction over the whole outline on li1 to met5 and each PIN a 1 um stub on its labelled metal at the edge where its net leaves the core.
+     - tests/test_lef.py in CI, which checks on both cores that each layer's obstruction and the pin stubs cover the outline and that every pin reaches the boundary, and must refuse a LEF with a hole in its met5 obstruction and one whose pin stops short of the edge (tests/cases/lef_met5_hole.lef and lef_short_pin.lef). signoff's lef check judges both abstracts in signoff/lna_core.toml and signoff/lna_diff_core.toml.

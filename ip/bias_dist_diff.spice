@@ -1,49 +1,55 @@
 * Bias distribution to both halves
 .subckt bias_dist_diff vdd vss vbp g1p g1n g2p g2n vc1 vc2 enb
 
-* copy the reference into the M1 replica, 8 units of 25 uA for 200 uA
-* 2.75 mA in each M1 at tt, for a supply of 10.0 mA that keeps the mismatch spread under 11 mA
-* the cut is taken from stage 1, because the gain stage sets the input P1dB at ss_cold
-xmp1a rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmp1b rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmp1c rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmp1d rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmp1e rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmp1f rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmp1g rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmp1h rep1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* copy the reference into the M1 replicas, 12 units of 25 uA for 300 uA
+* 2.6 mA in each M1 at tt, for a supply of 9.9 mA whose mean plus 3 sigma over mismatch stays under 11 mA
+xmp1a copy1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmp1b copy1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmp1c copy1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmp1d copy1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmp1e copy1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmp1f copy1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmp1g copy1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmp1h copy1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmp1i copy1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmp1j copy1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmp1k copy1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmp1l copy1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* stack the M1 replica under a replica of M3 and take its gate from the top
-* at L = 0.15 um M1 draws 70% more at 1.8 V of Vds than at 0.76 V, so the replica must see the Vds that M3 leaves M1
-* 2 fingers of 5 um, 1 to 20 of M3 (200 um)
-* 3 fingers would match the M1 replica's 1 to 14, and take another 0.05 mA from each M1
-xmcas1 rep1 vc1 tail1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* 5 fingers of 5 um, 1 to 14 of each M1
-* one unit and one finger more take about 8% off M1, where one unit less would take 14%
-xmrep1 tail1 rep1 srep1 vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+* lift the replicas' gate feed by the drop of both halves' M1 current in the common-mode coil's 3.07 ohm
+* the replica sources are tied to the guard ring inside each drawn input cascode, so the lift sits in the feed
+* two 145 ohm units for 72 ohm, 22 mV at tt, which also trims M1 between the 25 uA steps of the copies
+xrlifta copy1 rep1 vss sky130_fd_pr__res_high_po w=5.73 l=1.31
+xrliftb copy1 rep1 vss sky130_fd_pr__res_high_po w=5.73 l=1.31
 
-* replica of the common-mode coil's 3.07 ohm of loss, 28 times over, 86 ohm
-* both halves' M1 current crosses the coil, and the replica lifts g1 by the same 17 mV
-xrsrep1 srep1 vss sky130_fd_pr__res_generic_po w=2 l=3.46
+* M1 replicas, one drawn in each half's input cascode, so that they sit common-centroid about the axis
+* each 4 fingers of 5 um under 2 fingers of 5 um of M3, the pair 1 to 17.5 of both M1 and 1 to 20 of both M3
+xmcas1p rep1 vc1 tail1p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmrep1p tail1p rep1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmcas1n rep1 vc1 tail1n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmrep1n tail1n rep1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* copy the reference into the M2 replica, 4 units of 25 uA for 100 uA
+* copy the reference into the M2 replicas, 8 units of 25 uA for 200 uA
 * 1.9 mA in each M2 by ratio at tt, the low-power point of the halves
 xmp2a rep2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmp2b rep2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmp2c rep2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmp2d rep2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmp2e rep2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmp2f rep2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmp2g rep2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmp2h rep2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* stack the M2 replica under a replica of M4 the same way
-* 3 fingers of 2.5 um, 1 to 20 of M4 (150 um)
-xmcas2 rep2 vc2 tail2 vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16
-* 1 finger of 2.5 um, 1 to 20 of M2
-xmrep2 tail2 rep2 srep2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-
-* replica of the M2 degeneration, 20 times 34 ohm
-xrsrep2 srep2 vss vss sky130_fd_pr__res_high_po w=5.73 l=10.6
+* M2 replicas, one drawn in each half's gain cascode, each 1 to 20 of its own M2 with 20 times its degeneration
+xmcas2p rep2 vc2 tail2p vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16
+xmrep2p tail2p rep2 srep2p vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xrsrep2p srep2p vss vss sky130_fd_pr__res_high_po w=5.73 l=10.6
+xmcas2n rep2 vc2 tail2n vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16
+xmrep2n tail2n rep2 srep2n vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xrsrep2n srep2n vss vss sky130_fd_pr__res_high_po w=5.73 l=10.6
 
 * filter the M1 gate bias, 20 kohm into 5 pF
-xrfilt1 rep1 filt1 vss sky130_fd_pr__res_high_po w=0.35 l=19.6
+xrfilt1 copy1 filt1 vss sky130_fd_pr__res_high_po w=0.35 l=19.6
 * 54 um square, 5.2 pF at the low cap corner
 xcfilt1 filt1 vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 * feed each g1 through 49 kohm of its own, 42 kohm at the low res corner
@@ -87,7 +93,7 @@ xccas2 vc2 vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
 * pull both replicas and the level branch to vss in power-down, which takes g1, g2 and vc1 down through their feeds
 * M1 and M2 would leak at the threshold where the replicas float
-xmpd_rep1 rep1 enb vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xmpd_rep1 copy1 enb vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xmpd_lev1 lev1 enb vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xmpd_rep2 rep2 enb vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
 .ends bias_dist_diff

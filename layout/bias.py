@@ -93,8 +93,19 @@ def strip_riser(cell, unit, strip, y0, y1):
     riser(cell, unit.strips[strip] - 0.13, y0, y1, width=0.26)
 
 
-def draw_power_down(cell, pins, rep1_x, mirror_ring, nmos_ring, divider_x):
-    """The enable buffer and the power-down switches of the reference, the replicas and the divider."""
+def stack_divider(cell, x, y, step=1.2):
+    """Ten 32.9 um res_high_po units of the M4 gate divider, one row each, joined at alternate ends."""
+    heads = [resistor_across(cell, x, y + k * step, 0.35, 32.9) for k in range(10)]
+    for k in range(9):
+        end = 1 if k % 2 == 0 else 0
+        first, second = heads[k][end], heads[k + 1][end]
+        x0 = first[2] - 0.66 if end else first[0] - 0.03
+        rect(cell, MET1, x0, min(first[1], second[1]) - 0.05, x0 + 0.66, max(first[3], second[3]) + 0.05)
+    return heads
+
+
+def draw_buffer(cell, rep1_x, nmos_ring):
+    """The enable buffer, and the power-down switches of the reference and the M1 replica."""
     n_low, n_high = NMOS_Y + 0.05, NMOS_Y + 0.6
     p_low, p_high = PMOS_Y + 0.05, PMOS_Y + 0.6
     tracks = {net: low for net, (low, high) in GAP_TRACKS.items()}
@@ -177,10 +188,17 @@ def draw_power_down(cell, pins, rep1_x, mirror_ring, nmos_ring, divider_x):
     pad(cell, rep1_x, n_high, rep1_x + 0.4, n_high + 0.35)
     rect(cell, MET1, rep1_x, 13.9, rep1_x + 0.4, n_high + 0.35)
 
-    # carry enb along the cell in met3, and enable out to the left edge
+    # lift enb and enable to met3
     via(cell, (86.0, ENB_BUS[0], 86.4, ENB_BUS[1]), MET1, MET3)
-    rect(cell, MET3, 30.0, ENB_BUS[0], 217.4, ENB_BUS[1])
     via(cell, (66.0, tracks["enable"], 66.4, tracks["enable"] + 0.4), MET1, MET3)
+
+
+def draw_power_down(cell, pins, rep1_x, mirror_ring, nmos_ring, divider_x):
+    """The enable buffer and the power-down switches of the reference, the replicas and the divider."""
+    draw_buffer(cell, rep1_x, nmos_ring)
+
+    # carry enb along the cell in met3, and enable out to the left edge
+    rect(cell, MET3, 30.0, ENB_BUS[0], 217.4, ENB_BUS[1])
     rect(cell, MET3, 1.0, ENABLE_Y[0], 66.4, ENABLE_Y[1])
     pins["enable"] = (MET3, (1.0, ENABLE_Y[0], 2.0, ENABLE_Y[1]))
 
@@ -213,16 +231,14 @@ def draw_power_down(cell, pins, rep1_x, mirror_ring, nmos_ring, divider_x):
     rect(cell, MET3, 217.0, gate[1], 217.4, ENB_BUS[1])
 
 
-def draw(lib):
-    cell = lib.new_cell("bias")
-    pins = {}
-
+def draw_reference(cell, pins, pattern=MIRROR):
+    """The beta multiplier with its start-up, the mirror array and the M1 gate filter."""
     # place the mirror array, three rows in one well
     mirror_left = 100.59
     first_unit = mirror_left + 3.1
-    columns = len(MIRROR[0])
+    columns = len(pattern[0])
     mirror_right = first_unit + (columns - 1) * UNIT_PITCH + 5.61 + 1.6
-    row_ys = [ROW_Y + r * ROW_PITCH for r in range(len(MIRROR))]
+    row_ys = [ROW_Y + r * ROW_PITCH for r in range(len(pattern))]
     ring_bottom = ROW_Y - 0.49 - RING_GAP
     ring_top = row_ys[-1] + 5.49 + RING_GAP
     mirror_ring = tap_ring(cell, mirror_left, ring_bottom, mirror_right, ring_top, nwell=True)
@@ -230,10 +246,10 @@ def draw(lib):
     active_left = first_unit + UNIT_PITCH
     active_right = first_unit + (columns - 2) * UNIT_PITCH + 5.61
     rows = []
-    for r, pattern in enumerate(MIRROR):
+    for r, kinds in enumerate(pattern):
         y = row_ys[r]
         units = []
-        for c, kind in enumerate(pattern):
+        for c, kind in enumerate(kinds):
             unit = Mos(cell, first_unit + c * UNIT_PITCH, y, 5.0, 1.0, 4, pmos=True)
             units.append(unit)
             source = PMOS_TRACKS["vdd"]
@@ -261,7 +277,7 @@ def draw(lib):
 
     # fill the gate bands between rows and tie each to the vbp track below it
     jog = first_unit + 6 * UNIT_PITCH + 2.6
-    for r in range(len(MIRROR) - 1):
+    for r in range(len(pattern) - 1):
         low, high = row_ys[r], row_ys[r + 1]
         rect(cell, MET1, active_left + 0.21, low + 5.21, active_right - 0.21, high - 0.21)
         rect(cell, MET2, jog, low + PMOS_TRACKS["vbp"][0], jog + 0.4, low + 6.2)
@@ -384,28 +400,45 @@ def draw(lib):
     rect(cell, MET1, 50.0, track["vbp"][0], 50.4, 17.9)
     rect(cell, MET1, start.strips[1] - 0.13, 17.55, 50.4, 17.9)
 
-    # draw the ground rail and the vdd channel
-    rail = rect(cell, MET1, 32.6, 1.6, 280.4, 2.6)
-    rect(cell, MET1, 60.0, 0.0, 90.0, 2.6)
-    pins["vss"] = (MET1, (60.0, 0.0, 90.0, 1.0))
+    # tie the rings down to the ground rail and up to the vdd channel
     for x in (nmos_ring[0] + 1.0, 75.0, nmos_ring[2] - 2.0):
         rect(cell, MET1, x, 2.0, x + 1.0, nmos_ring[1] + 0.29)
     rect(cell, MET1, 30.0, 26.6, mirror_ring[0] + 0.29, 27.0)
     rect(cell, MET1, mirror_ring[0], 26.0, mirror_ring[0] + 0.29, 27.0)
     rect(cell, MET1, 30.0, pull_ring[3] - 0.29, 30.6, 27.0)
 
-    # place the input-side filter row
+    # place the M1 gate filter beside the NMOS row
     row = 13.6
     filt1_left, filt1_right = resistor_across(cell, 72.5, row, 0.35, 19.6)
-    feed1_left, feed1_right = resistor_across(cell, 18.54, row, 0.35, 48.3)
     rect(cell, MET1, filt1_right[0], row - 0.025, rep1_x + 0.4, row + 0.375)
-    rect(cell, MET1, feed1_right[0] + 1.0, row - 0.025, filt1_left[2] - 1.0, row + 0.375)
     filt1_x = 71.4
+    rect(cell, MET1, filt1_x, row - 0.025, filt1_left[2] - 1.0, row + 0.375)
     pad(cell, filt1_x, row - 0.025)
+    return {"mirror_ring": mirror_ring, "mirror_right": mirror_right, "nmos_ring": nmos_ring, "rows": rows,
+            "row_ys": row_ys, "rep1_x": rep1_x, "row": row, "filt1_x": filt1_x}
+
+
+def draw(lib):
+    cell = lib.new_cell("bias")
+    pins = {}
+
+    places = draw_reference(cell, pins)
+    mirror_ring, mirror_right, nmos_ring = places["mirror_ring"], places["mirror_right"], places["nmos_ring"]
+    rows, row_ys, rep1_x = places["rows"], places["row_ys"], places["rep1_x"]
+    row, filt1_x = places["row"], places["filt1_x"]
+
+    # feed g1 from the filter, along the same row
+    feed1_left, feed1_right = resistor_across(cell, 18.54, row, 0.35, 48.3)
+    rect(cell, MET1, feed1_right[0] + 1.0, row - 0.025, filt1_x + 0.4, row + 0.375)
     rect(cell, MET1, 17.0, row - 0.025, feed1_left[2] - 1.0, row + 0.375)
     pad(cell, 17.0, row - 0.025)
     rect(cell, MET2, 17.0, 0.0, 17.4, row + 0.375)
     pins["g1"] = (MET2, (17.0, 0.0, 17.4, 1.0))
+
+    # draw the ground rail
+    rect(cell, MET1, 32.6, 1.6, 280.4, 2.6)
+    rect(cell, MET1, 60.0, 0.0, 90.0, 2.6)
+    pins["vss"] = (MET1, (60.0, 0.0, 90.0, 1.0))
 
     # place the output-side filter, feed and cascode resistors
     rep2_row = row_ys[0] + PMOS_TRACKS["rep2"][0]
@@ -432,14 +465,7 @@ def draw(lib):
 
     # stack the divider, joined at alternate ends
     divider_x = 234.0
-    heads = []
-    for k in range(10):
-        heads.append(resistor_across(cell, divider_x, 3.9 + k * 1.2, 0.35, 32.9))
-    for k in range(9):
-        end = 1 if k % 2 == 0 else 0
-        low, high = heads[k][end], heads[k + 1][end]
-        x0 = low[2] - 0.66 if end else low[0] - 0.03
-        rect(cell, MET1, x0, low[1] - 0.05, x0 + 0.66, high[3] + 0.05)
+    heads = stack_divider(cell, divider_x, 3.9)
     rect(cell, MET1, divider_x - 0.6, 2.0, divider_x, 4.3)
     rect(cell, MET1, divider_x - 0.6, 3.9, divider_x + 1.0, 4.3)
     top_y = 3.9 + 9 * 1.2

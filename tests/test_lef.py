@@ -159,22 +159,23 @@ def write_lef(gds, top, out):
     return result
 
 
-def test_core_abstract(tmp_path):
-    gds = ROOT / "build" / "layout" / "lna_core.gds"
+@pytest.mark.parametrize("core", ["lna_core", "lna_diff_core"])
+def test_core_abstract(tmp_path, core):
+    gds = ROOT / "build" / "layout" / f"{core}.gds"
     if not gds.exists():
-        print("drawing the core")
-        subprocess.run([sys.executable, str(ROOT / "layout" / "lna_core.py")], check=True, timeout=600)
-    assert gds.exists(), "layout/lna_core.py wrote no GDS"
+        print(f"drawing {core}")
+        subprocess.run([sys.executable, str(ROOT / "layout" / f"{core}.py")], check=True, timeout=600)
+    assert gds.exists(), f"layout/{core}.py wrote no GDS"
 
     # write the abstract and read it back
-    out = tmp_path / "lna_core.lef"
-    result = write_lef(gds, "lna_core", out)
+    out = tmp_path / f"{core}.lef"
+    result = write_lef(gds, core, out)
     assert result.returncode == 0, result.stderr
     macro = read_lef(out)
     print(f"read {len(macro['pins'])} pins, obstruction on {', '.join(macro['obs'])}")
 
     # compare pins with the schematic, then the cover and edges
-    assert sorted(macro["pins"]) == sorted(core_ports("lna_core"))
+    assert sorted(macro["pins"]) == sorted(core_ports(core))
     found = problems(macro)
     for reason in found:
         print(reason)

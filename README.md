@@ -48,13 +48,28 @@ The [datasheet](doc/datasheet.rst) gives every row at the typical and the worst 
 
 ![The drawn core](doc/lna_core.png)
 
-The core (both cascodes, the bias and its power-down) is 288.6 by 125.1 um. `make layout` builds it into build/layout/lna_core.gds, and `make picture` redraws the picture above from it. signoff/lna_core.toml signs the core off alone: zero DRC errors in Magic and KLayout, an LVS match, and the start-up of the core on its extracted netlist (5.70 mA at ss_cold, from `signoff run signoff/lna_core.toml`). In signoff/lna.toml the core is simulated from its extracted layout.
+The core (both cascodes, the bias and its power-down) is 288.6 by 125.1 um. `make layout` builds it into build/layout/lna_core.gds with its LEF abstract, build/layout/lna_core.lef, and `make picture` redraws the picture above from it. signoff/lna_core.toml signs the core off alone: zero DRC errors in Magic and KLayout, an LVS match, a LEF abstract true of its layout, and the start-up of the core on its extracted netlist (5.70 mA at ss_cold, from `signoff run signoff/lna_core.toml`). In signoff/lna.toml the core is simulated from its extracted layout.
 
 | core port | layer | edge |
 |---|---|---|
 | g1, s1 | met3, met2 | left |
 | d1, g2 | met3 | bottom |
 | d2 | met2 | right |
+| vdd | met3 | top |
+| enable | met3 | left |
+| vss | met1 | bottom, and the guard ring around the core |
+
+Each LEF abstract has a PIN for every port, a stub 1 um deep on its metal at the edge where the net leaves the core, and one obstruction over the whole outline on li1, met1, met2, met3, met4 and met5, the stubs aside. Your router can therefore reach every pin but cross no part of the core, where a net over g1 or s1 would couple straight into the input. Place the core's ports on the edges named above and route to the stubs.
+
+![The drawn core of the differential variant](doc/lna_diff_core.png)
+
+The differential variant's core is 293.6 by 150.2 um. Its two halves are mirror images about the vertical axis, each with the single-ended input and gain cascodes, and the shared bias sits above both, centred on the axis, with its mirror array, replicas and gate feeds in common-centroid or mirror-image placement. `make layout` builds it into build/layout/lna_diff_core.gds with its LEF abstract, build/layout/lna_diff_core.lef. signoff/lna_diff_core.toml signs it off alone as the single-ended core's configuration does (6.78 mA of start-up current at ss_cold, from `signoff run signoff/lna_diff_core.toml`), and in signoff/lna_diff.toml it is simulated from its extracted layout.
+
+| core port | layer | edge |
+|---|---|---|
+| g1p, s1p | met3, met2 | left |
+| g1n, s1n | met3, met2 | right |
+| d1p, g2p, d2p, d2n, g2n, d1n | met3, met3, met4, met4, met3, met3 | bottom, in this order from the left |
 | vdd | met3 | top |
 | enable | met3 | left |
 | vss | met1 | bottom, and the guard ring around the core |
@@ -76,7 +91,7 @@ A weak pull-up (about 0.5 uA) holds an unconnected enable pin high, so you can l
 
 ## Differential variant
 
-lna_diff is the same amplifier as two halves driven in antiphase, for better immunity to coupling through the package. Only common-mode current flows in vss, so it tolerates 0.5 nH in each return. Each half reuses the single-ended stages and input network, and the halves share the bias reference, the enable buffer and the replicas. Both Ls meet at a common node that returns through a 2 nH common-mode coil (Lcm) to a pin of its own, vss_in, which the differential current never crosses. The feed coils at d1 and the output coils at d2 are coupled pairs (k = 0.5), wound so that the differential mode sees 12 and 8.4 nH and resonates in band, while the common mode sees a third of that and is not amplified. The halves run at a low-power point (2.75 mA in each input stage and 1.9 mA in each gain stage at tt) so that the variant meets the same 11 mA over mismatch. Its core is not drawn yet.
+lna_diff is the same amplifier as two halves driven in antiphase, for better immunity to coupling through the package. Only common-mode current flows in vss, so it tolerates 0.5 nH in each return. Each half reuses the single-ended stages and input network, and the halves share the bias reference, the enable buffer and the replicas. Both Ls meet at a common node that returns through a 2 nH common-mode coil (Lcm) to a pin of its own, vss_in, which the differential current never crosses. The feed coils at d1 and the output coils at d2 are coupled pairs (k = 0.5), wound so that the differential mode sees 12 and 8.4 nH and resonates in band, while the common mode sees a third of that and is not amplified. The halves run at a low-power point (2.6 mA in each input stage and 1.9 mA in each gain stage at tt) so that the variant meets the same 11 mA over mismatch. Its core is drawn (see the layout above).
 
 ```
  rf_inp ─ Lg ─ Cdc ─ Rg1 ─ g1p ┌──────── lna_diff_core ────────┐ d1p ─┐ coupled ─ Rg2 ─ g2p   d2p ─┐ coupled ─ rf_outp
@@ -97,38 +112,40 @@ lna_diff is the same amplifier as two halves driven in antiphase, for better imm
 | vss_in | ground | return of Lcm alone, at most 0.5 nH to the RF ground of the board |
 | enable | input | as in the single-ended IP |
 
-Every figure below is from the schematic core with estimated wire loads, printed by `signoff sim signoff/lna_diff.toml rf tone startup package immunity --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, and by the same command at tt alone for the rows over 20 mismatch seeds, except the input P1dB, which is from the transistor power sweep `make sweep_diff`. Every testbench of the variant places 0.5 nH and 0.05 ohm in the vss and vss_in returns, except the package testbench, which places 1 nH in each. The S-parameters are mixed-mode, referred to 100 ohm differential and 25 ohm common mode, and NF is referred to a 100 ohm differential source at 290 K. The coils are lumped models with a Q of 10, and each coupled pair is modelled twice. The differential-mode rows and the immunity take the differential inductance at a Q of 10, and the common-mode, conversion and balance rows take each winding at a Q of 10, which damps the common mode less.
+Every figure below is from the extracted core (capacitance only) with the off-core networks as schematic, printed by `signoff run signoff/lna_diff.toml`, which runs every testbench of the variant at the five corners and the rows over 20 mismatch seeds at tt, except the input P1dB, which is from the transistor power sweep `make sweep_diff` on the extracted core. signoff's own table calls these rows "met on the schematic", because the coils and networks around the core stay schematic. Every testbench of the variant places 0.5 nH and 0.05 ohm in the vss and vss_in returns, except the package testbench, which places 1 nH in each. The S-parameters are mixed-mode, referred to 100 ohm differential and 25 ohm common mode, and NF is referred to a 100 ohm differential source at 290 K. The coils are lumped models with a Q of 10, and each coupled pair is modelled twice. The differential-mode rows and the immunity take the differential inductance at a Q of 10, and the common-mode, conversion and balance rows take each winding at a Q of 10, which damps the common mode less.
 
 | figure | tt | worst corner | specification |
 |---|---|---|---|
-| Sdd21 at 2.44 GHz (rf) | 14.78 dB | 13.95 dB at ss_cold, 15.54 dB at ff_cold | 12 to 18 dB |
-| NF at 2.44 GHz (rf) | 2.83 dB | 3.40 dB at ss_hot | at most 4.5 dB |
-| Sdd11, 2.40 to 2.48 GHz (rf) | -10.30 dB | -9.93 dB at ss_cold | at most -7 dB |
-| Sdd12, 2.40 to 2.48 GHz (rf) | -102.1 dB | -98.4 dB at ff_hot | at most -30 dB |
-| Sdd22, 2.40 to 2.48 GHz (rf) | -16.75 dB | -11.01 dB at ss_hot | at most -10 dB (stretch) |
-| K of the differential mode, 0.1 to 20 GHz (rf) | 8632 | 5193 at ff_hot | above 1 |
-| Scc21 at 2.44 GHz (rf) | -21.5 dB | -19.4 dB at ss_hot | at most 0 dB, goal -6 dB (project rows) |
-| K of the common mode, 0.1 to 20 GHz (rf) | 1.044 | 1.042 at ss_hot | above 1 (project row) |
-| K of the common mode with 1 nH in each return (package) | 1.023 | 1.023 at ss_hot | above 1 (project row) |
-| transducer gain of a -30 dBm tone (tone) | 14.71 dB | 13.82 dB at ss_cold | 12 to 18 dB |
-| supply current (startup) | 10.02 mA | | at most 11 mA, at tt |
-| start-up current, lower of two ramps (startup) | 10.01 mA | 6.92 mA at ss_cold | at least 2.75 mA |
-| input P1dB at 2.44 GHz (`make sweep_diff`) | -18.2 dBm | -20.4 dBm at ss_cold | at least -22 dBm, from a model that the variant does not have yet |
+| Sdd21 at 2.44 GHz (rf) | 14.37 dB | 13.43 dB at ss_cold, 15.26 dB at ff_cold | 12 to 18 dB |
+| NF at 2.44 GHz (rf) | 2.90 dB | 3.53 dB at ss_hot | at most 4.5 dB |
+| Sdd11, 2.40 to 2.48 GHz (rf) | -10.37 dB | -10.04 dB at ss_cold | at most -7 dB |
+| Sdd12, 2.40 to 2.48 GHz (rf) | -98.1 dB | -95.1 dB at ff_hot | at most -30 dB |
+| Sdd22, 2.40 to 2.48 GHz (rf) | -19.03 dB | -11.14 dB at ff_cold | at most -10 dB (stretch) |
+| K of the differential mode, 0.1 to 20 GHz (rf) | 5274 | 3421 at ff_hot | above 1 |
+| Scc21 at 2.44 GHz (rf) | -23.2 dB | -22.1 dB at ff_cold | at most 0 dB, goal -6 dB (project rows) |
+| K of the common mode, 0.1 to 20 GHz (rf) | 1.020 | 1.015 at ss_hot | above 1 (project row) |
+| K of the common mode with 1 nH in each return (package) | 1.011 | 1.009 at ss_hot | above 1 (project row) |
+| transducer gain of a -30 dBm tone (tone) | 14.31 dB | 13.31 dB at ss_cold | 12 to 18 dB |
+| supply current (startup) | 9.94 mA | | at most 11 mA, at tt |
+| start-up current, lower of two ramps (startup) | 9.94 mA | 6.75 mA at ss_cold | at least 2.75 mA |
+| input P1dB at 2.44 GHz (`make sweep_diff`) | -17.7 dBm | -20.0 dBm at ss_cold | at least -22 dBm, from a model that the variant does not have yet |
 
 | figure, worst of 20 mismatch seeds at tt | variant | project row |
 |---|---|---|
-| supply current (startup) | 10.77 mA | at most 11 mA |
-| Sdd21 over Scd21 at 2.44 GHz, the output balance (rf) | 49.0 dB | at least 30 dB |
-| Sdd21 over Sdc21 at 2.44 GHz, the mode conversion (rf) | 52.3 dB | at least 30 dB |
+| supply current (startup) | 10.51 mA | at most 11 mA |
+| Sdd21 over Scd21 at 2.44 GHz, the output balance (rf) | 50.3 dB | at least 30 dB |
+| Sdd21 over Sdc21 at 2.44 GHz, the mode conversion (rf) | 51.2 dB | at least 30 dB |
 | bounce rejection (immunity) | 52.2 dB | at least 30 dB, goal 40 dB |
-| supply rejection (immunity) | 57.5 dB | at least 30 dB, goal 40 dB |
+| supply rejection (immunity) | 57.7 dB | at least 30 dB, goal 40 dB |
+
+Over 100 mismatch seeds at tt the supply current has a mean of 9.98 mA and a sigma of 0.31 mA, so the mean plus 3 sigma is 10.90 mA, and the highest seed draws 10.66 mA (`make seeds_diff`, extracted core).
 
 The immunity testbench runs three AC sweeps from 2.40 to 2.48 GHz with one mismatch seed. The first drives the input EMF alone, the second a source in series with the vss return at the board, and the third a source at the board supply, ahead of the chip's 0.5 ohm and 1 nH. A rejection is the gain from the input EMF to the output over the gain from the disturbance, the lowest in band, with the differential output for the variant. The single-ended IP carries no row on it, and its figures (`signoff sim benches/blocks.toml immunity --corner CORNER`, extracted core, without mismatch) show what the variant is for:
 
 | rejection, lowest in band | single-ended, tt | single-ended, worst corner | variant, worst of 20 seeds at tt |
 |---|---|---|---|
 | bounce on the vss return | 3.66 dB | 3.28 dB at ff_cold | 52.2 dB |
-| ripple on the board supply | 23.40 dB | 22.90 dB at ff_cold | 57.5 dB |
+| ripple on the board supply | 23.40 dB | 22.90 dB at ff_cold | 57.7 dB |
 
 A bounce on the single-ended IP's vss is almost as strong at its output as a signal at rf_in. The variant turns the same bounce into a common-mode disturbance, which reaches the differential output only through the mismatch of the halves.
 
@@ -140,21 +157,21 @@ You need the machine's ngspice, Magic, netgen, KLayout and the sky130A PDK under
 
 ```
 make        # the typical-corner testbenches and their table
-make layout # the drawn core, into build/layout
+make layout # both drawn cores and their LEF abstracts, into build/layout
 make test   # the layout, the unit tests, then signoff run on every configuration in signoff/
 ```
 
-Other targets: `make views` writes a Touchstone file of the model with its noise parameters at each corner to build/views, and `make datasheet` runs every testbench at the corners of its rows and the integration cases, then redraws the datasheet's tables and plots in doc/ (run `make sweep` first, because the compression plot reads it). `make tables` writes the gm/ID, fT and noise-parameter tables of nfet_01v8 to build/tables, and `make sweep` runs the transistor-level power sweeps of the LNA, of the input stage and of the gain stage at tt, ss_cold, ss_hot and ff_cold. `make sweep_diff` runs the power sweep of the differential variant at the same corners, and benches/diff/crossings.toml holds the variant's crossings. The block testbenches are in benches/blocks.toml, for `signoff sim benches/blocks.toml BENCH --corner CORNER`, and benches/crossings.toml adds three crossings of the ranges to the same testbenches.
+Other targets: `make views` writes a Touchstone file of the model with its noise parameters at each corner to build/views, and `make datasheet` runs every testbench at the corners of its rows and the integration cases, then redraws the datasheet's tables and plots in doc/ (run `make sweep` first, because the compression plot reads it). `make tables` writes the gm/ID, fT and noise-parameter tables of nfet_01v8 to build/tables, and `make sweep` runs the transistor-level power sweeps of the LNA, of the input stage and of the gain stage at tt, ss_cold, ss_hot and ff_cold. `make sweep_diff` runs the power sweep of the differential variant at the same corners, `make seeds_diff` its startup testbench over 100 mismatch seeds at tt, printing the mean, the sigma, the mean plus 3 sigma and the highest seed of its supply current (about 30 minutes on 5 cores), and benches/diff/crossings.toml holds the variant's crossings. The block testbenches are in benches/blocks.toml, for `signoff sim benches/blocks.toml BENCH --corner CORNER`, and benches/crossings.toml adds three crossings of the ranges to the same testbenches.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top levels lna.spice and lna_diff.spice |
-| layout/ | the gdstk scripts of the core and its three cells, and the PDK's devices they use |
+| layout/ | the gdstk scripts of both cores and their cells, and the PDK's devices they use |
 | benches/ | ngspice testbenches and the scripts that reduce their output; benches/model holds the model's block decks and benches/diff the differential variant's testbenches |
 | ocarina/ | the RF measurement code (S-parameters, mixed-mode conversion, K, Delta, NF, tone amplitude) and the scikit-rf model |
-| scripts/ | sizing tables, power sweep, the results table, the layout picture, the integration cases and the datasheet's tables and plots |
-| signoff/ | the sign-off configurations of the LNA, of its core and of the differential variant, the locked limits and the pending list |
+| scripts/ | sizing tables, power sweep, the results table, the layout pictures, the LEF abstracts, the integration cases and the datasheet's tables and plots |
+| signoff/ | the sign-off configurations of the LNA, of its core, of the differential variant and of its core, the locked limits and the pending list |
 | tests/ | unit tests, their cases, and the planted faults |
-| doc/ | the datasheet with its generated tables and plots, design notes, the design review and the picture of the core |
+| doc/ | the datasheet with its generated tables and plots, design notes, the design review and the pictures of both cores |
