@@ -33,15 +33,29 @@ def mirrored(box):
     return (-x1, y0, -x0, y1)
 
 
-def draw_half(lib, bias_pins, left, ring_bottom, bottom):
-    """One half's stages and routes, with its ports out to the core's left and bottom edges."""
-    half = lib.new_cell("lna_diff_half")
+def place_stages(lib):
+    """Draw both stage cells once, with their pins at the p half's places."""
     stages = {}
     for module, origin in ((input_cascode, INPUT_AT), (gain_cascode, GAIN_AT)):
         block, pins = module.draw(lib)
+        stages[module.__name__] = (block, origin, {name: moved(pin, origin) for name, pin in pins.items()})
+    return stages
+
+
+def taps(stages):
+    """The x of the p half's stage pins that the bias feeds from above, and of its g2 feed."""
+    centres = {net: -centre_x(stages[name][2][net][1])
+               for name, nets in (("input_cascode", ("vc1", "rep1")), ("gain_cascode", ("rep2", "vc2"))) for net in nets}
+    centres["g2"] = G2_FEED
+    return centres
+
+
+def draw_half(lib, stages, bias_pins, left, ring_bottom, bottom):
+    """One half's stages and routes, with its ports out to the core's left and bottom edges."""
+    half = lib.new_cell("lna_diff_half")
+    for block, origin, _ in stages.values():
         half.add(gdstk.Reference(block, origin))
-        stages[module.__name__] = {name: moved(pin, origin) for name, pin in pins.items()}
-    stage1, stage2 = stages["input_cascode"], stages["gain_cascode"]
+    stage1, stage2 = stages["input_cascode"][2], stages["gain_cascode"][2]
     ports = {}
 
     # drop vc1, rep1, rep2 and vc2 straight down from the bias onto the stages
@@ -100,23 +114,12 @@ def draw_half(lib, bias_pins, left, ring_bottom, bottom):
     return half, ports
 
 
-def taps(lib):
-    """The x of the p half's stage pins that the bias feeds from above, and of its g2 feed."""
-    centres = {}
-    for module, origin, nets in ((input_cascode, INPUT_AT, ("vc1", "rep1")), (gain_cascode, GAIN_AT, ("rep2", "vc2"))):
-        scratch = gdstk.Library()
-        _, pins = module.draw(scratch)
-        for net in nets:
-            centres[net] = -(centre_x(pins[net][1]) + origin[0])
-    centres["g2"] = G2_FEED
-    return centres
-
-
 def draw(lib):
     cell = lib.new_cell("lna_diff_core")
 
     # place the shared bias over both halves, centred on the axis
-    block, pins = bias_diff.draw(lib, taps(lib))
+    stages = place_stages(lib)
+    block, pins = bias_diff.draw(lib, taps(stages))
     cell.add(gdstk.Reference(block, (0.0, BIAS_Y)))
     bias_pins = {name: moved(pin, (0.0, BIAS_Y)) for name, pin in pins.items()}
 
@@ -130,7 +133,7 @@ def draw(lib):
     right, top = inner[2] + width + EDGE, inner[3] + width + EDGE
 
     # place the drawn half and its mirror image
-    half, half_ports = draw_half(lib, bias_pins, left, inner[1] - width, bottom)
+    half, half_ports = draw_half(lib, stages, bias_pins, left, inner[1] - width, bottom)
     cell.add(gdstk.Reference(half, (0.0, 0.0)))
     cell.add(gdstk.Reference(half, (0.0, 0.0), rotation=math.pi, x_reflection=True))
     ports = {}
