@@ -6,6 +6,8 @@ SHELL := /bin/bash
 CONFIG := signoff/lna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf tone startup output package powerdown threshold model
+DIFF_CONFIG := signoff/lna_diff.toml
+DIFF_BENCHES := rf tone package startup powerdown threshold immunity model
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CORNER ?= tt
 
@@ -19,14 +21,19 @@ $(REQUIREMENTS): requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
-# typical-corner benches and their table
+# typical-corner benches of both variants and their tables
 results: layout
-	@mkdir -p build/results
+	@mkdir -p build/results build/results_diff
 	@for bench in $(BENCHES); do \
 	  echo "signoff sim $(CONFIG) $$bench --corner $(CORNER)"; \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) | tee build/results/$$bench.$(CORNER).txt || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 | tee build/results/$$bench.$(CORNER).txt || exit 1; \
 	done
-	@$(PYTHON) scripts/results.py $(CORNER) $(BENCHES)
+	@for bench in $(DIFF_BENCHES); do \
+	  echo "signoff sim $(DIFF_CONFIG) $$bench --corner $(CORNER)"; \
+	  signoff sim $(DIFF_CONFIG) $$bench --corner $(CORNER) --samples 0 | tee build/results_diff/$$bench.$(CORNER).txt || exit 1; \
+	done
+	@$(PYTHON) scripts/results.py build/results "lna, single-ended" $(CORNER) $(BENCHES)
+	@$(PYTHON) scripts/results.py build/results_diff "lna_diff, differential" $(CORNER) $(DIFF_BENCHES)
 
 # drawn cores and their LEF abstracts, built into build/layout
 CORES := lna_core lna_diff_core
@@ -56,7 +63,7 @@ tables: $(REQUIREMENTS)
 sweep: $(REQUIREMENTS)
 	$(PYTHON) scripts/sweep.py lna
 
-# power sweep of the differential variant, whose core is still schematic
+# power sweep of the differential variant, and at ss_cold again with 1 nH in each return
 sweep_diff: $(REQUIREMENTS)
 	$(PYTHON) scripts/sweep.py lna_diff
 
@@ -66,19 +73,24 @@ seeds_diff: layout
 	signoff sim benches/diff/seeds.toml startup --corner tt --samples 100 -j 5 --out build/seeds_diff/run \
 	  | tee build/seeds_diff/run.txt | grep '^row idd'
 
-# Touchstone files of the model at every corner, with noise parameters, for integrators
+# Touchstone files of both models at every corner, with noise parameters, for integrators
 views: layout
 	@mkdir -p build/views
 	signoff sim $(CONFIG) model --corner $(CORNERS) -j 5 --out build/views/run
-	cp build/views/run/spec/model/*/ocarina_lna.*.s2p build/views/
+	signoff sim $(DIFF_CONFIG) model --corner $(CORNERS) -j 5 --out build/views/run_diff
+	cp build/views/run/spec/model/*/ocarina_lna.*.s2p build/views/run_diff/spec/model/*/ocarina_lna_diff.*.s2p build/views/
+	@ls build/views/*.s2p
 
-# every testbench at its rows' corners and the integration cases, then the datasheet's tables and plots
+# every testbench of both variants at its rows' corners and the integration cases, then the datasheet's tables and plots
 # each row keeps its own corners, because a forced corner list also judges the rows set at tt alone elsewhere
-# the compression plot also reads the power sweep, so run make sweep first
+# the compression plots also read the power sweeps, so run make sweep and make sweep_diff first
 datasheet: layout
-	@mkdir -p build/datasheet
+	@mkdir -p build/datasheet build/datasheet_diff
 	signoff sim $(CONFIG) $(BENCHES) -j 5 --out build/datasheet/run | tee build/datasheet/run.txt
+	signoff sim $(DIFF_CONFIG) $(DIFF_BENCHES) -j 5 --out build/datasheet_diff/run | tee build/datasheet_diff/run.txt
+	signoff sim benches/blocks.toml immunity --corner tt,ff_cold --samples 0 -j 2 --out build/datasheet_diff/immunity
 	$(PYTHON) scripts/integration.py
+	$(PYTHON) scripts/integration.py lna_diff
 	$(PYTHON) scripts/datasheet.py
 
 clean:

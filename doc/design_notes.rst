@@ -1612,7 +1612,118 @@ Compression of the variant
      - -18.87
      - -15.62
 
-The variant keeps 2.0 dB to the specification's -22 dBm at ss_cold, and 1.0 dB to the plan's goal of -21 dBm. The schematic core of part A gave -18.16, -20.37, -18.36 and -19.31 dBm at the same corners (and -16.42 dBm at ff_hot, run once by hand), and the bias point of the third release -18.45, -20.71, -18.72 and -19.43 dBm. Each step down in stage-1 current gained input P1dB, because the gain stage, which compresses first, is driven less. The variant is 1.0 to 1.8 dB below the single-ended IP at tt, ss_cold and ff_cold and 0.9 dB above it at ss_hot (``make sweep``, extracted core), because its gain stages run at 1.9 mA against 4.3 mA, which costs more than the 3 dB that splitting the input power gains. ff_hot was not swept on the extracted core. The locked ip1db row is taken from the model, which the variant does not have yet, so the row stands on signoff/pending with these figures.
+The variant keeps 2.0 dB to the specification's -22 dBm at ss_cold, and 1.0 dB to the plan's goal of -21 dBm. The schematic core of part A gave -18.16, -20.37, -18.36 and -19.31 dBm at the same corners (and -16.42 dBm at ff_hot, run once by hand), and the bias point of the third release -18.45, -20.71, -18.72 and -19.43 dBm. Each step down in stage-1 current gained input P1dB, because the gain stage, which compresses first, is driven less. The variant is 1.0 to 1.8 dB below the single-ended IP at tt, ss_cold and ff_cold and 0.9 dB above it at ss_hot (``make sweep``, extracted core), because its gain stages run at 1.9 mA against 4.3 mA, which costs more than the 3 dB that splitting the input power gains. ff_hot was not swept on the extracted core. The locked ip1db row is taken from the model (see Model of the variant).
+
+Model of the variant
+~~~~~~~~~~~~~~~~~~~~
+
+The variant's model testbench (benches/diff/model.py, a command testbench of signoff/lna_diff.toml) simulates four block pairs alone at the corner from the decks in benches/diff/model. They are the input networks with Lcm and the input cascodes, the interstage networks, the gain cascodes with their gate resistors, and the output networks, each pair on the extracted core where it holds one. Each pair runs as a four-port sp analysis with noise at 50 ohm (p input, p output, n input, n output), and ocarina/model.py reduces it to its differential-mode two-port at 100 ohm. The port voltages and currents move to their differential and common modes by one real matrix, and the differential corner of the Y matrix and of the noise correlation is kept. That corner is exact for matched halves, and the common mode, which alone carries Lcm and the returns, does not enter it, so the block decks tie vss and vss_in to the ports' ground. The four two-ports are cascaded with their noise and set against a four-port sp run of the whole variant on the testbenches' board.
+
+Compression comes from two stepped-tone transients at the corner, each of 16 levels of 10 cycles from -30 dBm in 2 dB steps. The input stage pair is driven in antiphase from a 100 ohm differential source, half the EMF on each side, with Lcm and 0.5 nH in each return in place, on its interstage networks with the gain stages' gates as its load and each d2 on a bias tee. The gain stage pair is then driven at each gate with its own half's stage 1 output, harmonics included, so the even harmonics, which are common mode, reach it as in the amplifier, and its second-order currents flow through vss and its return. The cascade drives the gain stage with the input stage's compressed fundamental, as the single-ended model does.
+
+The figures below are from ``signoff sim signoff/lna_diff.toml model`` and ``rf`` at the five corners, extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model Sdd21 (dB)
+     - Transistor Sdd21 (dB)
+     - Model NF (dB)
+     - Transistor NF (dB)
+     - Sdd11 difference in band
+     - Sdd22 difference in band
+     - Stage 1 input P1dB (dBm)
+     - Gain stage output P1dB (dBm)
+     - Model input P1dB (dBm)
+   * - tt
+     - 14.42
+     - 14.37
+     - 2.80
+     - 2.90
+     - 0.002
+     - 0.003
+     - -12.8
+     - -2.4
+     - -17.64
+   * - ss_cold
+     - 13.46
+     - 13.43
+     - 2.51
+     - 2.61
+     - 0.001
+     - 0.002
+     - -14.1
+     - -5.5
+     - -19.75
+   * - ss_hot
+     - 13.76
+     - 13.74
+     - 3.46
+     - 3.53
+     - 0.000
+     - 0.003
+     - -11.9
+     - -3.6
+     - -17.82
+   * - ff_cold
+     - 15.33
+     - 15.26
+     - 1.94
+     - 2.08
+     - 0.004
+     - 0.002
+     - -15.6
+     - -2.0
+     - -18.76
+   * - ff_hot
+     - 14.87
+     - 14.74
+     - 2.95
+     - 3.08
+     - 0.007
+     - 0.003
+     - -12.2
+     - +0.0
+     - -15.91
+
+The model reads 0.02 to 0.13 dB above the transistors' Sdd21, within the plan's goal of 0.2 dB at every corner (the stretch row model_s21_goal), and 0.08 to 0.14 dB below their NF, as the single-ended model does. Its Sdd11 and Sdd22 differ from the transistors by a vector difference of at most 0.007 in band. The gain stage compresses first at every corner, as in the single-ended IP, and its output P1dB is lowest at ss_cold, where the model's input P1dB of -19.75 dBm leaves 2.25 dB to the specification's -22 dBm. One corner of the model takes 2 min 22 s at tt, one job on the extracted core, most of it in the two transients (66 and 61 s), and the four other corners took 2 min 12 s on four jobs.
+
+The model against the power sweep (``make sweep_diff``, extracted core), which was run at ss_cold with 0.5 nH in each return, as the model has, and again with 1 nH:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and returns
+     - Sweep input P1dB (dBm)
+     - Model input P1dB (dBm)
+     - Model less sweep (dB)
+   * - tt, 0.5 nH
+     - -17.71
+     - -17.64
+     - +0.07
+   * - ss_cold, 0.5 nH
+     - -20.02
+     - -19.75
+     - +0.27
+   * - ss_cold, 1 nH
+     - -20.06
+     - -19.75
+     - +0.30
+   * - ss_hot, 0.5 nH
+     - -17.90
+     - -17.82
+     - +0.08
+   * - ff_cold, 0.5 nH
+     - -18.87
+     - -18.76
+     - +0.12
+
+Every difference is within the plan's 0.5 dB. Doubling each return to 1 nH moves the sweep's input P1dB at ss_cold by only 0.03 dB, much less than the review's estimate for the third-order term of a square-law M2 (about a third more), and the cause was not traced. Stage 1 alone reads -14.42 dBm at 0.5 nH and -14.29 dBm at 1 nH there.
+
+The planted fault interstage_unit (tests/faults/interstage_unit.patch) leaves out the second unit of each half's interstage load, so each d1 sees 237 ohm. On a copy at ss_cold the model reads an input P1dB of -22.60 dBm, Sdd21 of 18.20 dB and model_s21 of 0.02 dB (``signoff sim signoff/lna_diff.toml model --corner ss_cold``), so the fault fails the project's row ip1db_ss_cold and leaves model_s21 alone, as case 32 of the review expects.
+
+``make views`` runs both models at the five corners and copies ten Touchstone files to build/views: ocarina_lna.CORNER.s2p at 50 ohm and ocarina_lna_diff.CORNER.s2p, the variant's differential-mode two-port, at 100 ohm. The view tests (tests/test_views.py) write a 50 ohm series resistor at 290 K and the differential pad, read their numbers back from the file and take the noise figure from 50 and from 100 ohm with the Touchstone noise formula.
 
 Crossings of the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1678,6 +1789,12 @@ M3's gate at a fixed share of vdd
 
 Negative numbers in compose
    ngspice's compose read two neighbouring negative numbers as one subtraction ("-0.001 -0.001" became -0.002), in the first cut of the start-up testbench. Every value is now put in parentheses.
+
+An open-circuit optimum in a view
+   The first view of the 50 ohm series resistor wrote Gamma_opt as nan, because scikit-rf takes it from Z_opt, which is infinite for a series element, and the file could not be read back. ocarina/model.py now takes Gamma_opt from Y_opt, which is zero there. scikit-rf itself still reads a Gamma_opt of exactly 1 as nan, so the view tests read the noise parameters from the file's numbers with the Touchstone formula, and use scikit-rf for the pad only.
+
+A balun's imbalance that improved the match
+   The first balun testbench made its amplitude imbalance by lowering the n arm's ratio alone, so the 50 ohm port no longer saw a 1:2 impedance ratio, and 1 dB of imbalance read 0.09 dB more gain and 1 dB better S11 at tt. The arms' ratios now keep the sum of their squares at one, and the same imbalance costs 0.001 dB of gain.
 
 The port order of se2gmm
    scikit-rf pairs neighbouring single-ended ports into one mixed-mode port, not the first with the third, so a first reading of a pad pair gave Sdd21 of zero. rf.mixed_mode reorders the testbench's ports (rf_inp, rf_outp, rf_inn, rf_outn) before the conversion, and the pad tests fail on any other order.

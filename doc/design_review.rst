@@ -242,7 +242,7 @@ The sixth review read the plan of the fourth release against the specification, 
 Seventh review
 --------------
 
-The seventh review read parts B and C of the fourth release (the variant's drawn core with the LEF abstracts of both cores, and the variant's model, views and datasheet) against the specification and the plan alone, by reading and hand calculation. The cases below are those of part B, which is built. Cases 32 to 34 belong to part C and are added with it.
+The seventh review read parts B and C of the fourth release (the variant's drawn core with the LEF abstracts of both cores, and the variant's model, views and datasheet) against the specification and the plan alone, by reading and hand calculation. The cases below are those of parts B and C, which are built. Case 33 is covered here for its compression part. Its two-tone check of IIP3 comes with the next part.
 
 .. list-table::
    :header-rows: 1
@@ -258,6 +258,21 @@ The seventh review read parts B and C of the fourth release (the variant's drawn
      - medium
      - The supply is designed for a mean plus 3 sigma of at most 11 mA over 100 seeds at tt on the extracted core. The drawn core joins both halves' replicas, which raises the M1 replica's gate area by 60% and doubles the M2 replica's, and the copies into the M1 replicas (12 units) with the lift resistor set M1 at 2.61 mA a half, for 9.94 mA at tt. The cost is recorded in the design notes.
      - The project's row idd_mismatch (startup testbench, every one of 20 seeds at tt at most 11 mA) on the extracted core in CI, and ``make seeds_diff`` (100 seeds at tt, outside CI), which prints the mean, the sigma, the mean plus 3 sigma and the highest seed: a mean of 9.98 mA, a sigma of 0.31 mA, a mean plus 3 sigma of 10.90 mA and a highest seed of 10.66 mA on the extracted core, recorded in the design notes.
+   * - 32
+     - The model fault. A slip inside a block appears in both the model's block runs and the transistor testbench, so model_s21 barely moves and a fault aimed at it would not fail. Ten model runs on the extracted core were estimated to take CI to about 35 minutes at 4 minutes a model corner.
+     - medium
+     - The planted fault interstage_unit leaves out the second unit of each half's interstage load, so each d1 sees 237 ohm instead of 118 ohm. It is aimed at the project's row ip1db_ss_cold, the model's input P1dB held at ss_cold alone against the specification's -22 dBm, so the fault runs one corner of the model. On a copy it reads -22.60 dBm there, while model_s21 stays at 0.02 dB. One corner of the variant's model takes 2.2 minutes at tt (one job, extracted core), so its five corners and the fault's one fit the CI budget.
+     - The fault check of signoff/lna_diff.toml in CI, which must fail ip1db_ss_cold. CI's wall time on a clean clone, with the time of each configuration, is recorded with each release.
+   * - 33
+     - Compression from a half circuit without returns. The gain pair's second-order current is common mode and flows in Lcm and the returns, which a differential-mode half circuit drops. With 1 nH in each return the third-order term of M2 rises by about a third and IIP3 falls about 1.3 dB (0.5 dB at 0.5 nH).
+     - medium
+     - The variant's model takes each stage pair's compression from a stepped-tone transient of the pair in place, driven in antiphase from a 100 ohm source, with Lcm and both returns at the testbenches' 0.5 nH. The gain pair is driven at each gate with its own half's stage 1 output, harmonics included, so the common-mode second harmonic reaches it as in the amplifier. The model prints each stage's contribution (stage1_ip1db_dbm, stage2_op1db_dbm). Its two-tone check of IIP3 comes with the next part.
+     - The locked row ip1db (model testbench) at every corner in CI, and ``make sweep_diff`` outside CI, whose input P1dB at ss_cold with 0.5 and 1 nH in each return is set against the model's in the design notes, against a budget of 0.5 dB.
+   * - 34
+     - Views at 100 ohm tested where they cannot be wrong. A differential pad has its optimum noise source at 100 ohm, so its 6.02 dB reads right whatever Rn is, and a view with Rn normalised to 50 ohm, or renormalised twice, passes a test of the header and the grid.
+     - medium
+     - The view tests write known answers whose optimum lies away from the reference and read them back from the file's numbers: a 50 ohm series resistor at 290 K, which reads F = 1 + R/Rs (1.76 dB from 100 ohm and 3.01 dB from 50 ohm) at either reference, and the differential pad's S-parameters and noise parameters, also through scikit-rf. The Touchstone writer takes Gamma_opt from Y_opt, because the resistor's optimum is an open circuit.
+     - tests/test_views.py in CI, which must also reject a view with Rn normalised to 50 ohm under a 100 ohm option line and one renormalised twice, for both known answers, and shows that the pad from 100 ohm alone misses the first.
    * - 35
      - LEF abstracts open to routing. An obstruction on drawn metal only leaves met5 and every gap on li1 to met4 free for a router, and a digital net on met5 over one half's g1 couples about 0.3 fF into about 0.4 pF, a 1.4 mV step on one input only.
      - medium

@@ -9,17 +9,18 @@ from skrf.constants import K_BOLTZMANN
 from ocarina import rf
 
 Z0 = 50.0
+DIFFERENTIAL_Z0 = 100.0
 CENTRE = 2.44e9
 
 
-def block(name, frequency, s, cy):
+def block(name, frequency, s, cy, z0=Z0):
     """A two-port with its noise, from its S-parameters and its short-circuit noise current correlation.
 
     ngspice's sp gives Cy at the circuit's own temperature, so the noise is the
     block's physical noise, and a noise figure taken from it is referred to 290 K
     as every noise figure here is.
     """
-    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=Z0, name=name)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=z0, name=name)
 
     # move the noise currents at both ports to a voltage and a current at the input
     abcd = network.a
@@ -157,6 +158,31 @@ def read_block(path, name):
     return block(name, *read_ports(path, 2))
 
 
+def differential_mode(s, cy):
+    """S-parameters at 100 ohm and Cy of the differential mode of a pair of halves.
+
+    s and cy are a four-port's, its ports in the testbenches' order (p input,
+    p output, n input, n output) at 50 ohm. With vd = vp - vn, vc = (vp + vn) / 2,
+    id = (ip - in) / 2 and ic = ip + in, both voltages and currents move by one real
+    matrix A (v = A vm, im = A^T i), so Ym = A^T Y A and Cym = A^T Cy A. The
+    differential-mode two-port is the corner of both that the common mode does not
+    enter, exact for matched halves, whose Y has no mode-conversion terms.
+    """
+    transform = np.zeros((4, 4))
+    for mode, (positive, negative) in enumerate([(0, 2), (1, 3)]):
+        transform[positive, mode], transform[negative, mode] = 0.5, -0.5
+        transform[positive, mode + 2], transform[negative, mode + 2] = 1.0, 1.0
+    y = transform.T @ skrf.network.s2y(s, Z0) @ transform
+    noise = transform.T @ cy @ transform
+    return skrf.network.y2s(y[:, :2, :2], DIFFERENTIAL_Z0), noise[:, :2, :2]
+
+
+def read_pair(path, name):
+    """One pair of halves' sp output, reduced to its differential-mode two-port with noise at 100 ohm."""
+    frequency, s, cy = read_ports(path, 4)
+    return block(name, frequency, *differential_mode(s, cy), z0=DIFFERENTIAL_Z0)
+
+
 def cascade(blocks):
     """The blocks in a chain, port 2 of each on port 1 of the next."""
     chain = blocks[0]
@@ -178,9 +204,9 @@ def noise_figure_db(network, source=Z0):
     return 10 * np.log10(np.real(network.nf(source)))
 
 
-def source_amplitude(power_dbm):
-    """Peak EMF of a Z0 source with this available power."""
-    return math.sqrt(8 * Z0 * 1e-3 * 10 ** (power_dbm / 10))
+def source_amplitude(power_dbm, impedance=Z0):
+    """Peak EMF of a source of this resistance with this available power."""
+    return math.sqrt(8 * impedance * 1e-3 * 10 ** (power_dbm / 10))
 
 
 def first_drop(gain, start=-60.0, stop=30.0, step=0.01, drop=1.0):
@@ -253,45 +279,61 @@ def tone_compression(drives, outputs):
     return compression
 
 
-def stage_compression(stage, drive):
+def stage_compression(stage, drive, impedance=Z0):
     """Input 1 dB point (dBm) of one stage alone.
 
     stage is its compression against drive amplitude, and drive the stage's
     input amplitude per volt of source EMF, small-signal.
     """
-    return first_drop(lambda power: stage(drive * source_amplitude(power)))
+    return first_drop(lambda power: stage(drive * source_amplitude(power, impedance)))
 
 
-def cascade_gain(stage1, stage2, drive2, power):
+def cascade_gain(stage1, stage2, drive2, power, impedance=Z0):
     """Fundamental gain of two stages in a chain over its small-signal value, at an input power (dBm).
 
     stage1 is driven by the source EMF, and stage2 by stage 1's compressed
     fundamental with drive2 its small-signal gate amplitude per volt of EMF, so
     expansion in one stage and compression in the other are both kept.
     """
-    emf = source_amplitude(power)
+    emf = source_amplitude(power, impedance)
     first = stage1(emf)
     return first * stage2(drive2 * emf * first)
 
 
-def cascade_compression(stage1, stage2, drive2):
+def cascade_compression(stage1, stage2, drive2, impedance=Z0):
     """Input 1 dB point (dBm) of two stages in a chain."""
-    return first_drop(lambda power: cascade_gain(stage1, stage2, drive2, power))
+    return first_drop(lambda power: cascade_gain(stage1, stage2, drive2, power, impedance))
+
+
+def reference_resistance(network):
+    """The one real reference resistance of every port of a network, which a Touchstone 1.1 file can state."""
+    z0 = np.asarray(network.z0)
+    if not np.allclose(z0, z0.flat[0]) or abs(np.imag(z0.flat[0])) > 0:
+        raise rf.OutputError(f"{network.name}: its ports are not referred to one real resistance")
+    return float(np.real(z0.flat[0]))
 
 
 def write_touchstone(network, path, comment):
-    """Touchstone 1.1 file of a two-port, MA format, with its noise parameters at each frequency."""
+    """Touchstone 1.1 file of a two-port, MA format, with its noise parameters at each frequency.
+
+    The S-parameters, Gamma_opt and Rn are referred to the network's own reference
+    resistance, which the option line states.
+    """
+    reference = reference_resistance(network)
     lines = [f"! {line}" for line in comment.splitlines()]
-    lines.append(f"# Hz S MA R {Z0:g}")
+    lines.append(f"# Hz S MA R {reference:g}")
     for index, frequency in enumerate(network.f):
         s = network.s[index]
         values = [s[0, 0], s[1, 0], s[0, 1], s[1, 1]]
         fields = " ".join(f"{abs(value):.6e} {math.degrees(np.angle(value)):.3f}" for value in values)
         lines.append(f"{frequency:.6e} {fields}")
-    lines.append("! noise parameters: frequency, NFmin (dB), |Gamma_opt|, angle (deg), Rn / Z0")
+    lines.append("! noise parameters: frequency, NFmin (dB), |Gamma_opt|, angle (deg), Rn over the reference resistance")
     nfmin = 10 * np.log10(np.real(network.nfmin))
-    gamma = network.g_opt
-    resistance = network.rn / Z0
+
+    # take Gamma_opt from Y_opt, because an open-circuit optimum (a series resistor's) has no finite Z_opt
+    admittance = network.y_opt * reference
+    gamma = (1 - admittance) / (1 + admittance)
+    resistance = network.rn / reference
     for index, frequency in enumerate(network.f):
         lines.append(f"{frequency:.6e} {nfmin[index]:.4f} {abs(gamma[index]):.5f} "
                      f"{math.degrees(np.angle(gamma[index])):.3f} {resistance[index]:.5f}")

@@ -1,6 +1,7 @@
-"""S11, S21, NF and stability of the LNA with the pad and package of a user's chip"""
+"""S11, S21, NF and stability of both variants with the pad, package and balun of a user's board"""
 
 import csv
+import math
 import re
 import subprocess
 import sys
@@ -19,6 +20,13 @@ CASES = [
     ("return200", 0, 0.2, ["tt", "ff_cold"]),
 ]
 FIGURES = ["s11_db", "s21_db", "nf_db", "s12_db", "k_min", "k_wide_min"]
+
+# the differential variant: a balun's imbalance at tt and ss_hot, and both returns at tt and ff_cold
+DIFF_FOLDER = Path("build/integration_diff")
+BALUN = {"corners": ["tt", "ss_hot"], "balun_db": ["0", "0.5", "1"], "balun_deg": ["0", "5", "10"],
+         "figures": ["gain_db", "s11_db", "nf_db", "common_db"]}
+RETURNS = {"corners": ["tt", "ff_cold"], "return_l": ["0.25n", "0.5n", "1n", "1.5n"],
+           "figures": ["s11_db", "s21_db", "nf_db", "s12_db", "k_wide_min", "cm_k_min"]}
 
 
 def variant(name, pad_ff, return_nh):
@@ -58,7 +66,50 @@ def simulate(config_path, names, corners):
     return figures
 
 
+def sweep(bench, corners, settings, name):
+    """Run one testbench of the variant over a grid of parameters; returns its figures by (corner, values)."""
+    command = ["signoff", "sim", "benches/diff/blocks.toml", bench, "--corner", ",".join(corners), "--samples", "0",
+               "-j", "5", "--out", str(DIFF_FOLDER / f"run.{name}")]
+    for parameter, values in settings.items():
+        command += ["--at", f"{parameter}={','.join(values)}"]
+    print("integration: " + " ".join(command), flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(rf"^{bench} (\S+) ((?:\S+=\S+ ?)+): (.*)$", line)
+        if match:
+            values = tuple(float(item.split("=")[1].rstrip("n")) for item in match.group(2).split())
+            figures[(match.group(1), values)] = dict(item.split("=", 1) for item in match.group(3).split(", "))
+    expected = len(corners) * math.prod(len(values) for values in settings.values())
+    if result.returncode != 0 or len(figures) != expected:
+        sys.exit(f"integration: {bench} gave {len(figures)} of {expected} cases\n{result.stdout}{result.stderr}")
+    return figures
+
+
+def write_table(path, names, figures, columns):
+    """One CSV row a case, its corner and parameter values first."""
+    with open(path, "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["corner", *names, *columns])
+        for (corner, values), row in sorted(figures.items()):
+            writer.writerow([corner, *[f"{value:g}" for value in values], *[row[column] for column in columns]])
+    print(f"integration: wrote {path}")
+
+
+def differential():
+    """The variant behind a balun with imbalance, and with both returns at 0.25 to 1.5 nH."""
+    DIFF_FOLDER.mkdir(parents=True, exist_ok=True)
+    settings = {name: BALUN[name] for name in ["balun_db", "balun_deg"]}
+    figures = sweep("balun", BALUN["corners"], settings, "balun")
+    write_table(DIFF_FOLDER / "balun.csv", list(settings), figures, BALUN["figures"])
+    figures = sweep("rf", RETURNS["corners"], {"return_l": RETURNS["return_l"]}, "returns")
+    write_table(DIFF_FOLDER / "returns.csv", ["return_nh"], figures, RETURNS["figures"])
+
+
 def main():
+    if sys.argv[1:] == ["lna_diff"]:
+        differential()
+        return
     FOLDER.mkdir(parents=True, exist_ok=True)
     config = ['include = "signoff/lna.toml"']
     for name, pad_ff, return_nh, corners in CASES:

@@ -18,11 +18,12 @@ def read_figures(path, bench, corner):
 
 
 def main():
-    corner, benches = sys.argv[1], sys.argv[2:]
-    print(f"\n| bench | figure | value | unit |  ({corner}, core extracted with C only)")
+    folder, title, corner, benches = Path(sys.argv[1]), sys.argv[2], sys.argv[3], sys.argv[4:]
+    print(f"\n{title} at {corner}, core extracted with C only; the model bench cascades blocks simulated on it\n")
+    print("| bench | figure | value | unit |")
     print("|---|---|---|---|")
     for bench in benches:
-        for name, value in read_figures(Path("build/results") / f"{bench}.{corner}.txt", bench, corner):
+        for name, value in read_figures(folder / f"{bench}.{corner}.txt", bench, corner):
             unit = UNITS.get(name.rsplit("_", 1)[-1], "")
             print(f"| {bench} | {name} | {value} | {unit} |")
 

@@ -112,7 +112,7 @@ lna_diff is the same amplifier as two halves driven in antiphase, for better imm
 | vss_in | ground | return of Lcm alone, at most 0.5 nH to the RF ground of the board |
 | enable | input | as in the single-ended IP |
 
-Every figure below is from the extracted core (capacitance only) with the off-core networks as schematic, printed by `signoff run signoff/lna_diff.toml`, which runs every testbench of the variant at the five corners and the rows over 20 mismatch seeds at tt, except the input P1dB, which is from the transistor power sweep `make sweep_diff` on the extracted core. signoff's own table calls these rows "met on the schematic", because the coils and networks around the core stay schematic. Every testbench of the variant places 0.5 nH and 0.05 ohm in the vss and vss_in returns, except the package testbench, which places 1 nH in each. The S-parameters are mixed-mode, referred to 100 ohm differential and 25 ohm common mode, and NF is referred to a 100 ohm differential source at 290 K. The coils are lumped models with a Q of 10, and each coupled pair is modelled twice. The differential-mode rows and the immunity take the differential inductance at a Q of 10, and the common-mode, conversion and balance rows take each winding at a Q of 10, which damps the common mode less.
+Every figure below is from the extracted core (capacitance only) with the off-core networks as schematic, or, where marked model, from the variant's model of blocks simulated on it, printed by `signoff run signoff/lna_diff.toml`, which runs every testbench of the variant at the five corners and the rows over 20 mismatch seeds at tt. signoff's own table calls these rows "met on the schematic", because the coils and networks around the core stay schematic. Every testbench of the variant places 0.5 nH and 0.05 ohm in the vss and vss_in returns, except the package testbench, which places 1 nH in each. The S-parameters are mixed-mode, referred to 100 ohm differential and 25 ohm common mode, and NF is referred to a 100 ohm differential source at 290 K. The coils are lumped models with a Q of 10, and each coupled pair is modelled twice. The differential-mode rows and the immunity take the differential inductance at a Q of 10, and the common-mode, conversion and balance rows take each winding at a Q of 10, which damps the common mode less.
 
 | figure | tt | worst corner | specification |
 |---|---|---|---|
@@ -128,7 +128,9 @@ Every figure below is from the extracted core (capacitance only) with the off-co
 | transducer gain of a -30 dBm tone (tone) | 14.31 dB | 13.31 dB at ss_cold | 12 to 18 dB |
 | supply current (startup) | 9.94 mA | | at most 11 mA, at tt |
 | start-up current, lower of two ramps (startup) | 9.94 mA | 6.75 mA at ss_cold | at least 2.75 mA |
-| input P1dB at 2.44 GHz (`make sweep_diff`) | -17.7 dBm | -20.0 dBm at ss_cold | at least -22 dBm, from a model that the variant does not have yet |
+| input P1dB at 2.44 GHz (model) | -17.6 dBm | -19.8 dBm at ss_cold | at least -22 dBm |
+| model Sdd21 against the transistors (model) | 0.05 dB | 0.13 dB at ff_hot | at most 1 dB, goal 0.2 dB |
+| model Sdd11 and Sdd22 against the transistors, largest vector difference in band (model) | 0.002, 0.003 | 0.007 at ff_hot, 0.003 at ss_hot | at most 0.03 (project rows) |
 
 | figure, worst of 20 mismatch seeds at tt | variant | project row |
 |---|---|---|
@@ -149,19 +151,21 @@ The immunity testbench runs three AC sweeps from 2.40 to 2.48 GHz with one misma
 
 A bounce on the single-ended IP's vss is almost as strong at its output as a signal at rf_in. The variant turns the same bounce into a common-mode disturbance, which reaches the differential output only through the mismatch of the halves.
 
-The datasheet gives the variant's power-down and threshold figures, and the design notes its bias, its common mode, its crossings and its seeds. signoff/lna_diff.toml includes the same locked limits as signoff/lna.toml, so every row of the specification judges the variant under the same name. It ends in SIGNOFF OPEN while the variant has no model (its ip1db and model_s21 rows are on signoff/pending).
+The variant's model (benches/diff/model.py) simulates its four block pairs alone at the corner, each as a four-port, reduces each to its differential-mode two-port at 100 ohm and cascades them with their noise in ocarina/model.py. Its compression comes from stepped-tone transients of each stage pair in place, with Lcm and both returns, because the pairs' second-order currents are common mode and flow there. The transistor power sweep (`make sweep_diff`, extracted core) reads -17.71 dBm at tt and -20.02 dBm at ss_cold, within 0.3 dB of the model, and -20.06 dBm at ss_cold with 1 nH in each return, 0.30 dB below the model.
+
+The datasheet gives the variant's power-down and threshold figures, its model and its integration with a balun, and the design notes its bias, its common mode, its crossings and its seeds. signoff/lna_diff.toml includes the same locked limits as signoff/lna.toml, so every row of the specification judges the variant under the same name. It ends in SIGNOFF OPEN on one planted fault that no row catches any more (signoff/pending).
 
 ## Using it
 
 You need the machine's ngspice, Magic, netgen, KLayout and the sky130A PDK under `PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off tool. `make` and `make test` install the Python packages that the project imports (NumPy, scikit-rf, gdstk, pytest and matplotlib) from requirements.txt, at the pinned versions listed there. `make picture` also needs the klayout Python module ($PYTHON_EXE has it). The design is signed off only where the last line of `signoff run` reads SIGNOFF PASS. Until then it ends in SIGNOFF OPEN, with every open item on signoff/pending.
 
 ```
-make        # the typical-corner testbenches and their table
+make        # the typical-corner testbenches of both variants and their tables
 make layout # both drawn cores and their LEF abstracts, into build/layout
 make test   # the layout, the unit tests, then signoff run on every configuration in signoff/
 ```
 
-Other targets: `make views` writes a Touchstone file of the model with its noise parameters at each corner to build/views, and `make datasheet` runs every testbench at the corners of its rows and the integration cases, then redraws the datasheet's tables and plots in doc/ (run `make sweep` first, because the compression plot reads it). `make tables` writes the gm/ID, fT and noise-parameter tables of nfet_01v8 to build/tables, and `make sweep` runs the transistor-level power sweeps of the LNA, of the input stage and of the gain stage at tt, ss_cold, ss_hot and ff_cold. `make sweep_diff` runs the power sweep of the differential variant at the same corners, `make seeds_diff` its startup testbench over 100 mismatch seeds at tt, printing the mean, the sigma, the mean plus 3 sigma and the highest seed of its supply current (about 30 minutes on 5 cores), and benches/diff/crossings.toml holds the variant's crossings. The block testbenches are in benches/blocks.toml, for `signoff sim benches/blocks.toml BENCH --corner CORNER`, and benches/crossings.toml adds three crossings of the ranges to the same testbenches.
+Other targets: `make views` writes a Touchstone file of each model with its noise parameters at each corner to build/views, ten in all: ocarina_lna.CORNER.s2p at 50 ohm and ocarina_lna_diff.CORNER.s2p, the variant's differential mode, at 100 ohm. `make datasheet` runs every testbench of both variants at the corners of its rows and the integration cases, then redraws the datasheet's tables and plots in doc/ (run `make sweep` and `make sweep_diff` first, because the compression plots read them). `make tables` writes the gm/ID, fT and noise-parameter tables of nfet_01v8 to build/tables, and `make sweep` runs the transistor-level power sweeps of the LNA, of the input stage and of the gain stage at tt, ss_cold, ss_hot and ff_cold. `make sweep_diff` runs the power sweep of the differential variant at the same corners and again at ss_cold with 1 nH in each return, `make seeds_diff` its startup testbench over 100 mismatch seeds at tt, printing the mean, the sigma, the mean plus 3 sigma and the highest seed of its supply current (about 30 minutes on 5 cores), and benches/diff/crossings.toml holds the variant's crossings. The block testbenches are in benches/blocks.toml, for `signoff sim benches/blocks.toml BENCH --corner CORNER`, and benches/crossings.toml adds three crossings of the ranges to the same testbenches.
 
 ## Files
 
@@ -169,7 +173,7 @@ Other targets: `make views` writes a Touchstone file of the model with its noise
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top levels lna.spice and lna_diff.spice |
 | layout/ | the gdstk scripts of both cores and their cells, and the PDK's devices they use |
-| benches/ | ngspice testbenches and the scripts that reduce their output; benches/model holds the model's block decks and benches/diff the differential variant's testbenches |
+| benches/ | ngspice testbenches and the scripts that reduce their output; benches/model holds the model's block decks and benches/diff the differential variant's testbenches, with its model's decks in benches/diff/model |
 | ocarina/ | the RF measurement code (S-parameters, mixed-mode conversion, K, Delta, NF, tone amplitude) and the scikit-rf model |
 | scripts/ | sizing tables, power sweep, the results table, the layout pictures, the LEF abstracts, the integration cases and the datasheet's tables and plots |
 | signoff/ | the sign-off configurations of the LNA, of its core, of the differential variant and of its core, the locked limits and the pending list |
