@@ -138,24 +138,31 @@ def printed(path):
     return figures
 
 
-def model_table(table):
-    lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - Corner", "     - Model S21 (dB)", "     - Transistor S21 (dB)", "     - Model NF (dB)",
-             "     - Transistor NF (dB)", "     - Model stage 1 input P1dB (dBm)",
-             "     - Model gain stage output P1dB (dBm)", "     - Model input P1dB (dBm)",
-             "     - Sweep input P1dB (dBm)", "     - S11 difference in band", "     - S22 difference in band"]
+def list_table(header, rows):
+    """An RST list-table from a header and rows of text."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    return lines
+
+
+def model_table(table, run=RUN, sweep_folder=SWEEP, mode=""):
+    """The model against the transistors at every corner; mode is "dd" for the variant's differential mode."""
+    rows = []
     for corner in CORNERS:
-        model = printed(RUN / "model" / corner / "command.log")
+        model = printed(run / "model" / corner / "command.log")
         if corner in SWEEP_CORNERS:
-            sweep = f"{printed(SWEEP / f'sweep.{corner}' / 'spec' / 'sweep' / corner / 'post.log')['ip1db_dbm']:.1f}"
+            sweep = f"{printed(sweep_folder / f'sweep.{corner}' / 'spec' / 'sweep' / corner / 'post.log')['ip1db_dbm']:.1f}"
         else:
             sweep = "not run"
-        lines += [f"   * - {corner}", f"     - {model['s21_db']:.2f}", f"     - {table['s21'][corner]:.2f}",
-                  f"     - {model['nf_db']:.2f}", f"     - {table['nf'][corner]:.2f}",
-                  f"     - {model['stage1_ip1db_dbm']:.1f}", f"     - {model['stage2_op1db_dbm']:+.1f}",
-                  f"     - {model['ip1db_dbm']:.1f}", f"     - {sweep}",
-                  f"     - {model['s11_vector_error']:.3f}", f"     - {model['s22_vector_error']:.3f}"]
-    return lines
+        rows.append([corner, f"{model['s21_db']:.2f}", f"{table['s21'][corner]:.2f}", f"{model['nf_db']:.2f}",
+                     f"{table['nf'][corner]:.2f}", f"{model['stage1_ip1db_dbm']:.1f}",
+                     f"{model['stage2_op1db_dbm']:+.1f}", f"{model['ip1db_dbm']:.1f}", sweep,
+                     f"{model['s11_vector_error']:.3f}", f"{model['s22_vector_error']:.3f}"])
+    return list_table(["Corner", f"Model S{mode}21 (dB)", f"Transistor S{mode}21 (dB)", "Model NF (dB)",
+                       "Transistor NF (dB)", "Model stage 1 input P1dB (dBm)", "Model gain stage output P1dB (dBm)",
+                       "Model input P1dB (dBm)", "Sweep input P1dB (dBm)", f"S{mode}11 difference in band",
+                       f"S{mode}22 difference in band"], rows)
 
 
 def sparameters(corner):
@@ -260,33 +267,6 @@ def plot_stability():
     finish(figure, grid, "plot_stability.png")
 
 
-def list_table(header, rows):
-    """An RST list-table from a header and rows of text."""
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
-    return lines
-
-
-def diff_model_table(table):
-    rows = []
-    for corner in CORNERS:
-        model = printed(DIFF_RUN / "model" / corner / "command.log")
-        if corner in SWEEP_CORNERS:
-            path = DIFF_SWEEP / f"sweep.{corner}" / "spec" / "sweep" / corner / "post.log"
-            sweep = f"{printed(path)['ip1db_dbm']:.1f}"
-        else:
-            sweep = "not run"
-        rows.append([corner, f"{model['s21_db']:.2f}", f"{table['s21'][corner]:.2f}", f"{model['nf_db']:.2f}",
-                     f"{table['nf'][corner]:.2f}", f"{model['stage1_ip1db_dbm']:.1f}",
-                     f"{model['stage2_op1db_dbm']:+.1f}", f"{model['ip1db_dbm']:.1f}", sweep,
-                     f"{model['s11_vector_error']:.3f}", f"{model['s22_vector_error']:.3f}"])
-    return list_table(["Corner", "Model Sdd21 (dB)", "Transistor Sdd21 (dB)", "Model NF (dB)", "Transistor NF (dB)",
-                       "Model stage 1 input P1dB (dBm)", "Model gain stage output P1dB (dBm)",
-                       "Model input P1dB (dBm)", "Sweep input P1dB (dBm)", "Sdd11 difference in band",
-                       "Sdd22 difference in band"], rows)
-
-
 def immunity_table(table):
     """Rejections of the variant over its seeds at tt against the single-ended IP without mismatch."""
     single = {corner: printed(SINGLE_IMMUNITY / corner / "post.log") for corner in ["tt", "ff_cold"]}
@@ -373,7 +353,7 @@ def main():
     write("datasheet_integration.rst", integration_table())
     specs, table = rows("signoff/lna_diff.toml"), values(DIFF_RUN)
     write("datasheet_diff_rows.rst", row_table(specs, table, DIFF_SOURCES))
-    write("datasheet_diff_model.rst", diff_model_table(table))
+    write("datasheet_diff_model.rst", model_table(table, DIFF_RUN, DIFF_SWEEP, "dd"))
     write("datasheet_diff_immunity.rst", immunity_table(table))
     write("datasheet_diff_balun.rst", balun_table())
     write("datasheet_diff_returns.rst", returns_table())

@@ -209,6 +209,16 @@ def test_cubic_input_point_through_a_drive():
     assert model.cascade_compression(stage, linear, 1.0) == pytest.approx(alone, abs=0.01)
 
 
+def test_cubic_input_point_from_100_ohm():
+    print("checking the input 1 dB point of a cubic stage driven from a 100 ohm differential source")
+    c = 0.5
+    stage = cubic_stage(c, 0.01, 2.0)
+    power = 10 * math.log10(cubic_point(c) ** 2 / (8 * 100.0) / 1e-3)
+    assert model.stage_compression(stage, 1.0, 100.0) == pytest.approx(power, abs=0.05)
+    assert model.stage_compression(stage, 1.0) - model.stage_compression(stage, 1.0, 100.0) == pytest.approx(
+        10 * math.log10(2), abs=0.01)
+
+
 def test_second_stage_sees_the_first_stage_gain():
     print("checking that stage 2 is driven by stage 1's output")
     c = 0.5

@@ -146,23 +146,6 @@ def test_differential_source_amplitude():
     assert model.source_amplitude(-10.0) == pytest.approx(math.sqrt(8 * 50 * 1e-4))
 
 
-def test_differential_compression_point():
-    print("checking the input 1 dB point of a cubic stage driven from 100 ohm")
-    c = 0.5
-    amplitudes = 0.01 * 10 ** (np.arange(51) / 20)
-    time = np.arange(len(amplitudes) * 10 * 64 + 1) / (64 * model.CENTRE)
-    level = np.minimum(np.floor(time * model.CENTRE / 10 + 1e-9).astype(int), len(amplitudes) - 1)
-    x = amplitudes[level] * np.sin(2 * math.pi * model.CENTRE * time)
-    drives = model.stepped_amplitudes(time, x, model.CENTRE, 10, len(amplitudes), 4)
-    outputs = model.stepped_amplitudes(time, x - c * x**3, model.CENTRE, 10, len(amplitudes), 4)
-    stage = model.tone_compression(drives, outputs)
-    point = math.sqrt((1 - 10 ** (-1 / 20)) / (0.75 * c))
-    expected = 10 * math.log10(point**2 / (8 * 100.0) / 1e-3)
-    assert model.stage_compression(stage, 1.0, 100.0) == pytest.approx(expected, abs=0.05)
-    assert model.stage_compression(stage, 1.0) - model.stage_compression(stage, 1.0, 100.0) == pytest.approx(
-        10 * math.log10(2), abs=0.01)
-
-
 def test_bench_stops_on_a_failed_simulation(tmp_path):
     print("checking that the variant's model testbench exits non-zero when its first deck cannot run")
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="tt", SIGNOFF_TEMP="27",

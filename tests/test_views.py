@@ -99,34 +99,35 @@ def test_differential_pad_read_back(tmp_path):
     assert np.allclose(10 * np.log10(np.real(view.nf(100.0))), 20 * math.log10(2), atol=1e-3)
 
 
-def rn_on_wrong_reference(text):
+def rn_on_wrong_reference(network, path):
     """Deliberate test bug: Rn divided by 50 ohm in a file that states 100 ohm."""
-    lines = text.splitlines()
+    model.write_touchstone(network, path, "known answer")
+    lines = path.read_text().splitlines()
     for index, line in enumerate(lines):
         fields = line.split()
         if len(fields) == 5 and not line.startswith("!"):
             fields[4] = f"{float(fields[4]) * 2:.5f}"
             lines[index] = " ".join(fields)
-    return "\n".join(lines) + "\n"
+    path.write_text("\n".join(lines) + "\n")
 
 
-def renormalised_twice(network):
+def renormalised_twice(network, path):
     """Deliberate test bug: S-parameters moved to 50 ohm once more, the file still stating 100 ohm."""
     moved = network.copy()
     moved.renormalize(50.0)
     wrong = skrf.Network(frequency=network.frequency, s=moved.s, z0=100.0, name="wrong")
     wrong.noise, wrong.noise_freq = network.noise, network.noise_freq
-    return wrong
+    model.write_touchstone(wrong, path, "known answer")
 
 
+@pytest.mark.parametrize("damage", [rn_on_wrong_reference, renormalised_twice])
 @pytest.mark.parametrize("known", [lambda: series_resistor(50.0, 100.0), differential_pad],
                          ids=["series resistor", "differential pad"])
-def test_rn_on_the_wrong_reference_fails(tmp_path, known):
-    print("checking that a view whose Rn is normalised to 50 ohm under a 100 ohm option line fails")
+def test_wrong_view_fails(tmp_path, known, damage):
+    print(f"checking that a view with its {damage.__name__.replace('_', ' ')} fails")
     network = known()
     path = tmp_path / "view.s2p"
-    model.write_touchstone(network, path, "known answer")
-    path.write_text(rn_on_wrong_reference(path.read_text()))
+    damage(network, path)
     with pytest.raises(AssertionError):
         check_view(path, network, 100.0)
 
@@ -135,27 +136,15 @@ def test_pad_alone_misses_a_wrong_rn(tmp_path):
     print("checking that the pad's optimum at 100 ohm hides a wrong Rn from a 100 ohm source")
     network = differential_pad()
     path = tmp_path / "pad.s2p"
-    model.write_touchstone(network, path, "differential pad")
-    path.write_text(rn_on_wrong_reference(path.read_text()))
+    rn_on_wrong_reference(network, path)
     assert np.allclose(view_noise_figure_db(path, 100.0), 20 * math.log10(2), atol=1e-3)
     assert not np.allclose(view_noise_figure_db(path, 50.0), model.noise_figure_db(network, 50.0), atol=0.1)
-
-
-@pytest.mark.parametrize("known", [lambda: series_resistor(50.0, 100.0), differential_pad],
-                         ids=["series resistor", "differential pad"])
-def test_renormalised_twice_fails(tmp_path, known):
-    print("checking that a view renormalised twice fails")
-    network = known()
-    path = tmp_path / "view.s2p"
-    model.write_touchstone(renormalised_twice(network), path, "known answer")
-    with pytest.raises(AssertionError):
-        check_view(path, network, 100.0)
 
 
 def test_pad_renormalised_twice_reads_its_mismatch(tmp_path):
     print("checking that the pad renormalised twice reads the S11 of its tee from 50 ohm, -11.80 dB")
     path = tmp_path / "pad.s2p"
-    model.write_touchstone(renormalised_twice(differential_pad()), path, "differential pad")
+    renormalised_twice(differential_pad(), path)
     _, _, s, _ = read_view(path)
 
     # 33.3 ohm in series, then 133.3 ohm in shunt with 33.3 ohm and the 50 ohm load

@@ -27,7 +27,7 @@ fplus balun_in 0 vsense_p {1/sqrt(1 + pow(10, -balun_db/10))}
 fminus balun_in 0 vsense_n {-pow(10, -balun_db/20)/sqrt(1 + pow(10, -balun_db/10))}
 
 * the phase imbalance as a longer n arm, a lossless 50 ohm line
-tdelay drive_n 0 rf_inn 0 z0=50 td={balun_deg/360/2.44e9 + 1e-15}
+tdelay drive_n 0 rf_inn 0 z0=50 td={balun_deg/360/2.44e9}
 vdirect drive_p rf_inp 0
 
 * 100 ohm differential load

@@ -10,18 +10,12 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from ocarina import model, rf  # noqa: E402
-from model import (BAND, CYCLES, HARMONICS, LEVELS, START, STEP, WINDOW, print_figures, replay,  # noqa: E402
-                   simulate, write_compression)
+from model import (BAND, CYCLES, HARMONICS, LEVELS, START, STEP, print_figures, replay, simulate,  # noqa: E402
+                   tone, write_compression)
 
 DECKS = ROOT / "benches" / "diff" / "model"
 BLOCKS = [("input", "input_block.txt"), ("interstage", "interstage_block.txt"),
           ("gain", "gain_block.txt"), ("output", "output_block.txt")]
-
-
-def tone(path, node, harmonic=1):
-    """Phasors of one harmonic of the stepped tone at a node, a level at a time."""
-    time, vectors = rf.read_wrdata(path, [node])
-    return model.stepped_phasors(time, vectors[node], model.CENTRE, CYCLES, LEVELS, WINDOW, harmonic)
 
 
 def quiescent(path):
