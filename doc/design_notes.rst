@@ -25,7 +25,7 @@ Sizes
      - 4.24 mA, 85 uA/um
    * - M4
      - 60 fingers of 2.5 um, 150 um
-     - cascode, vc2 = 0.9 vdd
+     - cascode, vc2 = 0.973 vdd
    * - Beta multiplier
      - K = 8, units of 4 fingers of 5 um at L = 0.3 um, PMOS mirror units of 20/1 um
      - 200 uA a branch
@@ -270,7 +270,7 @@ The four MIMs on vss each show about 270 fF of wiring from top to bottom plate b
 Results at the corners
 ----------------------
 
-Every figure in this table is from the extracted core with Ls on its own return (vss_in) and the enable pin open, printed by ``make datasheet``, which runs the testbenches rf, tone, startup, output, package, powerdown, threshold and model with ``signoff sim signoff/lna.toml BENCH`` at the corners of each row. K is the lowest value from 0.1 to 10 GHz, K to 20 GHz is the project's row k_wide, and the next column is the project's row k_package (package testbench).
+Every figure in this table is from the extracted core with Ls on its own return (vss_in) and the enable pin open, printed by ``make datasheet``, which runs the testbenches rf, tone, startup, output, package, powerdown, threshold and model with ``signoff sim signoff/lna.toml BENCH`` at the corners of each row. Besides the five locked corners, signoff/lna.toml holds every row at one crossing of the ranges, ss_hot_lowrc (slow transistors with low res and cap at 1.62 V and 85 C, see Crossings). K is the lowest value from 0.1 to 10 GHz, K to 20 GHz is the project's row k_wide, and the next column is the project's row k_package (package testbench).
 
 .. list-table::
    :header-rows: 1
@@ -289,72 +289,85 @@ Every figure in this table is from the extracted core with Ls on its own return 
      - i1 / i2 (mA)
      - Load at d2 (ohm)
    * - tt
-     - 15.52
-     - 2.76
-     - -11.28
+     - 15.67
+     - 2.75
+     - -11.27
      - -43.23
-     - -20.01
-     - 7.18
-     - 2.34
-     - 1.81
-     - 15.48
+     - -19.84
+     - 7.03
+     - 2.35
+     - 1.82
+     - 15.64
      - 8.42
-     - 3.40 / 4.23
+     - 3.40 / 4.24
      - 208
    * - ss_cold
-     - 14.93
-     - 2.44
-     - -10.60
+     - 15.10
+     - 2.43
+     - -10.59
      - -43.52
-     - -11.35
-     - 6.94
-     - 2.19
-     - 1.70
-     - 14.87
+     - -11.30
+     - 6.76
+     - 2.20
+     - 1.71
+     - 15.05
      - 5.70
      - 2.28 / 2.87
      - 193
    * - ss_hot
-     - 13.85
-     - 3.44
-     - -11.00
-     - -43.51
-     - -11.12
-     - 8.56
-     - 2.17
+     - 14.55
+     - 3.37
+     - -10.96
+     - -43.47
+     - -10.95
+     - 7.60
+     - 2.16
      - 1.68
-     - 13.74
+     - 14.50
      - 7.87
      - 3.14 / 3.98
      - 196
    * - ff_cold
-     - 16.34
+     - 16.42
      - 2.04
-     - -12.10
-     - -42.78
-     - -11.62
-     - 7.57
-     - 2.23
+     - -12.05
+     - -42.79
+     - -11.66
+     - 7.48
+     - 2.24
      - 1.78
-     - 16.30
-     - 9.05
-     - 3.81 / 4.41
+     - 16.38
+     - 9.06
+     - 3.82 / 4.42
      - 214
    * - ff_hot
-     - 15.13
-     - 3.07
-     - -11.78
-     - -43.27
-     - -12.06
-     - 8.06
-     - 2.42
+     - 15.28
+     - 3.06
+     - -11.76
+     - -43.28
+     - -12.11
+     - 7.91
+     - 2.43
      - 1.88
-     - 15.11
+     - 15.25
      - 12.34
      - 5.18 / 6.04
      - 218
+   * - ss_hot_lowrc
+     - 13.44
+     - 3.27
+     - -13.35
+     - -44.14
+     - -12.61
+     - 9.96
+     - 2.40
+     - 1.82
+     - 13.36
+     - 11.09
+     - 4.53 / 5.48
+     - 218
 
-S21 spans 13.85 to 16.34 dB, inside the specification's 12 to 18 dB with 1.85 dB to spare at ss_hot and 1.66 dB at ff_cold. NF is highest at ss_hot, 3.44 dB against 4.5 dB. S22 is at most -11.12 dB in band (ss_hot), inside the stretch row's -10 dB at every corner. S12 is at most -42.78 dB, where the shared return of the first release left -32.96 dB. The magnitude of Delta is at most 0.998 at every corner, highest at 0.1 GHz, where both DC-blocked ports reflect almost fully, and mu (Edwards-Sinsky, from 0.1 to 20 GHz) is at least 1.0002 at every corner. After a 2 us dip of the supply to 0.6 V, and 5 us after a 100 ns and a 100 us ramp, both stage currents are within 0.7% of their operating point at every corner (startup testbench, settle_pct and dip_pct). The core alone starts with 5.70 mA at ss_cold (startup testbench of signoff/lna_core.toml, extracted, from ``signoff run signoff/lna_core.toml``).
+S21 spans 13.44 to 16.42 dB, inside the specification's 12 to 18 dB with 1.44 dB to spare at ss_hot_lowrc and 1.58 dB at ff_cold. Over the five locked corners alone it spans 14.55 to 16.42 dB. NF is highest at ss_hot, 3.37 dB against 4.5 dB. S22 is at most -10.95 dB in band (ss_hot), inside the stretch row's -10 dB at every corner. S12 is at most -42.79 dB, where the shared return of the first release left -32.96 dB. The magnitude of Delta is at most 0.998 at every corner, highest at 0.1 GHz, where both DC-blocked ports reflect almost fully, and mu (Edwards-Sinsky, from 0.1 to 20 GHz) is at least 1.0002 at every corner. After a 2 us dip of the supply to 0.6 V, and 5 us after a 100 ns and a 100 us ramp, both stage currents are within 0.7% of their operating point at every corner (startup testbench, settle_pct and dip_pct). The supply current of 11.09 mA at ss_hot_lowrc is above 11 mA, but the specification sets that limit at 1.8 V, 27 C and typical process only. The core alone starts with 5.70 mA at ss_cold (startup testbench of signoff/lna_core.toml, extracted, from ``signoff run signoff/lna_core.toml``).
 
 Mismatch
    Over 20 fixed mismatch samples of the extracted core (``signoff sim signoff/lna.toml rf --corner CORNER --samples 20``), the spread is:
@@ -368,22 +381,22 @@ Mismatch
         - S11 (dB)
         - K to 20 GHz
       * - tt
-        - 14.84 to 16.09 (sigma 0.27)
-        - 2.63 to 2.92
-        - -11.72 to -10.92
-        - 2.29 to 2.40
+        - 14.98 to 16.25 (sigma 0.28)
+        - 2.62 to 2.91
+        - -11.71 to -10.91
+        - 2.29 to 2.41
       * - ss_hot
-        - 13.29 to 14.31 (sigma 0.23)
-        - 3.28 to 3.63
-        - -11.39 to -10.71
-        - 2.15 to 2.19
+        - 13.89 to 15.13 (sigma 0.27)
+        - 3.20 to 3.56
+        - -11.34 to -10.67
+        - 2.13 to 2.18
       * - ff_cold
-        - 15.68 to 16.84 (sigma 0.26)
+        - 15.76 to 16.92 (sigma 0.26)
         - 1.96 to 2.15
-        - -12.62 to -11.62
-        - 2.15 to 2.32
+        - -12.57 to -11.58
+        - 2.16 to 2.33
 
-   Only the tt samples are rows of the specification (s21_mismatch and nf_mismatch), from ``make datasheet``. The runs at ss_hot and ff_cold were made once, outside CI, on the third release, and every sample holds every row there too, S22 included (at most -10.95 dB at ss_hot). The lowest sample at ss_hot, 13.29 dB, is 1.29 dB above the specification's 12 dB, and the highest at ff_cold, 16.84 dB, is 1.16 dB under its 18 dB, so both keep the plan's 0.3 dB. The highest NF over the seeds at ss_hot is 3.63 dB, inside the plan's 4.3 dB.
+   Only the tt samples are rows of the specification (s21_mismatch and nf_mismatch), from ``make datasheet``. The runs at ss_hot and ff_cold were made once, outside CI, and every sample holds every row there too, S22 included (at most -10.77 dB at ss_hot). The lowest sample at ss_hot, 13.89 dB, is 1.89 dB above the specification's 12 dB, and the highest at ff_cold, 16.92 dB, is 1.08 dB under its 18 dB, so both keep the plan's 0.3 dB. The highest NF over the seeds at ss_hot is 3.56 dB, inside the plan's 4.3 dB.
 
 Noise
 -----
@@ -406,7 +419,7 @@ The noise testbench (benches/noise.sp with its reduction) groups the output nois
      - 0.006
      -
    * - M1
-     - 0.204
+     - 0.205
      - 0.204
      - 0.25
    * - M1 gate resistance, 3.2 ohm
@@ -422,7 +435,7 @@ The noise testbench (benches/noise.sp with its reduction) groups the output nois
      - 0.007
      - 0.015
    * - M2, its degeneration, M4 and gate resistance (7 ohm)
-     - 0.148
+     - 0.145
      - 0.283
      - 0.25 with the interstage load
    * - Interstage load
@@ -430,7 +443,7 @@ The noise testbench (benches/noise.sp with its reduction) groups the output nois
      - 0.096
      -
    * - Output coil and the 600 ohm load at d2
-     - 0.024
+     - 0.023
      - 0.016
      -
    * - g2 feed, coil feeds, supply, returns, interstage coil and the rest
@@ -438,7 +451,7 @@ The noise testbench (benches/noise.sp with its reduction) groups the output nois
      - 0.009
      - 0.05
 
-With the extracted core the same testbench gives F = 1.89 (2.76 dB), as the rf testbench does. The Lg share is the same in both runs and the interstage load's rises from 0.065 to 0.078, because the extracted core has less gain at d1. The rest of the rise falls on the core's devices, whose noise the grouping then lists under the rest. Both runs are ``signoff sim benches/blocks.toml noise --corner tt``, with and without ``--schematic``. Raising the interstage load from 69 to 101 ohm gives stage 1 more gain, which halves the share of the gain stage. M2 is still noisier in this PDK than its gm suggests, and the model gives it a flicker term that is still 16% of its noise power at 2.44 GHz. M3's share stays between 0.041 and 0.050 for M3 from 24 to 70 fingers and vc1 from 1.4 to 1.6 V (scratch copies of the input_stage testbench at tt, schematic, not committed), because it is set by the capacitance of M1's drains at the cascode node.
+With the extracted core the same testbench gives F = 1.88 (2.75 dB), as the rf testbench does. The Lg share is the same in both runs and the interstage load's rises from 0.065 to 0.078, because the extracted core has less gain at d1. The rest of the rise falls on the core's devices, whose noise the grouping then lists under the rest. Both runs are ``signoff sim benches/blocks.toml noise --corner tt``, with and without ``--schematic``. Raising the interstage load from 69 to 101 ohm gives stage 1 more gain, which halves the share of the gain stage. M2 is still noisier in this PDK than its gm suggests, and the model gives it a flicker term that is still 16% of its noise power at 2.44 GHz. M3's share stays between 0.041 and 0.050 for M3 from 24 to 70 fingers and vc1 from 1.4 to 1.6 V (scratch copies of the input_stage testbench at tt, schematic, not committed), because it is set by the capacitance of M1's drains at the cascode node.
 
 Package returns
 ---------------
@@ -483,7 +496,7 @@ Ls now returns through a pin of its own, vss_in, which carries only the input lo
 
 Ls is 0.35 nH, which with the 0.1 nH of vss_in gives the input match of the first release (33.3 + j5.2 ohm) and its gain. It also gives the lower NF, 3.98 dB at ss_hot against 4.11 dB with 0.45 nH, and 0.43 dB more S21 at ss_hot, where S21 is lowest. The worst in-band S11 is then -11.06 dB at ss_cold. The NF figures at 0.40, 0.50 and 0.55 nH were not taken.
 
-The project's row k_package holds K from 0.1 to 20 GHz with 0.15 nH in each return (package testbench, a short sp deck with its own returns). It was lowest at ff_cold, 1.32, in the second release, and is at least 1.68 (ss_hot) in the third. The datasheet's integration table sweeps the vss return from 0 to 0.2 nH at tt and ff_cold with vss_in at 0.1 nH (``scripts/integration.py`` in ``make datasheet``). At 0.2 nH of vss return K to 20 GHz fell to 0.83 at ff_cold in the second release. In the third release it is 1.69 there, because the 600 ohm load at d2 damps the output and less of the output current returns through vdd, but S12 rises to -36.8 dB, so vss stays specified at 0.1 nH.
+The project's row k_package holds K from 0.1 to 20 GHz with 0.15 nH in each return (package testbench, a short sp deck with its own returns). It was lowest at ff_cold, 1.32, in the second release, and is at least 1.68 (ss_hot) in the third. The datasheet's integration table sweeps the vss return from 0 to 0.2 nH at tt and ff_cold with vss_in at 0.1 nH (``scripts/integration.py`` in ``make datasheet``). At 0.2 nH of vss return K to 20 GHz fell to 0.83 at ff_cold in the second release. Since the third release it is about 1.7 there (1.70 now), because the 600 ohm load at d2 damps the output and less of the output current returns through vdd, but S12 rises to -36.9 dB, so vss stays specified at 0.1 nH.
 
 Output match and coil feeds
 ---------------------------
@@ -544,9 +557,9 @@ Each coil is now fed from a supply node of its own (feed1 and feed2), 20 ohm of 
    * - 30 ohm
      - up to 0.0044
 
-The 20 ohm drops 68 mV at tt and about 110 mV at ff_hot. M3 keeps at least 1.07 V of drain-source voltage and M4 at least 0.94 V at every corner (operating point, scratch run), against a Vdsat of at most 0.12 and 0.145 V.
+The 20 ohm drops 68 mV at tt and about 110 mV at ff_hot. M3 keeps at least 1.07 V of drain-source voltage and M4 at least 0.81 V at every corner, against a Vdsat of at most 0.12 and 0.148 V (operating point, scratch deck on the schematic core).
 
-S22 of at most -10 dB was met at every corner at the first recorded attempt, the network described above (``signoff sim signoff/lna.toml rf output --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``, extracted core), so no second or third attempt was made:
+S22 of at most -10 dB was met at every corner at the first recorded attempt, the network described above with vc2 still at 9/10 of vdd (``signoff sim signoff/lna.toml rf output --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``, extracted core), so no second or third attempt was made. Its figures were these, and the present ones are under Results at the corners:
 
 .. list-table::
    :header-rows: 1
@@ -606,7 +619,7 @@ S22 of at most -10 dB was met at every corner at the first recorded attempt, the
      - 2.42
      - 218
 
-S21 spans 2.49 dB over the five corners, inside the plan's goal of 2.5 dB, where the second release spanned 3.13 dB. The worst S22 is at the slow corners at the upper band edge, where the high MIM tunes the network low. S11 is about 0.4 dB worse than in the second release and S12 about 3 dB better, because less of the output current returns through vdd.
+S21 then spanned 2.49 dB over the five corners, inside the plan's goal of 2.5 dB, where the second release spanned 3.13 dB. The worst S22 is at the slow corners at the upper band edge, where the high MIM tunes the network low. S11 is about 0.4 dB worse than in the second release and S12 about 3 dB better, because less of the output current returns through vdd.
 
 Power-down
 ----------
@@ -615,7 +628,7 @@ The enable pin is read by the power_down block: a weak pull-up (PMOS of 0.42 by 
 
 The pin is a 1.8 V CMOS input, so every level up to 0.35 vdd must read as low and every level from 0.65 vdd as high (JEDEC JESD8-7, normal range). Enable held at vdd/2 must also read as on, so the threshold must lie between 0.35 vdd and 0.5 vdd at every corner. The first inverter is a PMOS of 1.1/1 um over an NMOS of 1.1/11 um. A valid low of 0.35 vdd lies above the NMOS threshold, so the NMOS is long (W/L = 0.1) to keep the current it draws there near that of a pin at 0 V. The PMOS length then places the trip point. Both devices sit near weak inversion at the trip point, so it moves with temperature, and it lies lowest at ss_cold and highest at ff_hot.
 
-In power-down a PMOS pulls vbp to vdd, which turns off every mirror of the reference. The start-up node kick is held low by an NMOS, because the start-up device would otherwise pull vbp down against that switch, and the kick pull-up has its gate on enb, so it draws nothing. Two NMOS pull rep1 and rep2 to vss, which takes g1, g2 and vc1 down through their feeds, since M1 and M2 would leak at the threshold where the replicas float. A PMOS of 4.4 um in series with the top of the vc2 divider opens, which removes its 5.5 uA, and vc2 falls through the rest of the divider. When enable rises, kick is released and the start-up circuit restarts the reference as after a supply ramp.
+In power-down a PMOS pulls vbp to vdd, which turns off every mirror of the reference. The start-up node kick is held low by an NMOS, because the start-up device would otherwise pull vbp down against that switch, and the kick pull-up has its gate on enb, so it draws nothing. Two NMOS pull rep1 and rep2 to vss, which takes g1, g2 and vc1 down through their feeds, since M1 and M2 would leak at the threshold where the replicas float. A PMOS of 4.4 um in series with the top of the vc2 divider opens, which removes its 5.7 uA, and vc2 falls through the rest of the divider. When enable rises, kick is released and the start-up circuit restarts the reference as after a supply ramp.
 
 The threshold testbench (benches/threshold.sp) drives enable from a 1 kohm source, ramps it from 0.25 vdd to 0.65 vdd over 8 ms and back, and reads the pin voltage where each stage current crosses half its operating value on each ramp. Near the threshold the inverter has little overdrive, so the stages lag the pin by far more than their wake-up time. At ss_cold a ramp of 0.5 ms read 0.631 V rising and 0.600 V falling, 2 ms read 0.621 and 0.607 V, 8 ms read 0.617 and 0.611 V and 32 ms read 0.615 and 0.612 V, against 0.6145 V from the block's DC sweep (scratch copies of the testbench, not committed). The 8 ms ramp therefore reads the rising threshold about 3 mV high and the falling one about 3 mV low at ss_cold, which only shrinks the margins. About 2 mV of real hysteresis remains at tt, from the drop in the supply network when the amplifier turns on. The project's rows threshold_low and threshold_high hold each margin at 20 mV or more. From ``make datasheet`` (extracted core):
 
@@ -646,14 +659,19 @@ The threshold testbench (benches/threshold.sp) drives enable from a 1 kohm sourc
      - 0.812
      - 0.808
      - 115.2
-     - 177.9
+     - 178.0
    * - ff_hot
      - 0.929
      - 0.924
      - 231.0
      - 60.7
+   * - ss_hot_lowrc
+     - 0.706
+     - 0.701
+     - 133.9
+     - 104.3
 
-Over 20 fixed mismatch seeds at tt (``signoff sim signoff/lna.toml threshold --corner tt --samples 20``, extracted core, run once outside CI) the rising threshold spans 0.7533 to 0.7653 V and the falling one 0.7494 to 0.7612 V, with a sigma of 3.2 mV. The worst seed leaves 119.4 mV to 0.35 vdd and 134.7 mV to 0.5 vdd.
+Over 20 fixed mismatch seeds at tt (``signoff sim signoff/lna.toml threshold --corner tt --samples 20``, extracted core, run once outside CI) the rising threshold spans 0.7533 to 0.7653 V and the falling one 0.7495 to 0.7613 V, with a sigma of 3.2 mV. The worst seed leaves 119.5 mV to 0.35 vdd and 134.7 mV to 0.5 vdd.
 
 The powerdown testbench drives enable from a 1 kohm source with 10 ns edges. It reads the supply current 4.9 us after enable falls to 0 V, and again with enable held at 0.35 vdd, the stage currents 5 us after enable rises, and the supply and stage currents 5 us after enable moves from low to vdd/2. From ``make datasheet`` (extracted core):
 
@@ -669,21 +687,21 @@ The powerdown testbench drives enable from a 1 kohm source with 10 ns edges. It 
    * - tt
      - 0.547
      - 0.662
-     - 0.047
+     - 0.044
      - -0.001
-     - 0.058
+     - 0.055
    * - ss_cold
      - 0.315
      - 0.320
-     - 0.375
-     - -0.013
-     - 0.560
+     - 0.359
+     - -0.012
+     - 0.542
    * - ss_hot
      - 0.304
      - 0.352
-     - 0.485
+     - 0.461
      - -0.020
-     - 0.648
+     - 0.629
    * - ff_cold
      - 0.966
      - 1.217
@@ -691,11 +709,17 @@ The powerdown testbench drives enable from a 1 kohm source with 10 ns edges. It 
      - 0.001
      - 0.002
    * - ff_hot
-     - 1.097
-     - 1.565
-     - 0.004
+     - 1.098
+     - 1.567
+     - 0.003
      - 0.001
-     - 0.004
+     - 0.003
+   * - ss_hot_lowrc
+     - 0.304
+     - 0.352
+     - 0.003
+     - 0.000
+     - 0.007
 
 The pull-up is almost all of the current with enable low. At 0.35 vdd the input NMOS conducts a little, which adds 0.1 uA at tt and 0.5 uA at ff_hot. The enable testbench of benches/blocks.toml sweeps the pin up and down on the power_down block alone (schematic):
 
@@ -755,27 +779,27 @@ Compression
      - Stage 1 input P1dB at g2, alone (dBm)
      - Gain stage output P1dB (dBm)
    * - tt
-     - -16.4
+     - -16.1
+     - -11.5
+     - -11.1
+     - -0.1
+   * - ss_cold
+     - -18.5
+     - -12.5
+     - -12.2
+     - -2.6
+   * - ss_hot
+     - -17.5
      - -11.3
      - -10.9
-     - -0.9
-   * - ss_cold
-     - -19.0
-     - -12.2
-     - -11.9
-     - -4.0
-   * - ss_hot
-     - -18.8
-     - -11.0
-     - -10.7
-     - -6.0
+     - -3.5
    * - ff_cold
      - -17.1
      - -13.4
      - -12.8
      - +0.4
 
-Stage 1 alone compresses near -11 dBm, well above the -19 dBm at which the plan would raise M1's current, so M1's current was not raised. The third release lowered the drain load at d2 from about 380 to 208 ohm at tt, and raised the interstage load, so the gain stage's output P1dB fell by 1.9 to 2.6 dB and stage 1 drives it harder. The second release's sweep gave -14.6, -16.7, -16.3 and -15.0 dBm for the LNA at the same corners. The gain stage misses the plan's output P1dB of 0 dBm at every corner but ff_cold. The cascade still has 3.0 dB of margin on the specification's -22 dBm at ss_cold, and 2.0 dB on the plan's -21 dBm. The ip1db row itself is judged on the model, below.
+Stage 1 alone compresses near -11 dBm, well above the -19 dBm at which the plan would raise M1's current, so M1's current was not raised. The third release lowered the drain load at d2 from about 380 to 208 ohm at tt, and raised the interstage load, so the gain stage's output P1dB fell by 1.9 to 2.6 dB and stage 1 drives it harder. The second release's sweep gave -14.6, -16.7, -16.3 and -15.0 dBm for the LNA at the same corners. The gain stage misses the plan's output P1dB of 0 dBm at every corner but ff_cold. The cascade still has 3.5 dB of margin on the specification's -22 dBm at ss_cold, and 2.5 dB on the plan's -21 dBm. The ip1db row itself is judged on the model, below.
 
 Model
 -----
@@ -803,24 +827,24 @@ The model against the transistors, from ``make datasheet`` (model and rf testben
      - -0.11
      - 0.010
      - 0.011
-     - -16.2
-     - -16.4
+     - -15.8
+     - -16.1
    * - ss_cold
      - +0.10
      - -0.10
      - 0.007
      - 0.009
-     - -18.8
-     - -19.0
+     - -18.2
+     - -18.5
    * - ss_hot
-     - +0.16
+     - +0.12
      - -0.09
      - 0.007
-     - 0.011
-     - -18.4
-     - -18.8
+     - 0.012
+     - -17.3
+     - -17.5
    * - ff_cold
-     - +0.19
+     - +0.20
      - -0.14
      - 0.013
      - 0.011
@@ -830,13 +854,20 @@ The model against the transistors, from ``make datasheet`` (model and rf testben
      - +0.27
      - -0.14
      - 0.016
+     - 0.013
+     - -14.5
+     - not run
+   * - ss_hot_lowrc
+     - +0.19
+     - -0.10
+     - 0.008
      - 0.012
-     - -14.6
+     - -17.6
      - not run
 
-The model's input P1dB is 0.2 to 0.4 dB above the sweep at the four corners that ``make sweep`` runs. Its worst corner is ss_cold at -18.8 dBm, 3.2 dB above the specification's -22 dBm.
+The model's input P1dB is 0.2 to 0.3 dB above the sweep at the four corners that ``make sweep`` runs. Its worst corner is ss_cold at -18.2 dBm, 3.8 dB above the specification's -22 dBm.
 
-The model testbench compares all four S-parameters with the whole amplifier on the blocks' grid and prints the largest magnitude of each vector difference from 2.40 to 2.48 GHz. The project's rows model_s11 and model_s22 hold those of S11 and S22 at 0.03. In the second release the model's S21 sat 0.24 to 0.49 dB low and its S22 differed by 0.04 to 0.055, because the blocks coupled through vdd, which no block deck carries with its neighbours. The coil feeds of the third release (see Output match and coil feeds) take that loop out of the circuit, and the differences are now at most 0.016 for S11 and 0.012 for S22 at every corner. The model's S21 now reads 0.10 to 0.27 dB above the transistors, within the plan's goal of 0.2 dB at every corner but ff_hot. What remains was not traced. The vector difference of S21 is 0.07 to 0.20, most of it phase.
+The model testbench compares all four S-parameters with the whole amplifier on the blocks' grid and prints the largest magnitude of each vector difference from 2.40 to 2.48 GHz. The project's rows model_s11 and model_s22 hold those of S11 and S22 at 0.03. In the second release the model's S21 sat 0.24 to 0.49 dB low and its S22 differed by 0.04 to 0.055, because the blocks coupled through vdd, which no block deck carries with its neighbours. The coil feeds of the third release (see Output match and coil feeds) take that loop out of the circuit, and the differences are now at most 0.016 for S11 and 0.013 for S22 at every corner. The model's S21 now reads 0.10 to 0.27 dB above the transistors, within the plan's goal of 0.2 dB at every corner but ff_hot. What remains was not traced. The vector difference of S21 is 0.07 to 0.21, most of it phase.
 
 ``make views`` runs the model testbench at the five corners and copies the Touchstone files of the model to build/views. A unit test writes a view of a known noisy two-port and reads it back with scikit-rf, which finds its S-parameters and its noise parameters at 2.44 GHz.
 
@@ -845,8 +876,8 @@ Budgets missed
 
 - The gain stage current is 2.87 mA at ss_cold against the plan's 3 mA (startup testbench, extracted core). One more mirror unit gave 3.26 mA there but cost 0.45 dB of S21 at ss_hot, where headroom is short, so it was not kept.
 - The gain stage output P1dB is below 0 dBm at tt, ss_cold and ss_hot, as above.
-- S21 spans 2.49 dB over the corners against the plan's 2 dB, and is 15.52 dB at tt against the plan's 14.5 dB. The third release's goal of 2.5 dB is met.
-- The model's S21 is 0.27 dB above the transistors at ff_hot, against the goal of 0.2 dB. It is within 0.2 dB at the other four corners.
+- S21 spans 1.87 dB over the five locked corners, inside the plan's 2 dB, and 2.98 dB with the crossing ss_hot_lowrc. It is 15.67 dB at tt against the plan's 14.5 dB.
+- The model's S21 is 0.27 dB above the transistors at ff_hot, against the goal of 0.2 dB. It is within 0.2 dB at the other four corners and at ss_hot_lowrc.
 - M3's noise share is 0.040 against 0.03.
 - The bias takes 0.79 mA at tt (bias testbench, schematic), within its 1 mA, and the replica of M2 runs at 1 to 20, at the plan's limit.
 
@@ -949,10 +980,13 @@ The threshold ramp read the lag
 The threshold testbench past a missing crossing
    A test of the threshold testbench on a stand-in amplifier whose output stage never reaches half its current (tests/test_threshold.py) showed that ngspice carries on past a failed measure and a failed comparison, and the first cut printed a rising threshold of 0.72 V from stage 1 alone. Every crossing is now preset to -1, and the figures are printed only when all four crossings are found.
 
+M2 near triode at low res, ss, 1.62 V and 85 C
+   With vc2 at 9/10 of vdd, S21 was 11.45 dB at slow transistors with low res and cap, 1.62 V and 85 C, against the specification's 12 dB (``signoff sim signoff/lna.toml rf --corner ss_hot_lowrc``, extracted core), and the tone gain 11.37 dB. The locked corners pair slow transistors with high passives, and the crossings run before took low passives with slow transistors only at -40 C, where the stages keep their headroom. The reference sets its current with res_high_po, so at low res both stage currents rise (stage 2 from 3.98 to 5.38 mA against ss_hot), while vc2 stayed at 1.45 V. M2 was left 0.30 V of VDS against a Vdsat of 0.27 V, and the replica loop drove its VGS to 1.23 V to force the current, while M4 kept 0.96 V (operating point, scratch deck on the schematic core). The top unit of the vc2 divider was cut to a quarter (8.2 um), which sets vc2 at 0.973 of vdd, after a scratch sweep of the tap on the schematic core gave 12.29, 13.88, 14.36 and 14.46 dB at the crossing for 0.9, 0.947, 0.973 and 0.98 of vdd. On the extracted core this first attempt gives 13.44 dB there, with 0.39 V of VDS on M2 (schematic core), and S21 rose by 0.15 dB at tt and 0.70 dB at ss_hot and by 0.08 dB at ff_cold, where it is highest. The crossing is now a corner of signoff/lna.toml, so CI holds every row there.
+
 Crossings
 ---------
 
-The testbenches of the whole LNA and the gain_stage and bias testbenches were run once more on the extracted core at three crossings of the ranges, defined in benches/crossings.toml: ss at 1.62 V and -40 C with low res and cap (ss_cold_lowrc), ff at 1.98 V and 85 C with high res and cap (ff_hot_highrc), and ff at 1.62 V and 85 C with low res and cap (ff_hot_lowvdd). Each was run as ``signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0``.
+Each testbench of the whole LNA was run on the extracted core at four crossings of the ranges, and the gain_stage testbench on the schematic. Three crossings are defined in benches/crossings.toml: ss at 1.62 V and -40 C with low res and cap (ss_cold_lowrc), ff at 1.98 V and 85 C with high res and cap (ff_hot_highrc), and ff at 1.62 V and 85 C with low res and cap (ff_hot_lowvdd). They were run once outside CI as ``signoff sim benches/crossings.toml rf tone startup output package powerdown threshold model --corner ss_cold_lowrc,ff_hot_highrc,ff_hot_lowvdd --samples 0``. The fourth, ss at 1.62 V and 85 C with low res and cap (ss_hot_lowrc), is a corner of signoff/lna.toml, so CI holds every row there, and its figures are from ``make datasheet``.
 
 .. list-table::
    :header-rows: 1
@@ -962,151 +996,78 @@ The testbenches of the whole LNA and the gain_stage and bias testbenches were ru
      - NF (dB)
      - S11 (dB)
      - S12 (dB)
-     - K
-     - K to 20 GHz
-     - Supply (mA)
-     - settle (%)
-     - Load at d2 (ohm)
-     - Gain stage OP1dB (dBm)
-   * - ss_cold_lowrc
-     - 14.83
-     - 2.80
-     - -15.15
-     - -33.16
-     - 3.14
-     - 1.41
-     - 8.09
-     - 0.002
-     - 445
-     - -1.8
-   * - ff_hot_highrc
-     - 15.55
-     - 3.70
-     - -10.46
-     - -33.12
-     - 3.28
-     - 1.84
-     - 8.64
-     - 0.35
-     - 324
-     - +2.2
-   * - ff_hot_lowvdd
-     - 13.60
-     - 3.92
-     - -13.56
-     - -33.22
-     - 3.60
-     - 1.51
-     - 11.25
-     - 0.006
-     - 445
-     - -2.8
-
-Every row of the specification and of the project holds at the crossings. The output network's tuning above the band relies on slow process coming with high capacitance, and ss_cold_lowrc, where it does not, still gives 14.83 dB. The supply current of 11.25 mA at ff_hot_lowvdd is above 11 mA, but the specification sets that limit at 1.8 V and 27 C only. The gain stage's output P1dB is below the plan's 0 dBm at two crossings, as at ss_cold. The bias testbench gives stage currents of 3.40 / 4.15 mA, 3.72 / 4.19 mA and 4.89 / 5.46 mA there.
-
-The return pin, the package row and power-down were run once more at the same three crossings on the extracted core (``signoff sim benches/crossings.toml rf startup package powerdown enable --corner CROSSING --samples 0``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - S21 (dB)
-     - NF (dB)
-     - S12 (dB)
+     - S22 (dB)
      - K to 20 GHz
      - K with 0.15 nH returns
+     - Tone gain (dB)
      - Supply (mA)
-     - Enable low (uA)
-     - Wake-up (%)
-     - At vdd/2 (mA, %)
-     - Enable threshold (V)
-   * - ss_cold_lowrc
-     - 15.14
-     - 2.76
-     - -40.38
-     - 2.10
-     - 1.45
-     - 8.12
-     - 0.31
-     - 0.001
-     - 0.000, 0.002
-     - 0.557
-   * - ff_hot_highrc
-     - 15.71
-     - 3.66
-     - -40.38
-     - 3.18
-     - 2.29
-     - 8.67
-     - 1.09
-     - 0.36
-     - -0.012, 0.36
-     - 0.568
-   * - ff_hot_lowvdd
-     - 13.90
-     - 3.89
-     - -40.27
-     - 2.30
-     - 1.78
-     - 11.30
-     - 0.54
-     - 0.005
-     - 0.000, 0.004
-     - 0.495
-
-Every row of the specification and of the project holds at the crossings, apart from the rows set at tt alone, which a crossing does not judge. The supply current with enable low is 1.09 uA at ff_hot_highrc, above the 1 uA that is set at tt, and within the 10 uA of every corner. The enable threshold of that release was lowest at ff_hot_lowvdd, 0.495 V.
-
-The third release was run once more at the same three crossings for rf, powerdown and threshold on the extracted core (``signoff sim benches/crossings.toml rf powerdown threshold --corner ss_cold_lowrc,ff_hot_highrc,ff_hot_lowvdd --samples 0``), and the enable testbench on the block alone (schematic):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - S21 (dB)
-     - S22 (dB)
-     - NF (dB)
-     - S11 (dB)
-     - S12 (dB)
-     - K to 20 GHz
+     - i1 / i2 (mA)
+     - Model input P1dB (dBm)
+     - Gain stage OP1dB (dBm)
      - Enable at 0 V, 0.35 vdd (uA)
-     - Wake-up (%)
-     - Threshold rising, falling (V)
      - Margins to 0.35 vdd, 0.5 vdd (mV)
    * - ss_cold_lowrc
-     - 14.40
-     - -12.28
-     - 2.33
-     - -12.83
-     - -44.13
-     - 2.39
+     - 14.75
+     - 2.30
+     - -12.82
+     - -44.11
+     - -12.37
+     - 2.38
+     - 1.82
+     - 14.71
+     - 8.12
+     - 3.26 / 4.08
+     - -17.3
+     - -2.3
      - 0.31, 0.32
-     - 0.002
-     - 0.617, 0.610
      - 43.1, 193.0
    * - ff_hot_highrc
-     - 15.78
-     - -11.68
+     - 15.88
      - 3.21
-     - -9.77
-     - -42.52
-     - 2.31
+     - -9.75
+     - -42.53
+     - -11.63
+     - 2.34
+     - 1.83
+     - 15.86
+     - 8.65
+     - 3.63 / 4.24
+     - -15.6
+     - +0.6
      - 1.09, 1.56
-     - 0.34
-     - 0.929, 0.925
-     - 232.1, 60.6
+     - 232.2, 60.6
    * - ff_hot_lowvdd
-     - 13.43
-     - -12.06
-     - 3.35
-     - -11.33
-     - -43.62
-     - 2.56
+     - 13.98
+     - 3.29
+     - -11.30
+     - -43.56
+     - -12.22
+     - 2.52
+     - 1.93
+     - 13.94
+     - 11.26
+     - 4.72 / 5.51
+     - -16.0
+     - -2.5
      - 0.54, 0.64
-     - 0.005
-     - 0.703, 0.698
      - 131.2, 107.2
+   * - ss_hot_lowrc
+     - 13.44
+     - 3.27
+     - -13.35
+     - -44.14
+     - -12.61
+     - 2.40
+     - 1.82
+     - 13.36
+     - 11.09
+     - 4.53 / 5.48
+     - -17.6
+     - -5.1
+     - 0.30, 0.35
+     - 133.9, 104.3
 
-Every row of the specification and of the project holds at these crossings too, S22 included, apart from the rows set at tt alone. The block's threshold is 0.6145 V at ss_cold_lowrc, 0.9276 V at ff_hot_highrc and 0.7015 V at ff_hot_lowvdd, and its current with the pin at 0.35 vdd is 0.32, 1.34 and 0.54 uA there.
+Every row of the specification and of the project holds at the four crossings, apart from the rows set at tt alone, which a crossing does not judge. ss_hot_lowrc gives the lowest S21 and tone gain of every corner and crossing, because the low res corner raises both stage currents there while the supply is at its lowest, and M2 is shortest of headroom (see M2 near triode at low res under the design failures). The supply current is above 11 mA at ff_hot_lowvdd and ss_hot_lowrc, and the current with enable low is above 1 uA at ff_hot_highrc, but the specification sets the first at 1.8 V and 27 C only and the project sets the second at tt, with 10 uA at every corner. The bias testbench (schematic) gives stage currents of 3.41 / 4.15 mA, 3.72 / 4.20 mA, 4.88 / 5.46 mA and 4.73 / 5.56 mA at the four crossings, and vc2 of 1.56 V at the three at 1.62 V.
 
 Differential variant
 --------------------
@@ -1558,25 +1519,25 @@ The single-ended IP on its extracted core (``signoff sim benches/blocks.toml imm
      - Bounce rejection (dB)
      - Supply rejection (dB)
    * - tt, single-ended
-     - 3.66
-     - 23.40
+     - 3.67
+     - 23.41
    * - ss_cold, single-ended
-     - 3.61
-     - 23.44
+     - 3.62
+     - 23.45
    * - ss_hot, single-ended
-     - 3.71
-     - 23.59
+     - 3.80
+     - 23.67
    * - ff_cold, single-ended
-     - 3.28
-     - 22.90
+     - 3.27
+     - 22.89
    * - ff_hot, single-ended
-     - 3.36
+     - 3.37
      - 23.02
    * - tt, variant, worst of 20 seeds
      - 52.23
      - 57.54
 
-The single-ended figures are taken at their worst in band. At 2.44 GHz they read 4.0 and 23.7 dB at tt, the figures that the plan quotes. A bounce on the single-ended vss is almost as strong at the output as the signal, because M2's source and the decoupling return through it. In the variant the same bounce is a common-mode disturbance, which reaches the differential output only through the mismatch of the halves. With exact halves both rejections are above 270 dB and the reduction prints its cap of 200 dB. On the networks and bias of the earlier release the variant gave 44.1 and 50.1 dB (worst of 20 seeds at tt). The coupled pairs, the return pin and the new bias point together raise them by 8.1 and 7.4 dB.
+The single-ended figures are taken at their worst in band. At 2.44 GHz they read 4.0 and 23.8 dB at tt, near the 4.0 and 23.7 dB that the plan quotes. A bounce on the single-ended vss is almost as strong at the output as the signal, because M2's source and the decoupling return through it. In the variant the same bounce is a common-mode disturbance, which reaches the differential output only through the mismatch of the halves. With exact halves both rejections are above 270 dB and the reduction prints its cap of 200 dB. On the networks and bias of the earlier release the variant gave 44.1 and 50.1 dB (worst of 20 seeds at tt). The coupled pairs, the return pin and the new bias point together raise them by 8.1 and 7.4 dB.
 
 Output balance
 ~~~~~~~~~~~~~~
@@ -1728,7 +1689,7 @@ The planted fault interstage_unit (tests/faults/interstage_unit.patch) leaves ou
 Crossings of the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The variant's testbenches were run once on the final circuit at the single-ended IP's three crossings, extracted core (benches/diff/crossings.toml, ``signoff sim benches/diff/crossings.toml rf tone startup package powerdown threshold --corner ss_cold_lowrc,ff_hot_highrc,ff_hot_lowvdd --samples 0``):
+The variant's testbenches were run once on the final circuit at the single-ended IP's four crossings, extracted core (benches/diff/crossings.toml, ``signoff sim benches/diff/crossings.toml rf tone startup package powerdown threshold --corner CROSSING --samples 0``):
 
 .. list-table::
    :header-rows: 1
@@ -1769,8 +1730,17 @@ The variant's testbenches were run once on the final circuit at the single-ended
      - 13.47
      - 13.20
      - 130.5 / 107.1
+   * - ss_hot_lowrc
+     - 13.55
+     - 3.34
+     - -11.62
+     - -26.8
+     - 1.020 / 1.011
+     - 13.50
+     - 13.25
+     - 133.3 / 104.3
 
-Every row of the specification and of the project holds at the crossings, apart from the rows set at tt alone, which a crossing does not judge. The power-down rows hold there too (at most 1.09 uA off, 1.56 uA at 0.35 vdd, wake-up within 0.43%), and Sdd22 is at most -11.60 dB. The power sweep and the immunity testbench over 20 seeds were run at the crossings on the schematic core of part A only, where the input P1dB was at least -18.89 dBm (ss_cold_lowrc) and the rejections at least 51.5 and 57.0 dB (ff_hot_highrc), and not again on the extracted core.
+Every row of the specification and of the project holds at the crossings, apart from the rows set at tt alone, which a crossing does not judge. The power-down rows hold there too (at most 1.09 uA off, 1.56 uA at 0.35 vdd, wake-up within 0.43%), and Sdd22 is at most -11.60 dB. The variant's gain stages run at 2.6 mA a half at ss_hot_lowrc, against 5.5 mA in the single-ended gain stage, so its divider still sets vc2 at 9/10 of vdd. The power sweep and the immunity testbench over 20 seeds were run at the crossings on the schematic core of part A only, where the input P1dB was at least -18.89 dBm (ss_cold_lowrc) and the rejections at least 51.5 and 57.0 dB (ff_hot_highrc), and not again on the extracted core.
 
 Design failures of the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1836,7 +1806,7 @@ Five slips of the single-ended IP and three of the differential variant are plan
 
 The power-down circuit has its own slip. The gate of the switch that holds kick low is wired to en instead of enb (tests/faults/kick_gate.patch), in the schematic and the layout alike. The switch then holds kick low while the amplifier is on, so the start-up circuit cannot restart the reference when enable rises. In a copy the drawn core stayed clean in DRC and LVS, and in the fault check of ``signoff run signoff/lna.toml`` the wake row read 100% at every corner against its 10%.
 
-The fourth slip moved a figure of the model in the second release. Every supply decoupling MIM drawn 8 um wide instead of 80 um (tests/faults/decoupling_width.patch) leaves 5 pF of the 51 pF. While both coils hung on vdd, that let the supply couple the interstage and output networks, which meet only at their ports in the model, and the fault check read model_s21 at 1.38 to 2.89 dB over the five corners against its 1 dB. With the coil feeds of the third release the coils no longer share vdd at RF, and with this fault the model's S21 error reads 0.13 to 0.29 dB over the five corners (model testbench, extracted core, on a copy). The fault is kept, and stands on signoff/pending as a listed miss.
+The fourth slip moved a figure of the model in the second release. Every supply decoupling MIM drawn 8 um wide instead of 80 um (tests/faults/decoupling_width.patch) leaves 5 pF of the 51 pF. While both coils hung on vdd, that let the supply couple the interstage and output networks, which meet only at their ports in the model, and the fault check read model_s21 at 1.38 to 2.89 dB over the five corners against its 1 dB. With the coil feeds of the third release the coils no longer share vdd at RF, and with this fault the model's S21 error reads 0.12 to 0.28 dB over the five corners and 0.22 dB at ss_hot_lowrc (model testbench, extracted core, on a copy). The fault is kept, and stands on signoff/pending as a listed miss.
 
 The differential variant has two slips of its own. Its common-mode coil is entered as 2p instead of 2n (tests/faults/common_coil.patch), a unit slip that returns both Ls to their return almost directly, as a plain split would. When it was planted, the rf testbench of the variant read a common-mode K of -0.93 at ff_cold and -0.08 to -0.93 over the five corners. With the coupled pairs and Lcm on vss_in of the fourth release the common mode no longer needs that coil to stay stable, and on a copy of the drawn core's release the fault reads a common-mode K of 1.042 to 1.074 over the five corners (rf testbench, extracted core), so the row cm_k no longer catches it. The fault is kept and stands on signoff/pending as a listed miss. With it the supply current at tt reads 11.50 mA, because the lift in the M1 replicas' feed still copies the missing coil's drop.
 
@@ -1844,9 +1814,9 @@ The second slip is one-sided. The n half's output series MIM is drawn at the siz
 
 The variant's drawn core has a slip of its own, a contact left out of one half. The via stack that joins g2's met3 route to the gain cascode's g2 pin is drawn at the top level for the p half only, instead of in the half cell (tests/faults/half_contact.patch), so the n half's M2 gate is cut off from its feed and its port while the p half is whole. signoff/lna_diff_core.toml must find an LVS mismatch, and its fault check reads port g2n lacking one nfet_01v8 gate, with 42 nets in the layout against 41 in the schematic.
 
-The fifth slip moves a figure of the model in the third release. The interstage coil is fed from the output coil's supply node instead of its own (tests/faults/shared_feed.patch), so both coils return their RF current through one bypass, and the output current reaches d1 by a loop through the gain stage that no block deck of the model holds. On a copy the model testbench read model_s22 at 0.035 to 0.037 over the five corners against its 0.03. Two other slips in the coil feeds were tried on a copy and not kept, because neither parts the model by enough for a row: the bypass MIMs drawn 7 um wide instead of 70 um moved model_s21 by 0.10 dB at tt, and the bypass MIMs returned to vdd instead of vss gave a vector difference of S22 of 0.029 at tt. The slip that the plan named first, the gain stage's replica at 1 to 10 instead of 1 to 20, was tried on the schematic core of the first release and not kept: it moved the model's input P1dB at ss_cold from -15.2 to -17.5 dBm, because the replica also sets M3's gate and so M1's headroom, which still meets the ip1db row (model testbench with --schematic, scratch copy of bias_dist).
+The fifth slip moves a figure of the model in the third release. The interstage coil is fed from the output coil's supply node instead of its own (tests/faults/shared_feed.patch), so both coils return their RF current through one bypass, and the output current reaches d1 by a loop through the gain stage that no block deck of the model holds. On a copy the model testbench read model_s22 at 0.035 to 0.038 over the five corners and 0.032 at ss_hot_lowrc against its 0.03. Two other slips in the coil feeds were tried on a copy and not kept, because neither parts the model by enough for a row: the bypass MIMs drawn 7 um wide instead of 70 um moved model_s21 by 0.10 dB at tt, and the bypass MIMs returned to vdd instead of vss gave a vector difference of S22 of 0.029 at tt. The slip that the plan named first, the gain stage's replica at 1 to 10 instead of 1 to 20, was tried on the schematic core of the first release and not kept: it moved the model's input P1dB at ss_cold from -15.2 to -17.5 dBm, because the replica also sets M3's gate and so M1's headroom, which still meets the ip1db row (model testbench with --schematic, scratch copy of bias_dist).
 
 What was not run
 ----------------
 
-The model's input P1dB was compared with the power sweep at tt, ss_cold, ss_hot and ff_cold, the corners that ``make sweep`` runs, and not at ff_hot. Resistance was not extracted, so the wiring of the drawn core adds no resistance in any figure here, and the gate resistances are the hand values above. The layout's antenna and density rules were not run, since signoff leaves them out for this cell. The noise breakdown per device is from the schematic core only. The wake-up was read only at 5 us after the edge in the committed testbench, so the time at which each stage current comes within 10% is not given. The enable threshold over 20 seeds was run at tt only. The rf testbench over 20 seeds was run at ss_hot and ff_cold once outside CI, and the crossings once, as recorded above. The differential variant has no model, so its ip1db and model_s21 rows stand on signoff/pending. Its power sweep on the extracted core was run at tt, ss_cold, ss_hot and ff_cold by ``make sweep_diff``, and not at ff_hot. Its operating-point headroom, its power sweep and its immunity over seeds at the crossings, and its immunity over seeds at ss_hot and ff_cold, were run on the schematic core of part A only. Its core was signed off alone and extracted with capacitance only, so no wire resistance of the drawn core enters its figures. Its noise was not broken down by device. Its testbenches were run with 0.5 nH in each return, the package testbench with 1 nH, and scratch copies of the package testbench with 1.5, 2 and 3 nH. The coupled pairs are lumped models at two loss settings, and no drawn pair was simulated, so the common-mode figures stand on the model that damps the common mode least. The bounce source of the immunity testbench sits in the vss return only, not in vss_in.
+The model's input P1dB was compared with the power sweep at tt, ss_cold, ss_hot and ff_cold, the corners that ``make sweep`` runs, and not at ff_hot. Resistance was not extracted, so the wiring of the drawn core adds no resistance in any figure here, and the gate resistances are the hand values above. The layout's antenna and density rules were not run, since signoff leaves them out for this cell. The noise breakdown per device is from the schematic core only. The wake-up was read only at 5 us after the edge in the committed testbench, so the time at which each stage current comes within 10% is not given. The enable threshold over 20 seeds was run at tt only. The rf testbench over 20 seeds was run at ss_hot and ff_cold once outside CI, and the crossings once, as recorded above. At the crossings no mismatch was run and the model's input P1dB was not set against a power sweep. The differential variant has no model, so its ip1db and model_s21 rows stand on signoff/pending. Its power sweep on the extracted core was run at tt, ss_cold, ss_hot and ff_cold by ``make sweep_diff``, and not at ff_hot. Its operating-point headroom, its power sweep and its immunity over seeds at the crossings, and its immunity over seeds at ss_hot and ff_cold, were run on the schematic core of part A only. Its core was signed off alone and extracted with capacitance only, so no wire resistance of the drawn core enters its figures. Its noise was not broken down by device. Its testbenches were run with 0.5 nH in each return, the package testbench with 1 nH, and scratch copies of the package testbench with 1.5, 2 and 3 nH. The coupled pairs are lumped models at two loss settings, and no drawn pair was simulated, so the common-mode figures stand on the model that damps the common mode least. The bounce source of the immunity testbench sits in the vss return only, not in vss_in.

@@ -278,3 +278,21 @@ The seventh review read parts B and C of the fourth release (the variant's drawn
      - medium
      - scripts/lef.py writes each core's abstract from its GDS with one obstruction over the whole outline on li1 to met5 and each PIN a 1 um stub on its labelled metal at the edge where its net leaves the core.
      - tests/test_lef.py in CI, which checks on both cores that each layer's obstruction and the pin stubs cover the outline and that every pin reaches the boundary, and must refuse a LEF with a hole in its met5 obstruction and one whose pin stops short of the edge (tests/cases/lef_met5_hole.lef and lef_short_pin.lef). signoff's lef check judges both abstracts in signoff/lna_core.toml and signoff/lna_diff_core.toml.
+
+Found after release
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - S21 of 11.45 dB at ss with low res and cap, 1.62 V and 85 C, with M2 near triode.
+     - medium
+     - vc2 at 0.973 of vdd instead of 0.9 gives 13.44 dB.
+     - Corner ss_hot_lowrc of signoff/lna.toml, every row, in CI.

@@ -57,11 +57,12 @@ xrfeed2 filt2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=12
 xrcas1 rep2 vc1 vss sky130_fd_pr__res_high_po w=0.35 l=19.6
 xccas1 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
-* bias M4 at 9/10 of vdd, 1.62 V at tt, which lifts M2's Vds at ss_hot out of triode
-* ten 33 kohm units, 5 uA at 1.8 V, fed through a switch that opens in power-down
-* the switch is 4.4 um wide, because M2 sits near triode at ss_hot, where each mV it drops costs about 0.01 dB of S21
+* bias M4 at 0.973 of vdd, 1.74 V at tt, which keeps M2 out of triode at ss, 85 C and 1.62 V with low res,
+* where both stage currents rise, and M4 still keeps at least 0.78 V of Vds at every corner and crossing
+* nine 33 kohm units under a quarter unit, 5.7 uA at 1.8 V, fed through a switch that opens in power-down
+* the switch is 4.4 um wide, because M2 sits near triode at low supply, where each mV it drops costs about 0.01 dB of S21
 xmpd_div top enb vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 nf=2 ad=0.638 as=1.276 pd=4.98 ps=9.96
-xrcas2a top vc2 vss sky130_fd_pr__res_high_po w=0.35 l=32.9
+xrcas2a top vc2 vss sky130_fd_pr__res_high_po w=0.35 l=8.2
 xrcas2b vc2 div1 vss sky130_fd_pr__res_high_po w=0.35 l=32.9
 xrcas2c div1 div2 vss sky130_fd_pr__res_high_po w=0.35 l=32.9
 xrcas2d div2 div3 vss sky130_fd_pr__res_high_po w=0.35 l=32.9

@@ -93,14 +93,19 @@ def strip_riser(cell, unit, strip, y0, y1):
     riser(cell, unit.strips[strip] - 0.13, y0, y1, width=0.26)
 
 
-def stack_divider(cell, x, y, step=1.2):
-    """Ten 32.9 um res_high_po units of the M4 gate divider, one row each, joined at alternate ends."""
-    heads = [resistor_across(cell, x, y + k * step, 0.35, 32.9) for k in range(10)]
+def stack_divider(cell, x, y, step=1.2, top=32.9):
+    """Nine 32.9 um res_high_po units of the M4 gate divider and a last one top um long, joined at alternate ends."""
+    heads = [resistor_across(cell, x, y + k * step, 0.35, top if k == 9 else 32.9) for k in range(10)]
     for k in range(9):
         end = 1 if k % 2 == 0 else 0
         first, second = heads[k][end], heads[k + 1][end]
         x0 = first[2] - 0.66 if end else first[0] - 0.03
         rect(cell, MET1, x0, min(first[1], second[1]) - 0.05, x0 + 0.66, max(first[3], second[3]) + 0.05)
+
+    # run a short last unit's far head along its own row to the join
+    last = heads[9][1]
+    if last[2] < heads[8][1][2]:
+        rect(cell, MET1, last[0], last[1], heads[8][1][2], last[3])
     return heads
 
 
@@ -465,7 +470,7 @@ def draw(lib):
 
     # stack the divider, joined at alternate ends
     divider_x = 234.0
-    heads = stack_divider(cell, divider_x, 3.9)
+    heads = stack_divider(cell, divider_x, 3.9, top=8.2)
     rect(cell, MET1, divider_x - 0.6, 2.0, divider_x, 4.3)
     rect(cell, MET1, divider_x - 0.6, 3.9, divider_x + 1.0, 4.3)
     top_y = 3.9 + 9 * 1.2

@@ -54,6 +54,14 @@ def rows(config):
     return specs
 
 
+def corners(config):
+    """Every corner that the sign-off of a variant judges, the locked corners first."""
+    names = []
+    for name in ["signoff/lna.limits.toml", config]:
+        names += [corner["name"] for corner in tomllib.loads((ROOT / name).read_text()).get("corner", [])]
+    return names
+
+
 def values(run):
     """Figures of a datasheet run, by row and place."""
     path = run / "values.csv"
@@ -84,15 +92,15 @@ def limit_text(spec):
     return f"<= {spec['max']:g}"
 
 
-def row_table(specs, table, sources):
+def row_table(specs, table, sources, judged):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Limit", "     - Unit", "     - Typical (tt)", "     - Worst", "     - Source",
              "     - Status"]
     for spec in specs:
         # keep the row's own corners, and mismatch at the typical corner alone, as the sign-off judges them
-        corners = spec.get("corners", ["tt"] if "samples" in spec else CORNERS)
+        kept = spec.get("corners", ["tt"] if "samples" in spec else judged)
         found = {where: value for where, value in table.get(spec["name"], {}).items()
-                 if where.split(" ")[0] in corners}
+                 if where.split(" ")[0] in kept}
         if not found:
             sys.exit(f"datasheet: row {spec['name']} has no figure in the run")
         worst_where = min(found, key=lambda where: margin(spec, found[where]))
@@ -146,10 +154,10 @@ def list_table(header, rows):
     return lines
 
 
-def model_table(table, run=RUN, sweep_folder=SWEEP, mode=""):
+def model_table(table, judged, run=RUN, sweep_folder=SWEEP, mode=""):
     """The model against the transistors at every corner; mode is "dd" for the variant's differential mode."""
     rows = []
-    for corner in CORNERS:
+    for corner in judged:
         model = printed(run / "model" / corner / "command.log")
         if corner in SWEEP_CORNERS:
             sweep = f"{printed(sweep_folder / f'sweep.{corner}' / 'spec' / 'sweep' / corner / 'post.log')['ip1db_dbm']:.1f}"
@@ -347,13 +355,13 @@ def write(name, lines):
 
 
 def main():
-    specs, table = rows("signoff/lna.toml"), values(RUN)
-    write("datasheet_rows.rst", row_table(specs, table, SOURCES))
-    write("datasheet_model.rst", model_table(table))
+    specs, table, judged = rows("signoff/lna.toml"), values(RUN), corners("signoff/lna.toml")
+    write("datasheet_rows.rst", row_table(specs, table, SOURCES, judged))
+    write("datasheet_model.rst", model_table(table, judged))
     write("datasheet_integration.rst", integration_table())
-    specs, table = rows("signoff/lna_diff.toml"), values(DIFF_RUN)
-    write("datasheet_diff_rows.rst", row_table(specs, table, DIFF_SOURCES))
-    write("datasheet_diff_model.rst", model_table(table, DIFF_RUN, DIFF_SWEEP, "dd"))
+    specs, table, judged = rows("signoff/lna_diff.toml"), values(DIFF_RUN), corners("signoff/lna_diff.toml")
+    write("datasheet_diff_rows.rst", row_table(specs, table, DIFF_SOURCES, judged))
+    write("datasheet_diff_model.rst", model_table(table, judged, DIFF_RUN, DIFF_SWEEP, "dd"))
     write("datasheet_diff_immunity.rst", immunity_table(table))
     write("datasheet_diff_balun.rst", balun_table())
     write("datasheet_diff_returns.rst", returns_table())

@@ -15,20 +15,20 @@ ocarina-lna is a 2.4 GHz low-noise amplifier for the receive path of a SKY130 IS
 
 ## Results
 
-Every figure below is from the extracted core (capacitance only) with the off-core networks as schematic, or, where marked model, from the model of blocks simulated on it, printed by `make datasheet`, which runs `signoff sim signoff/lna.toml BENCH` for the named testbench at the corners of each row. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Every figure below is from the extracted core (capacitance only) with the off-core networks as schematic, or, where marked model, from the model of blocks simulated on it, printed by `make datasheet`, which runs `signoff sim signoff/lna.toml BENCH` for the named testbench at the corners of each row. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold, ff_hot and ss_hot_lowrc. The last is a crossing of the ranges that signoff/lna.toml holds to every row: slow transistors with low resistors and capacitors at 1.62 V and 85 C, where the low resistors raise both stage currents on the low supply.
 
 | figure | tt | worst corner | specification |
 |---|---|---|---|
-| S21 at 2.44 GHz (rf) | 15.52 dB | 13.85 dB at ss_hot, 16.34 dB at ff_cold | 12 to 18 dB |
-| NF at 2.44 GHz, 290 K source (rf) | 2.76 dB | 3.44 dB at ss_hot | at most 4.5 dB |
-| S11, 2.40 to 2.48 GHz (rf) | -11.28 dB | -10.60 dB at ss_cold | at most -7 dB |
-| S12, 2.40 to 2.48 GHz (rf) | -43.23 dB | -42.78 dB at ff_cold | at most -30 dB |
-| S22, 2.40 to 2.48 GHz (rf) | -20.01 dB | -11.12 dB at ss_hot | at most -10 dB (stretch) |
-| Rollett K, 0.1 to 10 GHz, lowest (rf) | 7.18 | 6.94 at ss_cold | above 1 |
-| Rollett K, 0.1 to 20 GHz, lowest (rf) | 2.34 | 2.17 at ss_hot | at least 1 (project row) |
-| Rollett K to 20 GHz with 0.15 nH in each return (package) | 1.81 | 1.68 at ss_hot | above 1 (project row) |
+| S21 at 2.44 GHz (rf) | 15.67 dB | 13.44 dB at ss_hot_lowrc, 16.42 dB at ff_cold | 12 to 18 dB |
+| NF at 2.44 GHz, 290 K source (rf) | 2.75 dB | 3.37 dB at ss_hot | at most 4.5 dB |
+| S11, 2.40 to 2.48 GHz (rf) | -11.27 dB | -10.59 dB at ss_cold | at most -7 dB |
+| S12, 2.40 to 2.48 GHz (rf) | -43.23 dB | -42.79 dB at ff_cold | at most -30 dB |
+| S22, 2.40 to 2.48 GHz (rf) | -19.84 dB | -10.95 dB at ss_hot | at most -10 dB (stretch) |
+| Rollett K, 0.1 to 10 GHz, lowest (rf) | 7.03 | 6.76 at ss_cold | above 1 |
+| Rollett K, 0.1 to 20 GHz, lowest (rf) | 2.35 | 2.16 at ss_hot | at least 1 (project row) |
+| Rollett K to 20 GHz with 0.15 nH in each return (package) | 1.82 | 1.68 at ss_hot | above 1 (project row) |
 | \|Delta\|, 0.1 to 10 GHz, highest (rf) | 0.998 | 0.998 | below 1 |
-| transducer gain of a -30 dBm tone (tone) | 15.49 dB | 13.75 dB at ss_hot | 12 to 18 dB |
+| transducer gain of a -30 dBm tone (tone) | 15.64 dB | 13.36 dB at ss_hot_lowrc | 12 to 18 dB |
 | supply current (startup) | 8.42 mA | | at most 11 mA, at tt |
 | start-up current, lower of two ramps (startup) | 8.42 mA | 5.68 mA at ss_cold | at least 2.75 mA |
 | drain load at d2 (output) | 208 ohm | 193 ohm at ss_cold | at least 160 ohm (project row) |
@@ -36,13 +36,13 @@ Every figure below is from the extracted core (capacitance only) with the off-co
 | supply current with enable at 0.35 vdd (powerdown) | 0.66 uA | 1.57 uA at ff_hot | at most 1 uA at tt, 10 uA at every corner (project rows) |
 | enable threshold above 0.35 vdd, rising or falling (threshold) | 126 mV | 44 mV at ss_cold | at least 20 mV (project row) |
 | enable threshold below 0.5 vdd, rising or falling (threshold) | 140 mV | 61 mV at ff_hot | at least 20 mV (project row) |
-| stage currents 5 us after enable rises (powerdown) | within 0.05% | within 0.48% at ss_hot | within 10% (project row) |
+| stage currents 5 us after enable rises (powerdown) | within 0.04% | within 0.46% at ss_hot | within 10% (project row) |
 | enable held at vdd/2, supply above operating point (powerdown) | -0.001 mA | 0.001 mA at ff_hot | at most 0.5 mA (project row) |
-| input P1dB at 2.44 GHz (model) | -16.2 dBm | -18.8 dBm at ss_cold | at least -22 dBm |
+| input P1dB at 2.44 GHz (model) | -15.8 dBm | -18.2 dBm at ss_cold | at least -22 dBm |
 | model S21 against the transistors (model) | 0.14 dB | 0.27 dB at ff_hot | at most 1 dB |
-| model S11 and S22 against the transistors, largest vector difference in band (model) | 0.010, 0.011 | 0.016, 0.012 at ff_hot | at most 0.03 (project rows) |
+| model S11 and S22 against the transistors, largest vector difference in band (model) | 0.010, 0.011 | 0.016, 0.013 at ff_hot | at most 0.03 (project rows) |
 
-The [datasheet](doc/datasheet.rst) gives every row at the typical and the worst corner, the curves, the model and an integration table for your pad and package. The crossings of the ranges, the corner spread and the comparison of the model with the transistors are in doc/design_notes.rst, and the open items in signoff/pending. The model's input P1dB is 0.2 to 0.4 dB above the transistor-level power sweep (`make sweep`, extracted core), which gives -16.4 dBm at tt and -19.0 dBm at ss_cold.
+The [datasheet](doc/datasheet.rst) gives every row at the typical and the worst corner, the curves, the model and an integration table for your pad and package. The crossings of the ranges, the corner spread and the comparison of the model with the transistors are in doc/design_notes.rst, and the open items in signoff/pending. The model's input P1dB is 0.2 to 0.3 dB above the transistor-level power sweep (`make sweep`, extracted core), which gives -16.1 dBm at tt and -18.5 dBm at ss_cold.
 
 ## Layout
 
@@ -146,8 +146,8 @@ The immunity testbench runs three AC sweeps from 2.40 to 2.48 GHz with one misma
 
 | rejection, lowest in band | single-ended, tt | single-ended, worst corner | variant, worst of 20 seeds at tt |
 |---|---|---|---|
-| bounce on the vss return | 3.66 dB | 3.28 dB at ff_cold | 52.2 dB |
-| ripple on the board supply | 23.40 dB | 22.90 dB at ff_cold | 57.7 dB |
+| bounce on the vss return | 3.67 dB | 3.27 dB at ff_cold | 52.2 dB |
+| ripple on the board supply | 23.41 dB | 22.89 dB at ff_cold | 57.7 dB |
 
 A bounce on the single-ended IP's vss is almost as strong at its output as a signal at rf_in. The variant turns the same bounce into a common-mode disturbance, which reaches the differential output only through the mismatch of the halves.
 
