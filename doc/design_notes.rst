@@ -626,7 +626,7 @@ Power-down
 
 The enable pin is read by the power_down block: a weak pull-up (PMOS of 0.42 by 20 um with its gate on vss) and two inverters. Its output enb is high in power-down, and the second inverter gives en.
 
-The pin is a 1.8 V CMOS input, so every level up to 0.35 vdd must read as low and every level from 0.65 vdd as high (JEDEC JESD8-7, normal range). Enable held at vdd/2 must also read as on, so the threshold must lie between 0.35 vdd and 0.5 vdd at every corner. The first inverter is a PMOS of 1.1/1 um over an NMOS of 1.1/11 um. A valid low of 0.35 vdd lies above the NMOS threshold, so the NMOS is long (W/L = 0.1) to keep the current it draws there near that of a pin at 0 V. The PMOS length then places the trip point. Both devices sit near weak inversion at the trip point, so it moves with temperature, and it lies lowest at ss_cold and highest at ff_hot.
+The pin is a 1.8 V CMOS input, so every level up to 0.35 vdd must read as low and every level from 0.65 vdd as high (JEDEC JESD8-7, normal range). Enable held at vdd/2 must also read as on, so the threshold must lie between 0.35 vdd and 0.5 vdd at every corner. The first inverter is a PMOS of 1.1/1 um over an NMOS of 1.1/11 um. A valid low of 0.35 vdd lies above the NMOS threshold, so the NMOS is long (W/L = 0.1) to keep the current it draws there near that of a pin at 0 V. The PMOS length then places the trip point. Both devices sit near weak inversion at the trip point, so it moves with temperature, and of the five corners it lies lowest at ss_cold and highest at ff_hot.
 
 In power-down a PMOS pulls vbp to vdd, which turns off every mirror of the reference. The start-up node kick is held low by an NMOS, because the start-up device would otherwise pull vbp down against that switch, and the kick pull-up has its gate on enb, so it draws nothing. Two NMOS pull rep1 and rep2 to vss, which takes g1, g2 and vc1 down through their feeds, since M1 and M2 would leak at the threshold where the replicas float. A PMOS of 4.4 um in series with the top of the vc2 divider opens, which removes its 5.7 uA, and vc2 falls through the rest of the divider. When enable rises, kick is released and the start-up circuit restarts the reference as after a supply ramp.
 

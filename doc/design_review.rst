@@ -296,3 +296,8 @@ Found after release
      - medium
      - vc2 at 0.973 of vdd instead of 0.9 gives 13.44 dB.
      - Corner ss_hot_lowrc of signoff/lna.toml, every row, in CI.
+   * - 37
+     - A 0.35 vdd enable low was claimed at no corner, and fails at sf, 1.62 V and -40 C.
+     - low
+     - Both documents narrow it to six corners and advise 0 V.
+     - No test. Threshold rows hold the six corners.

@@ -87,7 +87,7 @@ The differential variant's core is 293.6 by 150.2 um. Its two halves are mirror 
 
 Ls returns through vss_in, so the input loop closes on the board without crossing vss, which carries the output current. Keep each return at or below 0.1 nH (for example a down bond of its own for vss_in and an exposed pad with several down bonds for vss). Every testbench places 0.1 nH and 0.05 ohm in each return and 0.5 ohm and 1 nH in the supply. With 0.15 nH in each return the amplifier stays stable to 20 GHz at every corner (the row k_package).
 
-A weak pull-up (about 0.5 uA) holds an unconnected enable pin high, so you can leave the pin open if you do not need power-down. Drive it low from a 1.8 V CMOS output to power the amplifier down. The pin reads every level up to 0.35 vdd as low and every level from 0.5 vdd as high. Its threshold lies between 0.377 and 0.470 vdd over the five corners, rising and falling, at least 43 mV inside that window (threshold testbench, extracted core), so enable held at vdd/2 reads as on.
+A weak pull-up (about 0.5 uA) holds an unconnected enable pin high, so you can leave the pin open if you do not need power-down. Drive it low from a 1.8 V CMOS output to power the amplifier down. At the six corners of the results above the pin reads every level up to 0.35 vdd as low and every level from 0.5 vdd as high. Its threshold lies between 0.377 and 0.470 vdd there, rising and falling, at least 43 mV inside that window (threshold testbench, extracted core), so enable held at vdd/2 reads as on. At slow NMOS with fast PMOS, 1.62 V and -40 C this fails, and a pin held at 0.35 vdd can leave the amplifier on, so drive enable to 0 V to power it down.
 
 ## Differential variant
 
@@ -110,7 +110,7 @@ lna_diff is the same amplifier as two halves driven in antiphase, for better imm
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | substrate, bias, both halves' gain stages and the decoupling, at most 0.5 nH to the RF ground of the board |
 | vss_in | ground | return of Lcm alone, at most 0.5 nH to the RF ground of the board |
-| enable | input | as in the single-ended IP |
+| enable | input | as in the single-ended IP (drive it to 0 V to power down, see Ports above) |
 
 Every figure below is from the extracted core (capacitance only) with the off-core networks as schematic, or, where marked model, from the variant's model of blocks simulated on it, printed by `signoff run signoff/lna_diff.toml`, which runs every testbench of the variant at the five corners and the rows over 20 mismatch seeds at tt. signoff's own table calls these rows "met on the schematic", because the coils and networks around the core stay schematic. Every testbench of the variant places 0.5 nH and 0.05 ohm in the vss and vss_in returns, except the package testbench, which places 1 nH in each. The S-parameters are mixed-mode, referred to 100 ohm differential and 25 ohm common mode, and NF is referred to a 100 ohm differential source at 290 K. The coils are lumped models with a Q of 10, and each coupled pair is modelled twice. The differential-mode rows and the immunity take the differential inductance at a Q of 10, and the common-mode, conversion and balance rows take each winding at a Q of 10, which damps the common mode less.
 
